@@ -1,0 +1,275 @@
+=============================================================================
+omrosense datasheet
+=============================================================================
+
+-----------------------------------------------------------------------------
+1 Design
+-----------------------------------------------------------------------------
+
+omrosense is a process monitor for IHP SG13G2. Three ring oscillators of
+low-voltage MOS devices are measured at three core supplies, and their
+frequencies are decoded into the process point of the die and the least
+supply that keeps a logic path at its nominal speed. The method follows the
+research results report on on-chip detection of threshold voltage and
+gate-oxide thickness from ring-oscillator frequencies, sections 4 (1) and
+4 (3). Every measured figure in this datasheet comes from ngspice runs of the
+PDK's PSP models and names the run that made it.
+
+The monitor reports the quantities below.
+
+=============  ======  ===================================================
+quantity       unit    meaning
+=============  ======  ===================================================
+ΔVtn           mV      nMOS threshold shift, positive is slower
+ΔVtp           mV      pMOS threshold shift, positive is slower
+Tox            ratio   gate-oxide thickness relative to the typical model
+least supply   mV      lowest supply at which the logic path meets its
+                       delay at nominal process
+=============  ======  ===================================================
+
+The monitor is characterised at 25 °C, the nom_temperature of the typical
+Liberty corner, and every deck sets that temperature. Ring frequency depends
+on temperature as well as on the process, so a die must be measured at a
+known temperature. A die measured at another temperature would be decoded
+as a process shift. The silicon ring needs an enable gate to start and stop
+it, and that gate is not modelled here.
+
+-----------------------------------------------------------------------------
+2 Process variables
+-----------------------------------------------------------------------------
+
+A process point is applied through the PDK's own corner parameters. The
+parameters below are defined in section mos_tt of cornerMOSlv.lib, and the
+typical values are those read from that section by the kit reader.
+
+========================  ========  ======================  ===============
+parameter                 mos_tt    carries                 applied as
+========================  ========  ======================  ===============
+sg13g2_lv_nmos_vfbo       1.0       nMOS flat-band voltage  1 − ΔVtn / Vn
+sg13g2_lv_pmos_vfbo       1.0       pMOS flat-band voltage  1 − ΔVtp / Vp
+sg13g2_lv_nmos_toxo       1.0000    nMOS channel oxide      Tox
+sg13g2_lv_nmos_toxovo     1.0000    nMOS overlap oxide      Tox
+sg13g2_lv_pmos_toxo       1.0000    pMOS channel oxide      Tox
+sg13g2_lv_pmos_toxovo     1.0000    pMOS overlap oxide      Tox
+========================  ========  ======================  ===============
+
+Each vfbo factor multiplies a flat-band voltage in sg13g2_moslv_parm.lib.
+Its magnitude is Vn = 0.94312 V for the nMOS and Vp = 0.88703 V for the
+pMOS. Both are read from that file at run time, and the reader fails unless
+every model bin carries the same value. With the factor above, the
+flat-band voltage moves by the requested shift and the threshold follows
+it, which the threshold run of section 5 checks. A positive shift means a
+larger threshold magnitude, so a slower device, for both types. One Tox
+ratio scales the channel and overlap oxide of both types, because they
+share one gate oxide.
+
+The overrides are written as ``.param`` lines placed after the corner
+library, because ngspice keeps the last definition of a parameter. For
+ΔVtn = +100 mV, ΔVtp = −50 mV and Tox 1.00 the process block of a deck reads
+as follows.
+
+.. code-block:: spice
+
+   .lib cornerMOSlv.lib mos_tt
+   .param sg13g2_lv_nmos_vfbo   = 0.893969
+   .param sg13g2_lv_nmos_toxo   = 1.000000
+   .param sg13g2_lv_nmos_toxovo = 1.000000
+   .param sg13g2_lv_pmos_vfbo   = 1.056368
+   .param sg13g2_lv_pmos_toxo   = 1.000000
+   .param sg13g2_lv_pmos_toxovo = 1.000000
+
+Tox also moves the threshold slightly through the depletion charge. ΔVtn and
+ΔVtp always mean the flat-band shift that was requested, not the threshold
+measured at a Tox other than 1.00.
+
+-----------------------------------------------------------------------------
+3 Supplies
+-----------------------------------------------------------------------------
+
+The three supplies are read from the headers of the sg13g2_stdcell Liberty
+corners shipped with the PDK. The kit reader returns the values below.
+
+==================================  ===========  ===============  ========
+corner file                         nom_voltage  nom_temperature  role
+==================================  ===========  ===============  ========
+sg13g2_stdcell_slow_1p08V_125C.lib  1080 mV      125 °C           low
+sg13g2_stdcell_typ_1p20V_25C.lib    1200 mV      25 °C            nominal
+sg13g2_stdcell_fast_1p32V_m40C.lib  1320 mV      −40 °C           high
+==================================  ===========  ===============  ========
+
+Only the voltage of a corner is used. Every run is made at 25 °C, whatever
+the temperature of the corner that supplied its voltage.
+
+The nominal supply is the typical corner with the lowest nom_voltage. The
+low and high supplies are the slow and fast corners within 10 % of it, and
+two corners of one kind within that bound are an error. Voltages are
+converted from the decimal text to whole millivolts and compared as
+integers, because 1.08 V and 1.32 V lie exactly on the 10 % bound and a
+binary fraction places 1.32 V outside it. The nom_voltage of each header
+must equal the voltage of its operating_conditions group, or the reader
+fails.
+
+The PDK also ships corners at 1.35, 1.50 and 1.65 V. They belong to the
+second core supply family and are not used, because 1.65 V is above the
+1.5 V maximum drain-source voltage that cornerMOSlv.lib states for the
+low-voltage devices.
+
+-----------------------------------------------------------------------------
+4 Monitor benches
+-----------------------------------------------------------------------------
+
+Each ring has n identical stages. A stage is a driver inverter of
+sg13_lv_nmos and sg13_lv_pmos, whose output also drives a load inverter of
+k times the base size. The load inverter's output is left open, and the
+load is drawn with the device multiplier. The three rings share one stage
+subcircuit and differ only in their driver widths.
+
+The provisional sizes are Wn = 0.30 µm, Wp = 0.60 µm and L = 0.13 µm, with
+m = 10 and k = 4. They give the rings below.
+
+=====  ============  ============  ================  =====
+ring   driver nMOS   driver pMOS   load nMOS, pMOS   delay
+=====  ============  ============  ================  =====
+base   0.30 µm       0.60 µm       4 × 0.30, 0.60    T0
+pwide  0.30 µm       6.00 µm       4 × 0.30, 0.60    T1
+nwide  3.00 µm       0.60 µm       4 × 0.30, 0.60    T2
+=====  ============  ============  ================  =====
+
+The source used m = 30 and k = 20 at 45 nm. The sizing study confirms or
+replaces the provisional sizes, and its figures will justify the final
+choice. A device wider than 10 µm, the upper end of the model's valid width,
+is drawn as fingers of at most 10 µm each. No device at the provisional
+sizes needs fingers.
+
+The per-stage delay is T = 1 / (2 n F), where F is the ring frequency. One
+period holds a rising and a falling transition of every stage, so T is the
+mean of the rise and fall stage delays. Every bench simulates a 5-stage
+ring, because the stage delay does not depend on n in simulation while the
+run time grows roughly as n². The silicon ring has n = 31 stages, a
+provisional count set by device mismatch alone. The model and every
+measurement file carry the silicon n, and a frequency is converted with the
+n of the file it comes from. The rings bench runs each ring once at n = 31,
+nominal process and 1200 mV, and holds its T to the 5-stage T within the
+limit given below.
+
+A ring deck starts from alternating node voltages with one defect, set with
+``.ic`` and without ``uic``, so the ring oscillates within its first period.
+The period is measured between the second and third rising crossings of
+VDD/2 at one node. In the same window the deck measures the direct stage
+delay, the mean of the rising and falling 50 % propagation delays from one
+stage's input to its output. The direct stage delay is the reference for
+playback. The bench writes the frequency to a measurement file, as a tester
+would, and reads it back through the decoder's reader and T = 1 / (2 n F).
+That T must equal the direct stage delay within the limit given below. A
+ring locked in a harmonic mode would triple F but not the direct delay, so
+it fails this check.
+
+The time step follows the expected stage delay. A pilot run at a fixed 4 ps
+step measures the period, and the main run uses the pilot's stage delay
+divided by 44. After the main run the step must not exceed the measured
+direct delay divided by 40, or the bench fails. The transient uses
+``.options autostop`` with a stop time of 40 expected periods, so a run is
+bounded by a count of periods, never by seconds. A measure still missing at
+the stop time fails the run.
+
+The figures below are filled from the rings bench at nominal process
+(ΔVtn = ΔVtp = 0, Tox 1.00). **No run has filled them yet.**
+
+==================================  ===========  ===========  ===========
+figure                              1080 mV      1200 mV      1320 mV
+==================================  ===========  ===========  ===========
+T0, base (ps)                       pending run  pending run  pending run
+T1, pwide (ps)                      pending run  pending run  pending run
+T2, nwide (ps)                      pending run  pending run  pending run
+==================================  ===========  ===========  ===========
+
+The checks of the bench are given below with their limits.
+
+==================================================  =======  ===========
+figure                                              limit    value
+==================================================  =======  ===========
+T from F against direct stage delay, worst (%)      0.1      pending run
+T at n = 31 against T at n = 5, worst (%)           0.1      pending run
+ngspice time of one 5-stage run, mean (s)           none     pending run
+run that made these figures                                  pending run
+==================================================  =======  ===========
+
+-----------------------------------------------------------------------------
+5 Calibration
+-----------------------------------------------------------------------------
+
+Two calibration runs check that the process overrides reach the models with
+the intended size and sense. Every later stage uses the same overrides, so
+a wrong knob would otherwise go unseen.
+
+The threshold run measures the constant-current threshold of a
+1.0 µm / 0.13 µm device of each type, at a drain current of 100 nA × W/L
+and a drain-source voltage of 50 mV in magnitude. It is run at ΔV = −200, 0
+and +200 mV, and the shift measured from the 0 mV run must equal the
+requested shift within the vth_shift limit below. These are DC runs.
+
+The oxide run measures the small-signal gate capacitance of a
+10 µm / 10 µm device of each type in strong inversion, at a gate bias of
+1.1 V in magnitude, at Tox 1.00 and 1.05. The exponent
+−ln(C1.05 / C1.00) / ln 1.05 must lie within the tox_knob limits below.
+A pure oxide capacitance would give 1. The inversion layer's capacitance in
+series with the oxide brings it below 1. A missing knob gives 0, an inverted
+one a negative exponent, and a knob applied twice roughly doubles it.
+
+The limits of the two runs are given below.
+
+=========  ===============================  ==============================
+row        figure                           limit
+=========  ===============================  ==============================
+vth_shift  calibration.vth_shift_error_mv   at most 2 mV, worst of both
+                                            types at −200 and +200 mV
+tox_knob   calibration.tox_cap_exponent     0.5 to 1.0 for both types
+=========  ===============================  ==============================
+
+The measured figures are filled from the calibration runs.
+**No run has filled them yet.**
+
+==========================================  ===========  ===========
+figure                                      nMOS         pMOS
+==========================================  ===========  ===========
+threshold at ΔV = 0 (mV)                    pending run  pending run
+shift error at ΔV = −200 mV (mV)            pending run  pending run
+shift error at ΔV = +200 mV (mV)            pending run  pending run
+gate capacitance exponent                   pending run  pending run
+run that made these figures                 pending run  pending run
+==========================================  ===========  ===========
+
+-----------------------------------------------------------------------------
+6 Job pool
+-----------------------------------------------------------------------------
+
+Decks are run by a pool of at most two ngspice processes, and every deck
+sets ``.options num_threads=1``. Each run has its own folder,
+build/runs/HASH/, which holds the deck, a copy of the PDK's .spiceinit and
+the log.
+
+The cache key is the SHA-256 of the full deck text. The deck's comment lines
+name the ngspice version and carry the SHA-256 of the .spiceinit copy, of
+each OSDI file it loads, of every model file reached through ``.lib`` and
+``.include`` (nested ones too) and of any cell netlist. A changed PDK or
+simulator therefore changes every key that it touches. Each file is hashed once
+with coreutils sha256sum, because tcllib's sha256 is slow in pure Tcl, and
+only the deck text is hashed with tcllib. A result is written
+to a temporary file and then renamed, so a run that is killed leaves no
+entry.
+
+A run fails on any of the conditions below. Convergence messages include
+timestep too small, singular matrix and iteration limit.
+
+=========================================================  ===============
+condition                                                  applies to
+=========================================================  ===============
+ngspice exits non-zero                                     every deck
+log holds an error or a convergence message                every deck
+a ``.meas`` is missing, reads "failed" or is not a number  every deck
+autostop did not end the run                               transient decks
+=========================================================  ===============
+
+A failed run is an error. It is never cached, never replaced by a default
+and never counted as zero. The pool prints one progress line a run to
+stderr, with the counts done, cached, failed and remaining.

@@ -1,0 +1,247 @@
+=============================================================================
+omrosense design review
+=============================================================================
+
+-----------------------------------------------------------------------------
+1 Findings
+-----------------------------------------------------------------------------
+
+The plan of omrosense was checked against the statement of work before any
+design work. Concrete cases were worked through it, and only faults that
+could be shown with a failing case were kept. F1 to F12 came from that
+check, and F13 to F17 from the same check of the change to a split fit (the
+architecture, section 6). Every fix below is in the architecture.
+
+Every covering test or run belongs to this project. A status of "Built"
+means that it belongs to the part that adds the kit readers, the deck
+templates, the job pool, the rings bench and the calibration. A status of
+"Later part" means that its test belongs to a part not built yet, and the
+row stands on the project's pending list, signoff/pending, as an unbuilt
+part until that part lands.
+
+The findings are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 27 20 12
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covering test or run
+     - status
+   * - F1
+     - Holding a ring's mismatch spread under 2 mV of ΔVt needs 100 stages
+       or more, and with run time growing as n² the 2,187 runs of the fit
+       grid would take about 100 hours.
+     - serious
+     - Every bench simulates a 5-stage ring, whose stage delay equals that
+       of a long ring. The silicon n is set by mismatch and carried in the
+       model and measurement files.
+     - full_ring row: each ring at n = 31 against the 5-stage ring, within
+       0.1 %.
+     - Built.
+   * - F2
+     - An unweighted quadratic over the whole 1.08 V grid misses by an
+       estimated 6 to 7 % at ΔVt = −200 mV, beyond the 5 % playback limit,
+       and its residual leaks into Tox.
+     - serious
+     - Least squares weighted by 1/T². Because the whole-range form also
+       misses the extraction limits, the decoder fits the same form over a
+       3 × 3 split of the threshold plane.
+     - playback row at 40 unseen points, eight of them in corner cells.
+       Sizing study.
+     - Later part (fit, model, sizing study). Stands on signoff/pending as
+       unbuilt.
+   * - F3
+     - With the search range equal to the fit grid, a die at +194 mV that
+       decodes 6 mV high lands on the edge and exits non-zero, so CI fails
+       with the accuracy met.
+     - serious
+     - The search spans ±250 mV and flags results beyond ±200 mV as
+       extrapolated. Only the user's decode command exits on the edge.
+     - Decode tests at +199 and +251 mV. The extract rows.
+     - Later part (inversion). Stands on signoff/pending as unbuilt.
+   * - F4
+     - The supply tables were costed at 18 hours but need about 79 at 3 s
+       a Monte Carlo sample, and a decoded Tox can fall where no table
+       exists.
+     - serious
+     - 21 tables from Tox 0.90 to 1.10 built outward from 1.00, bisection
+       brackets, Monte Carlo skipped one step down only when the
+       mismatch-free delay already fails, and a path deck in place of the
+       whole adder.
+     - mc_median row. A test that a decoded Tox without a table is
+       reported and never replaced by a neighbour.
+     - Later part (adder, supply tables). Stands on signoff/pending as unbuilt.
+   * - F5
+     - The CI budget priced runs at 1.0 s where 2 to 3 s had been seen and
+       left out the histogram decodes, the exhaustive-search check and the
+       path deck, which brought it to about 65 minutes.
+     - serious
+     - 5-stage benches, every item at its measured cost and a decode
+       target of 0.2 s a die (the architecture, section 10).
+     - Wall time of a whole CI pass, given in each closing note.
+     - Later part (a whole pass needs every stage). Stands on signoff/pending
+       as unbuilt.
+   * - F6
+     - A model header that named its run by time differed at every landing,
+       so the word-by-word [[rebuilt]] check failed with equal
+       coefficients.
+     - serious
+     - Models and tables carry the input digest only, at a fixed
+       precision. The time goes into reports.
+     - [[rebuilt]] on the ring-delay model.
+     - Later part (model). Stands on signoff/pending as unbuilt.
+   * - F7
+     - The frequency × 1000 fault scaled F in the decoder's reader, but
+       stage_formula compared a period and a stage delay from one deck
+       without that reader, so the fault could not fail it.
+     - serious
+     - The rings bench writes F to a measurement file and reads it back
+       through the decoder's reader and T = 1/(2nF), the code that both
+       planted faults patch.
+     - [[fault]] entries n_for_2n and frequency_x1000, each of which must
+       fail spec:stage_formula.
+     - Built.
+   * - F8
+     - Nothing checked the Tox knob, so 1/Tox, or toxo scaled without
+       toxovo, passed every row. supply_cell recomputed its cell with the
+       table code, so ΔVtn and ΔVtp exchanged agreed with themselves.
+     - serious
+     - tox_knob row from the gate capacitance at Tox 1.00 and 1.05.
+       supply_cell becomes a hand-written path deck with factors worked
+       out separately, at a cell with unequal shifts.
+     - tox_knob row. supply_cell row, which is also changed by case S2.
+     - tox_knob built. supply_cell is a later part (supply tables) and
+       stands on signoff/pending as unbuilt.
+   * - F9
+     - The cache key covered only the files named in the deck, so a
+       rebuilt psp103.osdi, a changed .spiceinit or a nested include
+       returned old delays.
+     - serious
+     - The deck's comment lines carry the ngspice version and the hashes
+       of the .spiceinit copy, each OSDI file, every model file reached
+       (nested ones too) and any cell netlist.
+     - tests/pool.test: one byte changed in a copied model file changes
+       the key.
+     - Built.
+   * - F10
+     - In Tcl (1.32 − 1.20) / 1.20 is 0.10000000000000009, so a 10 % rule
+       drops the fast corner, and 0.90 plus twelve steps of 0.05 is
+       1.5000000000000004.
+     - minor
+     - Supplies are read and compared in whole millivolts.
+     - tests/kit.test: the shipped headers give 1080, 1200 and 1320 mV.
+     - Built.
+   * - F11
+     - The pool failed every run that autostop did not end, and autostop
+       never ends the DC calibration deck.
+     - minor
+     - The autostop rule applies to transient decks only.
+     - The DC runs of the vth_shift row pass the pool's rules.
+     - Built.
+   * - F12
+     - At the source's sizes (m 30, k 20) the pwide driver (18 µm) and the
+       load pMOS (12 µm) exceed the model's 10 µm width at one finger.
+     - minor
+     - A device above 10 µm is drawn as fingers of at most 10 µm each.
+     - tests/deck.test: no device in a generated deck has w/ng above
+       10 µm.
+     - Built.
+   * - F13
+     - Only the split fit had a playback row. Whole-range tables written
+       with their Tox rows exchanged raised that fit's unseen playback
+       from 3.7 % to 5.8 %, and CI still passed.
+     - serious
+     - A second playback row, playback_report_form, for the whole-range
+       fit. The docs state that the whole-range form misses the
+       extraction limits.
+     - playback_report_form row.
+     - Later part (fit, model). Stands on signoff/pending as unbuilt.
+   * - F14
+     - The sizing screen ranked k 20, m 30 first by the whole-range
+       curvature along the diagonal, while under the split fit the order
+       reverses and those sizes miss the Tox limit.
+     - serious
+     - Finite differences narrow the candidates to three. The final sizes
+       come from the full grid and the 40 unseen points under the split
+       fit.
+     - Sizing report with full-method figures for the three candidates.
+     - Later part (sizing study). Stands on signoff/pending as unbuilt.
+   * - F15
+     - A 10 mV coarse scan refined over ±10 mV missed the least-error
+       point on 40 of 283 dies. At (−150, −50 mV) its coarse best lay
+       33 mV away, across a region edge.
+     - serious
+     - The search must return the exhaustive 1 mV answer. A 5 mV coarse
+       scan is used.
+     - Search test on five fixed dies, (−150, −50 mV) among them, and the
+       comparison of both methods on all 283 dies.
+     - Later part (inversion). Stands on signoff/pending as unbuilt.
+   * - F16
+     - The budget priced a ring run at a 25 ps step, while the T/40 rule
+       makes every run about as long as the slowest.
+     - minor
+     - Ring runs are priced at 1.0 s until measured again.
+     - Wall time of a whole CI pass, given in each closing note. The
+       rings bench reports the mean time of a 5-stage run.
+     - Later part (a whole pass needs every stage). Stands on signoff/pending
+       as unbuilt.
+   * - F17
+     - The plan kept the source's sizes as provisional although its own
+       figures showed them missing Tox, and quoted scratch figures taken
+       at a fixed 5 ps step and a wrong k = 1 range.
+     - minor
+     - Provisional sizes k 4, m 10. Scratch figures are labelled as such
+       until the project's runs replace them.
+     - The benches of this part use k 4, m 10, and the datasheet quotes no
+       scratch figure. The final sizes come from the sizing study.
+     - Provisional sizes built. Sizing study and fit are later parts and
+       stand on signoff/pending as unbuilt.
+
+-----------------------------------------------------------------------------
+2 Cases from the second review of the plan
+-----------------------------------------------------------------------------
+
+A second reading of the plan and the specification found the two cases
+below. Nothing was simulated for them, and both held for the plan. Both
+concern parts that are not built yet, so each rule goes into the
+description of its part and each case stands on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 7 31 14 12
+
+   * - id
+     - failing case
+     - severity
+     - fix adopted
+     - covering test or run
+     - status
+   * - S1
+     - No rule links the decoder's 1 mV shifts to the supply tables'
+       50 mV cells. A die decoded at ΔVtn = ΔVtp = +24 mV, Tox 1.00 takes
+       the nearest cell (0, 0) and is given 1.20 V, a cell with no margin.
+       Estimated from the plan's ring figures, that die is about 6 %
+       slow at 1.20 V and needs 1.25 V, so an unsafe supply is shipped.
+     - serious
+     - Each decoded shift is rounded up to the next slower grid value,
+       towards the larger shift, so +24 mV reads the +50 mV cell. No
+       supply is returned for a decode above +200 mV.
+     - Decode test on this die, holding the supply it returns.
+     - Not built yet; on the pending list.
+   * - S2
+     - The supply_cell row compares one supply, rounded to 50 mV, at
+       (+100, −50 mV) and Tox 1.00. Halved shifts and exchanged axes
+       still give 1.25 V there and the row prints 1, although halved
+       shifts would put the (+200, +200 mV) cell near 1.35 V in place of
+       1.50 V. A missing or inverted Tox factor cannot show at Tox 1.00.
+       A factor of 2 therefore passes.
+     - serious
+     - Each table cell stores its median and worst delay. The
+       hand-written check compares both within 2 % at a strongly skewed
+       cell, such as (+200, −200 mV), in a table whose Tox is not 1.00.
+     - supply_cell row in that form.
+     - Not built yet; on the pending list.

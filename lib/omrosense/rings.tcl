@@ -1,0 +1,324 @@
+# ----------------------------------------------------------------------------
+# rings.tcl        Ring monitor decks and the rings bench
+# ----------------------------------------------------------------------------
+
+namespace eval ::omrosense::rings {
+    variable names     {base pwide nwide}
+    variable sizes     {wn 0.30 wp 0.60 l 0.13 m 10 k 4}
+    variable silicon   31
+
+    # Nine stages, not five: a 5-stage pwide or nwide ring runs up to 2.6 %
+    # fast against 31 stages at the skewed corners, because its slow edges
+    # have not settled before the next one arrives.  Nine stay within 0.01 %.
+    variable simulated 9
+
+    # Pilot runs set the time step: a coarse 5-stage run first, then the main
+    # run at the pilot delay / 44, which leaves 10 % for the pilot's own
+    # error before the T/40 rule is broken.  A short ring only ever reads
+    # fast, so the step errs small.  The pilot's stop time assumes a stage
+    # no slower than 2 ns, twice the slowest delay seen on the fit grid.
+    variable pilot_stages     5
+    variable pilot_step_ps    4.0
+    variable pilot_ceiling_ps 2000.0
+    variable steps_per_delay  44
+    variable rule_per_delay   40
+    variable stop_periods     40
+
+    # skewed corners of the full-length check, ΔVtn and ΔVtp in mV
+    variable skews {nfast_pslow -200 200 nslow_pfast 200 -200}
+}
+
+# ----------------------------------------------------------------------------
+# Ring sizes
+# ----------------------------------------------------------------------------
+
+# Driver widths of one ring in um.
+proc ::omrosense::rings::widths {ring {sizes ""}} {
+    variable names
+    if {$sizes eq ""} {
+        set sizes $::omrosense::rings::sizes
+    }
+    set wn [dict get $sizes wn]
+    set wp [dict get $sizes wp]
+    set m  [dict get $sizes m]
+    switch -- $ring {
+        base    { return [list $wn $wp] }
+        pwide   { return [list $wn [expr {$m * $wp}]] }
+        nwide   { return [list [expr {$m * $wn}] $wp] }
+        default { error "unknown ring '$ring': expected one of $names" }
+    }
+}
+
+proc ::omrosense::rings::micron {value} {
+    return [string trimright [string trimright [format %.4f $value] 0] .]
+}
+
+proc ::omrosense::rings::stage {ring {sizes ""}} {
+    if {$sizes eq ""} {
+        set sizes $::omrosense::rings::sizes
+    }
+    lassign [widths $ring $sizes] wn wp
+    set k [dict get $sizes k]
+    if {![string is integer -strict $k] || $k < 1} {
+        error "load multiplier k = $k is not a positive integer"
+    }
+    set values [dict create \
+        NAME stage_$ring \
+        L    [micron [dict get $sizes l]] \
+        K    $k \
+        WN   [micron $wn] \
+        WP   [micron $wp] \
+        NGN  [::omrosense::deck::fingers $wn] \
+        NGP  [::omrosense::deck::fingers $wp] \
+        WLN  [micron [dict get $sizes wn]] \
+        WLP  [micron [dict get $sizes wp]] \
+        NGLN [::omrosense::deck::fingers [dict get $sizes wn]] \
+        NGLP [::omrosense::deck::fingers [dict get $sizes wp]]]
+    return [::omrosense::deck::fill [::omrosense::deck::template stage] $values]
+}
+
+# ----------------------------------------------------------------------------
+# Ring deck
+# ----------------------------------------------------------------------------
+
+# A point is a dict: ring, supply_mv, dvtn_mv, dvtp_mv, tox, stages.  The
+# kind is pilot (period only) or full (period and direct stage delay).
+proc ::omrosense::rings::deck {root point kind step_ps stop_ps {sizes ""}} {
+    dict with point {}
+    if {![string is integer -strict $stages] || $stages < 3 || $stages % 2 == 0} {
+        error "ring of $stages stages: need an odd count of at least 3"
+    }
+    if {![string is integer -strict $supply_mv] || $supply_mv <= 0} {
+        error "supply '$supply_mv' mV is not a positive whole number"
+    }
+    set vdd  [format %.3f [expr {$supply_mv / 1000.0}]]
+    set half [format %.4f [expr {$supply_mv / 2000.0}]]
+
+    set instances {}
+    set start {}
+    for {set i 1} {$i <= $stages} {incr i} {
+        set next [expr {$i % $stages + 1}]
+        lappend instances "x$i n$i n$next vdd 0 stage_$ring"
+        lappend start "v(n$i)=[expr {$i % 2 ? 0 : $vdd}]"
+    }
+
+    set measures [list \
+        ".meas tran rise2 when v(n1)=$half rise=2" \
+        ".meas tran rise3 when v(n1)=$half rise=3" \
+        ".meas tran period param='rise3-rise2'"]
+    switch -- $kind {
+        pilot {}
+        full {
+            lappend measures \
+                ".meas tran tphl trig v(n1) val=$half rise=2 targ v(n2) val=$half fall=2" \
+                ".meas tran tplh trig v(n1) val=$half fall=2 targ v(n2) val=$half rise=2"
+        }
+        default { error "unknown ring deck kind '$kind'" }
+    }
+
+    set values [dict create \
+        RING      $ring \
+        STAGES    $stages \
+        SUPPLY_MV $supply_mv \
+        DVTN      $dvtn_mv \
+        DVTP      $dvtp_mv \
+        TOX       $tox \
+        PROCESS   [::omrosense::deck::process_block $root $dvtn_mv $dvtp_mv $tox] \
+        STAGE     [stage $ring $sizes] \
+        VDD       $vdd \
+        INSTANCES [join $instances \n] \
+        START     [join_ic $start] \
+        STEP      [format %.4e [expr {$step_ps * 1e-12}]] \
+        STOP      [format %.4e [expr {$stop_ps * 1e-12}]] \
+        MEASURES  [join $measures \n]]
+    return [::omrosense::deck::finish $root [::omrosense::deck::fill [::omrosense::deck::template ring] $values]]
+}
+
+proc ::omrosense::rings::join_ic {settings} {
+    set lines {}
+    for {set i 0} {$i < [llength $settings]} {incr i 8} {
+        lappend lines ".ic [join [lrange $settings $i [expr {$i + 7}]] { }]"
+    }
+    return [join $lines \n]
+}
+
+proc ::omrosense::rings::label {point} {
+    dict with point {}
+    return "$ring n=$stages ${supply_mv}mV ($dvtn_mv,$dvtp_mv mV, Tox $tox)"
+}
+
+# ----------------------------------------------------------------------------
+# Time step rule
+# ----------------------------------------------------------------------------
+
+# Main-run step from the pilot's stage delay, rounded down to 0.01 ps.
+proc ::omrosense::rings::main_step_ps {expected_ps} {
+    variable steps_per_delay
+    if {![string is double -strict $expected_ps] || $expected_ps <= 0} {
+        error "expected stage delay '$expected_ps' ps is not positive"
+    }
+    return [expr {floor($expected_ps / $steps_per_delay * 100.0) / 100.0}]
+}
+
+proc ::omrosense::rings::check_step {step_ps delay_ps} {
+    variable rule_per_delay
+    if {$step_ps * $rule_per_delay > $delay_ps} {
+        error "time step $step_ps ps exceeds T/$rule_per_delay of the measured $delay_ps ps"
+    }
+}
+
+# ----------------------------------------------------------------------------
+# Measurement
+# ----------------------------------------------------------------------------
+
+# Runs every point, pilots first, and returns one dict a point: period_ps,
+# frequency_hz, tphl_ps, tplh_ps, direct_ps, step_ps and seconds.
+proc ::omrosense::rings::measure {root points {sizes ""}} {
+    variable pilot_step_ps
+    variable pilot_ceiling_ps
+    variable stop_periods
+
+    variable pilot_stages
+
+    set pilots {}
+    foreach point $points {
+        set pilot [dict replace $point stages $pilot_stages]
+        set stop [expr {$stop_periods * 2 * $pilot_stages * $pilot_ceiling_ps}]
+        lappend pilots [dict create \
+            deck  [deck $root $pilot pilot $pilot_step_ps $stop $sizes] \
+            label "pilot [label $pilot]" \
+            root  $root]
+    }
+    set pilot_results [::omrosense::pool::run $pilots]
+
+    set mains {}
+    set steps {}
+    foreach point $points pilot $pilot_results {
+        set stages [dict get $point stages]
+        set expected [expr {[dict get $pilot period] * 1e12 / (2.0 * $pilot_stages)}]
+        set step [main_step_ps $expected]
+        set stop [expr {$stop_periods * 2 * $stages * $expected}]
+        lappend steps $step
+        lappend mains [dict create \
+            deck  [deck $root $point full $step $stop $sizes] \
+            label [label $point] \
+            root  $root]
+    }
+    set main_results [::omrosense::pool::run $mains]
+
+    set out {}
+    foreach point $points result $main_results step $steps {
+        set period [expr {[dict get $result period] * 1e12}]
+        set tphl   [expr {[dict get $result tphl] * 1e12}]
+        set tplh   [expr {[dict get $result tplh] * 1e12}]
+        set direct [expr {($tphl + $tplh) / 2.0}]
+        check_step $step $direct
+        lappend out [dict merge $point [dict create \
+            period_ps    $period \
+            frequency_hz [expr {1e12 / $period}] \
+            tphl_ps      $tphl \
+            tplh_ps      $tplh \
+            direct_ps    $direct \
+            step_ps      $step \
+            seconds      [dict get $result seconds]]]
+    }
+    return $out
+}
+
+# ----------------------------------------------------------------------------
+# Rings bench
+# ----------------------------------------------------------------------------
+
+# Worst relative error in percent over matching pairs.
+proc ::omrosense::rings::worst_error_pct {pairs} {
+    if {[llength $pairs] == 0} {
+        error "no pairs to compare"
+    }
+    set worst -1.0
+    foreach {value reference} $pairs {
+        if {![string is double -strict $value] || ![string is double -strict $reference] || $reference == 0} {
+            error "cannot compare '$value' with '$reference'"
+        }
+        set error [expr {abs($value - $reference) / abs($reference) * 100.0}]
+        if {$error > $worst} {
+            set worst $error
+        }
+    }
+    return $worst
+}
+
+# Nominal rings at the three supplies, and each ring at the silicon length
+# against the simulated length at 1.20 V, at nominal and at the two skewed
+# corners where slow edges make a short ring read fast.  The frequencies go
+# out through a measurement file and come back through the decoder's own
+# reader and T = 1/(2nF).
+proc ::omrosense::rings::bench {root folder} {
+    variable names
+    variable simulated
+    variable silicon
+    variable skews
+
+    set supplies [::omrosense::kit::supplies $root]
+    set nominal  [lindex $supplies 1]
+
+    set points {}
+    foreach supply $supplies {
+        foreach ring $names {
+            lappend points [dict create die nominal ring $ring supply_mv $supply \
+                dvtn_mv 0 dvtp_mv 0 tox 1.00 stages $simulated]
+        }
+    }
+    foreach {corner dvtn dvtp} $skews {
+        foreach ring $names {
+            lappend points [dict create die $corner ring $ring supply_mv $nominal \
+                dvtn_mv $dvtn dvtp_mv $dvtp tox 1.00 stages $simulated]
+        }
+    }
+    foreach {corner dvtn dvtp} [list nominal 0 0 {*}$skews] {
+        foreach ring $names {
+            lappend points [dict create die silicon_$corner ring $ring supply_mv $nominal \
+                dvtn_mv $dvtn dvtp_mv $dvtp tox 1.00 stages $silicon]
+        }
+    }
+    set measured [measure $root $points]
+
+    file mkdir $folder
+    set path [file join $folder rings_nominal.csv]
+    set rows {}
+    foreach result $measured {
+        lappend rows [dict create die [dict get $result die] supply_mv [dict get $result supply_mv] \
+            ring [dict get $result ring] stages [dict get $result stages] \
+            frequency_hz [dict get $result frequency_hz]]
+    }
+    ::omrosense::measure::write $path $rows
+    set delays [::omrosense::measure::stage_delays $path $supplies]
+
+    set figures {}
+    set formula_pairs {}
+    set run_seconds {}
+    foreach result $measured {
+        dict with result {}
+        set formula [dict get $delays $die $supply_mv $ring]
+        lappend formula_pairs $formula $direct_ps
+        if {$die eq "nominal"} {
+            set index [lsearch $names $ring]
+            lappend figures [format "t%d_%dmv_ps" $index $supply_mv] [format %.3f $formula]
+            lappend run_seconds $seconds
+        }
+    }
+
+    set length_pairs {}
+    foreach {corner dvtn dvtp} [list nominal 0 0 {*}$skews] {
+        foreach ring $names {
+            lappend length_pairs [dict get $delays silicon_$corner $nominal $ring] \
+                [dict get $delays $corner $nominal $ring]
+        }
+    }
+
+    lappend figures formula_error_pct     [format %.4f [worst_error_pct $formula_pairs]]
+    lappend figures full_length_error_pct [format %.4f [worst_error_pct $length_pairs]]
+    lappend figures simulated_stages      $simulated
+    lappend figures silicon_stages        $silicon
+    lappend figures ring_run_mean_seconds [format %.3f [expr {[::tcl::mathop::+ {*}$run_seconds] / [llength $run_seconds]}]]
+    return [dict create figures $figures measured $measured file $path]
+}

@@ -1,0 +1,370 @@
+# ----------------------------------------------------------------------------
+# measure.test        Measurement files and stage-delay conversion
+# ----------------------------------------------------------------------------
+
+package require tcltest; namespace import ::tcltest::*
+lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
+package require omrosense
+
+set supplies {1080 1200 1320}
+
+# Scratch folder outside the work tree
+close [file tempfile stub measure]
+file delete $stub
+set scratch [makeDirectory [file tail $stub] [file dirname $stub]]
+
+proc case {name text} {
+    set path [file join $::scratch $name.csv]
+    set channel [open $path w]
+    fconfigure $channel -encoding utf-8 -translation lf
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+# Message of a refused file, with its path shown as FILE
+proc refusal {name text {supplies {1080 1200 1320}}} {
+    set path [case $name $text]
+    if {![catch {::omrosense::measure::read $path $supplies} message]} {
+        return "accepted"
+    }
+    return [string map [list $path FILE] $message]
+}
+
+# One sorted line a row: die supply ring stages frequency line
+proc flatten {measured} {
+    set rows {}
+    dict for {die bySupply} $measured {
+        dict for {supply byRing} $bySupply {
+            dict for {ring row} $byRing {
+                lappend rows [list $die $supply $ring {*}[dict values $row]]
+            }
+        }
+    }
+    return [lsort $rows]
+}
+
+proc lines {args} {
+    return [join $args \n]\n
+}
+
+proc full_die {die supply stages frequencies} {
+    set text ""
+    foreach ring {base pwide nwide} frequency $frequencies {
+        append text "$die,$supply,$ring,$stages,$frequency\n"
+    }
+    return $text
+}
+
+set header "die,supply_mv,ring,stages,frequency_hz\n"
+
+# ----------------------------------------------------------------------------
+# Stage delay
+# ----------------------------------------------------------------------------
+
+# 1 / (2 x 5 x 1e9 Hz) = 1e-10 s = 100 ps exactly
+test measure-1.1 {stage delay at 5 stages and 1 GHz} -body {
+    ::omrosense::measure::stage_delay_ps 5 1e9
+} -result 100.0
+
+# 2 x 31 x 161.29e6 Hz = 9.99998e9 Hz, so T = 1e12 / 9.99998e9 = 100.0002 ps
+test measure-1.2 {stage delay at 31 stages and 161.29 MHz} -body {
+    expr {abs([::omrosense::measure::stage_delay_ps 31 161.29e6] - 100.0002) < 0.0001}
+} -result 1
+
+test measure-1.3 {one stage and a small frequency are accepted} -body {
+    ::omrosense::measure::stage_delay_ps 1 0.5
+} -result 1000000000000.0
+
+test measure-1.4 {zero stages refused} -body {
+    ::omrosense::measure::stage_delay_ps 0 1e9
+} -returnCodes error -result {stage count '0' is not a positive integer}
+
+test measure-1.5 {negative stages refused} -body {
+    ::omrosense::measure::stage_delay_ps -5 1e9
+} -returnCodes error -result {stage count '-5' is not a positive integer}
+
+test measure-1.6 {fractional stages refused} -body {
+    ::omrosense::measure::stage_delay_ps 5.5 1e9
+} -returnCodes error -result {stage count '5.5' is not a positive integer}
+
+test measure-1.7 {garbled stages refused} -body {
+    ::omrosense::measure::stage_delay_ps five 1e9
+} -returnCodes error -result {stage count 'five' is not a positive integer}
+
+test measure-1.8 {zero frequency refused} -body {
+    ::omrosense::measure::stage_delay_ps 5 0
+} -returnCodes error -result {frequency '0' Hz is not a positive number}
+
+test measure-1.9 {negative frequency refused} -body {
+    ::omrosense::measure::stage_delay_ps 5 -1e9
+} -returnCodes error -result {frequency '-1e9' Hz is not a positive number}
+
+test measure-1.10 {garbled frequency refused} -body {
+    ::omrosense::measure::stage_delay_ps 5 1GHz
+} -returnCodes error -result {frequency '1GHz' Hz is not a positive number}
+
+test measure-1.11 {empty, infinite and hexadecimal frequencies refused} -body {
+    lmap frequency {{} Inf NaN 1e400 0x10} {
+        catch {::omrosense::measure::stage_delay_ps 5 $frequency}
+    }
+} -result {1 1 1 1 1}
+
+test measure-1.12 {leading zeros read as decimal} -body {
+    ::omrosense::measure::stage_delay_ps 010 0100e6
+} -result 500.0
+
+# ----------------------------------------------------------------------------
+# Reading good files
+# ----------------------------------------------------------------------------
+
+test measure-2.1 {shuffled rows and columns} -body {
+    set path [case shuffled [lines \
+        frequency_hz,ring,die,stages,supply_mv \
+        1.25e8,nwide,w2,31,1320 \
+        2.5e8,pwide,w1,31,1200 \
+        {} \
+        3e8,base,w1,31,1200 \
+        1.1e8,base,w2,31,1320 \
+        {"4e8",nwide,w1,31,1200} \
+        1.2e8,pwide,w2,31,1320]]
+    flatten [::omrosense::measure::read $path $supplies]
+} -result [lsort {
+    {w1 1200 base 31 300000000.0 5}
+    {w1 1200 pwide 31 250000000.0 3}
+    {w1 1200 nwide 31 400000000.0 7}
+    {w2 1320 base 31 110000000.0 6}
+    {w2 1320 pwide 31 120000000.0 8}
+    {w2 1320 nwide 31 125000000.0 2}
+}]
+
+test measure-2.2 {carriage returns, spaces and a byte-order mark} -body {
+    set path [case windows "\uFEFFdie, supply_mv ,ring,stages,frequency_hz\r\nd1,1080, base,5,1e9\r\nd1,1080,pwide,5,2e9\r\nd1,1080,nwide ,5,3e9\r\n"]
+    flatten [::omrosense::measure::read $path $supplies]
+} -result [lsort {
+    {d1 1080 base 5 1000000000.0 2}
+    {d1 1080 pwide 5 2000000000.0 3}
+    {d1 1080 nwide 5 3000000000.0 4}
+}]
+
+test measure-2.3 {stage delays of a file use each row's own stages} -body {
+    set path [case delays [lines \
+        die,supply_mv,ring,stages,frequency_hz \
+        d1,1200,base,5,1e9 \
+        d1,1200,pwide,31,161.29e6 \
+        d1,1200,nwide,7,5e8]]
+    set delays [::omrosense::measure::stage_delays $path $supplies]
+    list [dict get $delays d1 1200 base] \
+        [format %.4f [dict get $delays d1 1200 pwide]] \
+        [format %.4f [dict get $delays d1 1200 nwide]]
+} -result {100.0 100.0002 142.8571}
+
+test measure-2.4 {a die may list one supply only} -body {
+    set path [case one_supply $header[full_die d1 1200 31 {1e8 2e8 3e8}][full_die d2 1080 31 {1e8 2e8 3e8}][full_die d2 1320 31 {1e8 2e8 3e8}]]
+    set measured [::omrosense::measure::read $path $supplies]
+    list [dict keys [dict get $measured d1]] [dict keys [dict get $measured d2]]
+} -result {1200 {1080 1320}}
+
+# ----------------------------------------------------------------------------
+# Writing
+# ----------------------------------------------------------------------------
+
+test measure-3.1 {write then read} -body {
+    set rows {}
+    set index 0
+    foreach supply $supplies {
+        foreach ring {base pwide nwide} {
+            incr index
+            set frequency [expr {123456789 + 1000 * $index}].5
+            lappend rows [dict create die "lot 7, die 3" supply_mv $supply \
+                ring $ring stages 31 frequency_hz $frequency]
+        }
+    }
+    set path [file join $scratch round.csv]
+    ::omrosense::measure::write $path $rows
+    set measured [::omrosense::measure::read $path $supplies]
+    set mismatches {}
+    foreach row $rows {
+        set back [dict get $measured [dict get $row die] [dict get $row supply_mv] [dict get $row ring]]
+        if {[dict get $back stages] != 31
+                || [dict get $back frequency_hz] != [dict get $row frequency_hz]} {
+            lappend mismatches $row $back
+        }
+    }
+    list [file exists $path.tmp] [llength [flatten $measured]] $mismatches
+} -result {0 9 {}}
+
+test measure-3.2 {written text} -body {
+    set path [file join $scratch text.csv]
+    ::omrosense::measure::write $path [list \
+        {die d1 supply_mv 1200 ring base stages 31 frequency_hz 161290000.0} \
+        {die d1 supply_mv 1200 ring pwide stages 31 frequency_hz 1.234567890123e8}]
+    set channel [open $path r]
+    set text [::read $channel]
+    close $channel
+    set text
+} -result "die,supply_mv,ring,stages,frequency_hz\nd1,1200,base,31,161290000\nd1,1200,pwide,31,123456789\n"
+
+test measure-3.3 {a row lacking a key is refused and no file is left} -body {
+    set path [file join $scratch lacking.csv]
+    set code [catch {::omrosense::measure::write $path {{die d1 supply_mv 1200 ring base stages 31}}} message]
+    list $code $message [file exists $path] [file exists $path.tmp]
+} -result {1 {row 1 has no frequency_hz} 0 0}
+
+test measure-3.4 {a bad frequency is refused on writing} -body {
+    ::omrosense::measure::write [file join $scratch bad.csv] \
+        {{die d1 supply_mv 1200 ring base stages 31 frequency_hz 0}}
+} -returnCodes error -result {row 1: frequency '0' Hz is not a positive number}
+
+test measure-3.5 {an unknown ring is refused on writing} -body {
+    ::omrosense::measure::write [file join $scratch bad.csv] \
+        {{die d1 supply_mv 1200 ring wide stages 31 frequency_hz 1e9}}
+} -returnCodes error -result {row 1: unknown ring 'wide'}
+
+# ----------------------------------------------------------------------------
+# Refusals
+# ----------------------------------------------------------------------------
+
+test measure-4.1 {missing file} -body {
+    set path [file join $scratch absent.csv]
+    string map [list $path FILE] [catch {::omrosense::measure::read $path $supplies} message]$message
+} -result {1FILE: file not found}
+
+test measure-4.2 {empty file} -body {
+    refusal empty ""
+} -result {FILE line 1: file is empty}
+
+test measure-4.3 {blank lines only} -body {
+    refusal blank "\n  \n\n"
+} -result {FILE line 1: file is empty}
+
+test measure-4.4 {header without rows} -body {
+    refusal header_only $header
+} -result {FILE line 2: no measurement rows after the header}
+
+test measure-4.5 {missing column} -body {
+    refusal no_stages "die,supply_mv,ring,frequency_hz\nd1,1200,base,1e9\n"
+} -result {FILE line 1: missing column stages}
+
+test measure-4.6 {two missing columns} -body {
+    refusal no_two "die,ring,stages\nd1,base,31\n"
+} -result {FILE line 1: missing columns supply_mv, frequency_hz}
+
+test measure-4.7 {extra column} -body {
+    refusal extra "die,supply_mv,ring,stages,frequency_hz,temperature\nd1,1200,base,31,1e9,25\n"
+} -result {FILE line 1: unknown column 'temperature', the columns are die, supply_mv, ring, stages, frequency_hz}
+
+test measure-4.8 {repeated column} -body {
+    refusal repeated "die,supply_mv,ring,ring,stages,frequency_hz\n"
+} -result {FILE line 1: column ring appears more than once}
+
+test measure-4.9 {header after blank lines keeps its line number} -body {
+    refusal late_header "\n\ndie,supply_mv,ring,frequency_hz\n"
+} -result {FILE line 3: missing column stages}
+
+test measure-4.10 {unknown ring} -body {
+    refusal ring $header[full_die d1 1200 31 {1e8 2e8 3e8}]d2,1200,wide,31,1e8\n
+} -result {FILE line 5: unknown ring 'wide', the rings are base, pwide, nwide}
+
+test measure-4.11 {ring names are case sensitive} -body {
+    refusal ring_case ${header}d1,1200,Base,31,1e8\n
+} -result {FILE line 2: unknown ring 'Base', the rings are base, pwide, nwide}
+
+test measure-4.12 {zero frequency} -body {
+    refusal zero $header[full_die d1 1200 31 {1e8 0 3e8}]
+} -result {FILE line 3: frequency '0' Hz is not a positive number}
+
+test measure-4.13 {negative frequency} -body {
+    refusal negative $header[full_die d1 1200 31 {1e8 2e8 -3e8}]
+} -result {FILE line 4: frequency '-3e8' Hz is not a positive number}
+
+test measure-4.14 {garbled frequency} -body {
+    refusal garbled $header[full_die d1 1200 31 {1e8 2e8x 3e8}]
+} -result {FILE line 3: frequency '2e8x' Hz is not a positive number}
+
+test measure-4.15 {empty frequency} -body {
+    refusal empty_frequency $header[full_die d1 1200 31 {{} 2e8 3e8}]
+} -result {FILE line 2: frequency '' Hz is not a positive number}
+
+test measure-4.16 {supply not among the three} -body {
+    refusal supply $header[full_die d1 1200 31 {1e8 2e8 3e8}][full_die d1 1250 31 {1e8 2e8 3e8}]
+} -result {FILE line 5: supply 1250 mV is not one of 1080, 1200, 1320 mV}
+
+test measure-4.17 {supply in volts} -body {
+    refusal volts $header[full_die d1 1.2 31 {1e8 2e8 3e8}]
+} -result {FILE line 2: supply '1.2' mV is not a whole number of millivolts}
+
+test measure-4.18 {supply with a fraction of a millivolt} -body {
+    refusal fraction $header[full_die d1 1200.0 31 {1e8 2e8 3e8}]
+} -result {FILE line 2: supply '1200.0' mV is not a whole number of millivolts}
+
+test measure-4.19 {supply just past the list} -body {
+    refusal above $header[full_die d1 1321 31 {1e8 2e8 3e8}]
+} -result {FILE line 2: supply 1321 mV is not one of 1080, 1200, 1320 mV}
+
+test measure-4.20 {zero stages} -body {
+    refusal zero_stages ${header}d1,1200,base,31,1e8\nd1,1200,pwide,0,1e8\n
+} -result {FILE line 3: stage count '0' is not a positive integer}
+
+test measure-4.21 {negative stages} -body {
+    refusal negative_stages ${header}d1,1200,base,-31,1e8\n
+} -result {FILE line 2: stage count '-31' is not a positive integer}
+
+test measure-4.22 {fractional stages} -body {
+    refusal fractional_stages ${header}d1,1200,base,31.0,1e8\n
+} -result {FILE line 2: stage count '31.0' is not a positive integer}
+
+test measure-4.23 {duplicate row} -body {
+    refusal duplicate $header[full_die d1 1200 31 {1e8 2e8 3e8}]\nd1,1200,pwide,31,2.1e8\n
+} -result {FILE line 6: die d1 at 1200 mV repeats ring pwide of line 3}
+
+test measure-4.24 {too few fields} -body {
+    refusal short ${header}d1,1200,base,31\n
+} -result {FILE line 2: 4 fields where the header has 5}
+
+test measure-4.25 {too many fields} -body {
+    refusal long $header[full_die d1 1200 31 {1e8 2e8 3e8}]d2,1200,base,31,1e8,9\n
+} -result {FILE line 5: 6 fields where the header has 5}
+
+test measure-4.26 {die lacking a ring names its first row at that supply} -body {
+    refusal lacking [lines \
+        die,supply_mv,ring,stages,frequency_hz \
+        d1,1080,base,31,1e8 \
+        d1,1080,pwide,31,2e8 \
+        d1,1080,nwide,31,3e8 \
+        d2,1200,nwide,31,3e8 \
+        d1,1200,base,31,1e8 \
+        d2,1200,base,31,1e8 \
+        d1,1200,nwide,31,3e8 \
+        d2,1200,pwide,31,2e8]
+} -result {FILE line 6: die d1 at 1200 mV has no pwide ring}
+
+test measure-4.27 {die lacking two rings} -body {
+    refusal lonely $header[full_die d1 1200 31 {1e8 2e8 3e8}]\nd1,1320,pwide,31,2e8\n
+} -result {FILE line 6: die d1 at 1320 mV has no base ring}
+
+test measure-4.28 {empty die name} -body {
+    refusal no_die ${header},1200,base,31,1e8\n
+} -result {FILE line 2: die name is empty}
+
+test measure-4.29 {supplies argument must hold three values} -body {
+    ::omrosense::measure::read [file join $scratch text.csv] {1080 1200}
+} -returnCodes error -result {supplies '1080 1200' are not three distinct whole millivolt values}
+
+test measure-4.30 {supplies argument must be whole millivolts} -body {
+    ::omrosense::measure::read [file join $scratch text.csv] {1.08 1.20 1.32}
+} -returnCodes error -result {supplies '1.08 1.20 1.32' are not three distinct whole millivolt values}
+
+test measure-4.31 {refusal carries the file and line in its error code} -body {
+    set path [case coded ${header}d1,1200,base,31,0\n]
+    catch {::omrosense::measure::read $path $supplies} message options
+    string map [list $path FILE] [dict get $options -errorcode]
+} -result {OMROSENSE MEASURE FILE 2}
+
+test measure-4.32 {stage delays pass a refusal through} -body {
+    set path [case through ${header}d1,1200,base,31,1e8\n]
+    string map [list $path FILE] [catch {::omrosense::measure::stage_delays $path $supplies} message]$message
+} -result {1FILE line 2: die d1 at 1200 mV has no pwide ring}
+
+removeDirectory [file tail $stub] [file dirname $stub]
+cleanupTests

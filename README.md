@@ -1,0 +1,55 @@
+# omrosense
+
+omrosense infers how an IHP SG13G2 wafer came out from the frequencies of three
+ring oscillators, and will pick the least safe supply for a logic path. The
+process point is three numbers: the nMOS threshold shift, the pMOS threshold
+shift and the gate-oxide thickness ratio. Every figure comes from ngspice runs of
+the kit's PSP low-voltage MOS models, driven from Tcl 8.6 with tcllib.
+
+This release holds the kit readers, the ring and calibration benches, the job
+pool and the measurement reader. The fit, the decoder and the supply tables are
+not built yet, and signoff/pending lists each of them.
+
+## Set-up
+
+The kit must lie in `$PDK_ROOT/ihp-sg13g2`, and ngspice 45, tclsh 8.6 and
+tcllib must be on the path.
+
+    export PDK_ROOT=/opt/pdk
+
+The main job runs the three rings at nominal process at the three supplies and
+prints their stage delays and checks. Until `decode` exists it is this command.
+
+    bin/omrosense rings
+
+The tests run with
+
+    tclsh tests/all.tcl
+
+and close with a line "N passed, N failed".
+
+## Commands
+
+The commands below print figures as "name = value" lines.
+
+| command | prints |
+|---|---|
+| `bin/omrosense kit` | the three supplies from the Liberty headers, the flat-band magnitudes and the mos_tt knobs |
+| `bin/omrosense calibrate` | `vth_shift_error_mv` and `tox_cap_exponent` (one line a device type) |
+| `bin/omrosense rings` | T0, T1 and T2 at the three supplies, `formula_error_pct` and `full_length_error_pct` |
+
+Runs are cached under `build/runs/`, keyed by the SHA-256 of each deck.
+
+## Sign-off
+
+The project needs the sign-off command `signoff`, installed on the machine.
+
+    signoff run signoff/omrosense.toml
+
+Only its last line reading `SIGNOFF PASS` is signed off. `signoff/pending` lists
+every figure not yet met and every part not yet built, each with its reason.
+`.ci/run` installs what it uses, runs the tests and the sign-off, and prints
+the pending list.
+
+The datasheet is doc/datasheet.rst and the design review is
+doc/design_review.rst.
