@@ -21,21 +21,20 @@ proc ::tcltest::cleanupTests {args} {
     uplevel 1 [list ::tcltest::cleanupTestsBase {*}$args]
 }
 
-runAllTests
+set broken [runAllTests]
 
 set passed  [dict get $totals Passed]
 set failed  [dict get $totals Failed]
 set skipped [dict get $totals Skipped]
-set failed_files [llength $::tcltest::failFiles]
 
 # A skipped test never counts as a pass.
 if {$skipped > 0} {
     puts "$skipped skipped, counted as failed"
 }
 set failed [expr {$failed + $skipped}]
-if {$failed == 0 && $failed_files > 0} {
-    set failed $failed_files
-    puts "$failed_files test files stopped with an error, counted as failed"
+if {$failed == 0 && $broken} {
+    set failed 1
+    puts "a test file stopped with an error or wrote to stderr, counted as one failure"
 }
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

@@ -2,11 +2,7 @@
 # calibrate.test  Threshold and oxide knob calibration
 # ----------------------------------------------------------------------------
 
-package require tcltest; namespace import ::tcltest::*
-lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
-package require omrosense
-
-testConstraint ngspice [expr {[auto_execok ngspice] ne ""}]
+source [file join [file dirname [file normalize [info script]]] support.tcl]
 
 # Oxide capacitance of a 10/10 um gate, eps_ox / tox x W x L, with the
 # kit's toxo of each type and a relative permittivity of 3.9

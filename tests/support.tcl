@@ -22,9 +22,15 @@ set ::scratch_root [file join $::project build tests scratch-[pid]]
 file mkdir $::scratch_root
 rename ::tcltest::cleanupTests ::tcltest::cleanupTestsAfterScratch
 proc ::tcltest::cleanupTests {args} {
+    close $::pool_progress
     file delete -force -- $::scratch_root
     uplevel 1 [list ::tcltest::cleanupTestsAfterScratch {*}$args]
 }
+
+# Progress lines go to a file, because tcltest takes a test file's
+# stderr for an error.
+set ::pool_progress [open [file join $::scratch_root progress.txt] w]
+::omrosense::pool::configure -progress $::pool_progress
 
 proc scratch_dir {name} {
     set path [file join $::scratch_root $name-[clock microseconds]]

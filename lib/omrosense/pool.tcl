@@ -13,6 +13,9 @@ namespace eval ::omrosense::pool {
     variable counts   {}
     variable failures {}
     variable finished 0
+    variable ledger   {}
+    variable channel  stderr
+    variable opened   ""
     variable patterns {
         {\merror\M}
         {timestep too small}
@@ -28,6 +31,7 @@ namespace eval ::omrosense::pool {
 proc ::omrosense::pool::configure {args} {
     variable limit
     variable dir
+    variable channel
     foreach {option value} $args {
         switch -- $option {
             -jobs {
@@ -38,6 +42,9 @@ proc ::omrosense::pool::configure {args} {
             }
             -dir {
                 set dir $value
+            }
+            -progress {
+                set channel $value
             }
             default {
                 error "pool: unknown option $option"
@@ -61,7 +68,8 @@ proc ::omrosense::pool::progress {word job {extra ""}} {
     }
     append line [format ", %d done, %d cached, %d failed, %d remaining" \
         [dict get $counts done] [dict get $counts cached] [dict get $counts failed] $left]
-    puts stderr $line
+    puts $::omrosense::pool::channel $line
+    flush $::omrosense::pool::channel
 }
 
 # ----------------------------------------------------------------------------
@@ -266,6 +274,8 @@ proc ::omrosense::pool::run {jobs} {
     variable failures
     variable finished
     variable running
+    variable ledger
+    variable opened
     if {$running} {
         error "pool: run is not reentrant"
     }
@@ -293,6 +303,12 @@ proc ::omrosense::pool::run {jobs} {
         }
         dict set job hash [key $deck]
         lappend results $job
+    }
+    if {$opened eq ""} {
+        set opened [clock seconds]
+    }
+    foreach job $results {
+        lappend ledger [dict get $job hash]
     }
 
     set first [dict create]
@@ -335,4 +351,24 @@ proc ::omrosense::pool::run {jobs} {
         lappend out $values
     }
     return $out
+}
+
+# ----------------------------------------------------------------------------
+# Run name
+# ----------------------------------------------------------------------------
+
+# A run is named by the UTC time of its first pool call and its input
+# digest, the first eight hex digits of the hash over its deck hashes.
+proc ::omrosense::pool::digest {hashes} {
+    if {[llength $hashes] == 0} {
+        error "pool: no runs to name"
+    }
+    return [string range [key [join $hashes \n]] 0 7]
+}
+
+proc ::omrosense::pool::run_name {} {
+    variable ledger
+    variable opened
+    set time [clock format $opened -format %Y%m%dT%H%M%SZ -timezone :UTC]
+    return $time-[digest $ledger]
 }
