@@ -135,7 +135,7 @@ pwide  0.30 µm       6.00 µm       4 × 0.30, 0.60    T1
 nwide  3.00 µm       0.60 µm       4 × 0.30, 0.60    T2
 =====  ============  ============  ================  =====
 
-The source used m = 30 and k = 20 at 45 nm. The sizing study confirms or
+The source used m = 30 and k = 20 at its own process. The sizing study confirms or
 replaces the provisional sizes, and its figures will justify the final
 choice. A device wider than 10 µm, the upper end of the model's valid width,
 is drawn as fingers of at most 10 µm each. No device at the provisional
@@ -143,14 +143,33 @@ sizes needs fingers.
 
 The per-stage delay is T = 1 / (2 n F), where F is the ring frequency. One
 period holds a rising and a falling transition of every stage, so T is the
-mean of the rise and fall stage delays. Every bench simulates a 5-stage
-ring, because the stage delay does not depend on n in simulation while the
-run time grows roughly as n². The silicon ring has n = 31 stages, a
-provisional count set by device mismatch alone. The model and every
-measurement file carry the silicon n, and a frequency is converted with the
-n of the file it comes from. The rings bench runs each ring once at n = 31,
-nominal process and 1200 mV, and holds its T to the 5-stage T within the
-limit given below.
+mean of the rise and fall stage delays. Every bench simulates a 9-stage
+ring, because the run time grows roughly as n² while beyond nine stages the
+stage delay no longer depends on n. Five stages are not enough at these
+sizes. The slow edge of a pwide or nwide stage has not settled when the next
+edge arrives, so a 5-stage ring reads fast against 31 stages, by 0.50 % for
+nwide at nominal and by 2.6 % at ΔVtn = −200 mV, ΔVtp = +200 mV. Seven
+stages still read 0.14 % fast there, and nine stay within 0.01 % at every
+point of the probe given below.
+
+The silicon ring has n = 31 stages, a provisional count set by device
+mismatch alone. The model and every measurement file carry the silicon n,
+and a frequency is converted with the n of the file it comes from. The
+rings bench runs each ring at n = 31 and 1200 mV at nominal process and at
+the two skewed corners (ΔVtn, ΔVtp) = (−200, +200) and (+200, −200) mV, and
+holds its T to the 9-stage T at the same point within the limit given below.
+
+The probe ran the three rings at the skewed corners, Tox 0.95, 1080 and
+1320 mV, with 5, 7, 9 and 31 stages through the project's own pool. The
+table below gives the worst difference against 31 stages over those points.
+
+===========  ==============================
+stages       worst T against 31 stages (%)
+===========  ==============================
+5            2.56 (nwide, 1320 mV)
+7            0.14 (nwide, 1320 mV)
+9            0.008 (nwide, 1320 mV)
+===========  ==============================
 
 A ring deck starts from alternating node voltages with one defect, set with
 ``.ic`` and without ``uic``, so the ring oscillates within its first period.
@@ -164,34 +183,37 @@ That T must equal the direct stage delay within the limit given below. A
 ring locked in a harmonic mode would triple F but not the direct delay, so
 it fails this check.
 
-The time step follows the expected stage delay. A pilot run at a fixed 4 ps
-step measures the period, and the main run uses the pilot's stage delay
-divided by 44. After the main run the step must not exceed the measured
+The time step follows the expected stage delay. A 5-stage pilot run at a
+fixed 4 ps step measures the period, and the main run uses the pilot's stage
+delay divided by 44. A short ring only reads fast, so the step errs small. After the main run the step must not exceed the measured
 direct delay divided by 40, or the bench fails. The transient uses
 ``.options autostop`` with a stop time of 40 expected periods, so a run is
 bounded by a count of periods, never by seconds. A measure still missing at
 the stop time fails the run.
 
-The figures below are filled from the rings bench at nominal process
-(ΔVtn = ΔVtp = 0, Tox 1.00). **No run has filled them yet.**
+The stage delays below come from the rings bench at nominal process
+(ΔVtn = ΔVtp = 0, Tox 1.00), run 20261220T005728Z-5908cefb of
+``bin/omrosense rings``.
 
 ==================================  ===========  ===========  ===========
 figure                              1080 mV      1200 mV      1320 mV
 ==================================  ===========  ===========  ===========
-T0, base (ps)                       pending run  pending run  pending run
-T1, pwide (ps)                      pending run  pending run  pending run
-T2, nwide (ps)                      pending run  pending run  pending run
+T0, base (ps)                       123.761      98.236       81.980
+T1, pwide (ps)                      144.327      112.370      92.432
+T2, nwide (ps)                      102.289      80.151       65.685
 ==================================  ===========  ===========  ===========
 
-The checks of the bench are given below with their limits.
+The checks of the same run are given below with their limits. The 5-stage
+cost comes from run 20261220T005826Z-50f5332a, the nine nominal rings at
+5 stages through the same pool.
 
 ==================================================  =======  ===========
 figure                                              limit    value
 ==================================================  =======  ===========
-T from F against direct stage delay, worst (%)      0.1      pending run
-T at n = 31 against T at n = 5, worst (%)           0.1      pending run
-ngspice time of one 5-stage run, mean (s)           none     pending run
-run that made these figures                                  pending run
+T from F against direct stage delay, worst (%)      0.1      0.0147
+T at n = 31 against T at n = 9, worst (%)           0.1      0.0036
+ngspice time of one 9-stage run, mean (s)           none     0.863
+ngspice time of one 5-stage run, mean (s)           none     0.365
 ==================================================  =======  ===========
 
 -----------------------------------------------------------------------------
@@ -226,18 +248,26 @@ vth_shift  calibration.vth_shift_error_mv   at most 2 mV, worst of both
 tox_knob   calibration.tox_cap_exponent     0.5 to 1.0 for both types
 =========  ===============================  ==============================
 
-The measured figures are filled from the calibration runs.
-**No run has filled them yet.**
+The measured figures below come from run 20261220T005727Z-fdae10ee of
+``bin/omrosense calibrate``. The sign-off judges the worst shift error,
+0.908 mV, and both exponents.
 
 ==========================================  ===========  ===========
 figure                                      nMOS         pMOS
 ==========================================  ===========  ===========
-threshold at ΔV = 0 (mV)                    pending run  pending run
-shift error at ΔV = −200 mV (mV)            pending run  pending run
-shift error at ΔV = +200 mV (mV)            pending run  pending run
-gate capacitance exponent                   pending run  pending run
-run that made these figures                 pending run  pending run
+threshold at ΔV = 0 (mV)                    453.2        450.7
+shift error at ΔV = −200 mV (mV)            0.000        0.868
+shift error at ΔV = +200 mV (mV)            0.000        0.908
+gate capacitance at Tox 1.00 (pF)           1.2601       1.2229
+gate capacitance at Tox 1.05 (pF)           1.2079       1.1829
+gate capacitance exponent                   0.8683       0.6814
 ==========================================  ===========  ===========
+
+The capacitance is checked against the oxide capacitance of the same gate,
+εox / tox × W × L with the kit's toxo (2.2404 nm nMOS, 1.9704 nm pMOS) and a
+relative permittivity of 3.9, which gives 1.541 pF and 1.753 pF. The measured
+values lie at 0.82 and 0.70 of it, below Cox as the series inversion
+capacitance requires, and a factor of 2 either way fails the test.
 
 -----------------------------------------------------------------------------
 6 Job pool

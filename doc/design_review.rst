@@ -10,7 +10,8 @@ The plan of omrosense was checked against the statement of work before any
 design work. Concrete cases were worked through it, and only faults that
 could be shown with a failing case were kept. F1 to F12 came from that
 check, and F13 to F17 from the same check of the change to a split fit (the
-architecture, section 6). Every fix below is in the architecture.
+architecture, section 6). Every fix of F1 to F17 is in the architecture. F18
+was found by this project's own runs, and its fix is in the project.
 
 Every covering test or run belongs to this project. A status of "Built"
 means that it belongs to the part that adds the kit readers, the deck
@@ -36,11 +37,11 @@ The findings are listed below.
        or more, and with run time growing as n² the 2,187 runs of the fit
        grid would take about 100 hours.
      - serious
-     - Every bench simulates a 5-stage ring, whose stage delay equals that
-       of a long ring. The silicon n is set by mismatch and carried in the
-       model and measurement files.
-     - full_ring row: each ring at n = 31 against the 5-stage ring, within
-       0.1 %.
+     - Every bench simulates a short ring, 9 stages since F18, whose stage
+       delay equals that of a long ring. The silicon n is set by mismatch
+       and carried in the model and measurement files.
+     - full_ring row: each ring at n = 31 against the 9-stage ring, within
+       0.1 %, at nominal and at the two skewed corners.
      - Built.
    * - F2
      - An unweighted quadratic over the whole 1.08 V grid misses by an
@@ -80,7 +81,7 @@ The findings are listed below.
        left out the histogram decodes, the exhaustive-search check and the
        path deck, which brought it to about 65 minutes.
      - serious
-     - 5-stage benches, every item at its measured cost and a decode
+     - Short-ring benches, every item at its measured cost and a decode
        target of 0.2 s a die (the architecture, section 10).
      - Wall time of a whole CI pass, given in each closing note.
      - Later part (a whole pass needs every stage). Stands on signoff/pending
@@ -124,8 +125,8 @@ The findings are listed below.
      - The deck's comment lines carry the ngspice version and the hashes
        of the .spiceinit copy, each OSDI file, every model file reached
        (nested ones too) and any cell netlist.
-     - tests/pool.test: one byte changed in a copied model file changes
-       the key.
+     - tests/deck.test: one byte changed in a copied model file changes
+       the key, and so does a changed .spiceinit.
      - Built.
    * - F10
      - In Tcl (1.32 − 1.20) / 1.20 is 0.10000000000000009, so a 10 % rule
@@ -200,6 +201,19 @@ The findings are listed below.
        scratch figure. The final sizes come from the sizing study.
      - Provisional sizes built. Sizing study and fit are later parts and
        stand on signoff/pending as unbuilt.
+   * - F18
+     - Found by the full_ring row on this project's first run, not by the
+       plan's review. At k 4, m 10 a 5-stage pwide or nwide ring reads fast
+       against 31 stages (0.50 % for nwide at nominal, 2.6 % at
+       ΔVtn = −200 mV, ΔVtp = +200 mV), because a slow edge has not settled
+       when the next one arrives. The plan's claim that T does not depend
+       on n was measured on the base ring at k 20 only.
+     - serious
+     - The benches simulate 9 stages (within 0.01 % of 31 stages at every
+       probed point, 7 stages reach 0.14 %). Pilot runs stay at 5 stages.
+     - full_ring row, now also at the two skewed corners at 1200 mV.
+     - Built. The sizing study must take the simulated n again for every
+       candidate, because heavier skews need more stages.
 
 -----------------------------------------------------------------------------
 2 Cases from the second review of the plan
