@@ -171,6 +171,17 @@ test pool-fail-10 {a missing ngspice is an error} -setup {
     list [catch {::omrosense::pool::run [list [job [fake_deck missing]]]} message] [entries $folder]
 } -cleanup restore_pool -result {1 0}
 
+test pool-fail-11 {a run that cannot start fails and the rest go on} -setup {
+    set folder [fake_pool]
+} -body {
+    set blocked [::omrosense::pool::key [fake_deck blocked]]
+    write_file [file join $folder runs $blocked] "a file where the run folder belongs"
+    set jobs [list [job [fake_deck first {sleep 0.2}]] [job [fake_deck second {sleep 0.2}]] \
+        [job [fake_deck blocked]] [job [fake_deck last]]]
+    list [catch {::omrosense::pool::run $jobs} message] [string match {1 of 4 runs failed:*blocked*} $message] \
+        [entries $folder]
+} -cleanup restore_pool -result {1 1 3}
+
 # ----------------------------------------------------------------------------
 # Process limit
 # ----------------------------------------------------------------------------

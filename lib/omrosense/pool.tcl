@@ -249,14 +249,26 @@ proc ::omrosense::pool::finish {index status} {
     launch
 }
 
+# A run that cannot even start is counted as failed here, because launch
+# also runs inside a file event, where an error would leave vwait waiting.
 proc ::omrosense::pool::launch {} {
     variable limit
     variable running
     variable queue
+    variable results
+    variable counts
+    variable failures
+    variable finished
     while {$running < $limit && [llength $queue]} {
         set index [lindex $queue 0]
         set queue [lrange $queue 1 end]
-        start $index
+        if {[catch {start $index} message]} {
+            set job [lindex $results $index]
+            dict incr counts failed
+            lappend failures "[string range [dict get $job hash] 0 7] [dict get $job label]: $message"
+            progress failed $job $message
+            incr finished
+        }
     }
 }
 
