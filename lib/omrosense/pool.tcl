@@ -218,12 +218,19 @@ proc ::omrosense::pool::collect {index channel} {
     finish $index $status
 }
 
+proc ::omrosense::pool::fail {job reason} {
+    variable counts
+    variable failures
+    dict incr counts failed
+    lappend failures "[string range [dict get $job hash] 0 7] [dict get $job label]: $reason"
+    progress failed $job $reason
+}
+
 proc ::omrosense::pool::finish {index status} {
     variable dir
     variable running
     variable results
     variable counts
-    variable failures
     variable finished
     set job [lindex $results $index]
     set hash [dict get $job hash]
@@ -235,9 +242,7 @@ proc ::omrosense::pool::finish {index status} {
 
     incr running -1
     if {[catch {check [dict get $job deck] [dict get $job log] $status} values]} {
-        dict incr counts failed
-        lappend failures "[string range $hash 0 7] [dict get $job label]: $values"
-        progress failed $job $values
+        fail $job $values
     } else {
         dict set values seconds [format %.3f $seconds]
         store $hash $values
@@ -256,17 +261,12 @@ proc ::omrosense::pool::launch {} {
     variable running
     variable queue
     variable results
-    variable counts
-    variable failures
     variable finished
     while {$running < $limit && [llength $queue]} {
         set index [lindex $queue 0]
         set queue [lrange $queue 1 end]
         if {[catch {start $index} message]} {
-            set job [lindex $results $index]
-            dict incr counts failed
-            lappend failures "[string range [dict get $job hash] 0 7] [dict get $job label]: $message"
-            progress failed $job $message
+            fail [lindex $results $index] $message
             incr finished
         }
     }
