@@ -5,7 +5,7 @@
 
 * process point
 @PROCESS@
-.options num_threads=1 autostop
+.options num_threads=1 autostop@SEED@
 .temp 25
 
 @STAGE@

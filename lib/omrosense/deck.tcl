@@ -11,6 +11,7 @@ namespace eval ::omrosense {
 namespace eval ::omrosense::deck {
     variable dir       [file join $::omrosense::root decks]
     variable hashes    [dict create]
+    variable reached   [dict create]
     variable version   ""
     variable max_width 10.0
 }
@@ -145,6 +146,16 @@ proc ::omrosense::deck::resolve {name from search} {
 # A reached file is followed whole, so sections the deck does not load
 # still count; that can only make the key stricter.
 proc ::omrosense::deck::reached_files {root text} {
+    variable reached
+
+    # The list is kept for each set of .lib and .include lines, as the file
+    # digests are, because every ring deck of a study reaches the same files.
+    set memo [list [file normalize $root] \
+        [regexp -all -inline -nocase -line {^\s*\.(?:inc(?:lude)?|lib)\s.*$} $text]]
+    if {[dict exists $reached $memo]} {
+        return [dict get $reached $memo]
+    }
+
     set search [dict get [spiceinit_paths $root] search]
     set pending [list [list $text ""]]
     set seen {}
@@ -166,6 +177,7 @@ proc ::omrosense::deck::reached_files {root text} {
             lappend pending [list [::omrosense::kit::read_text $path] [file dirname $path]]
         }
     }
+    dict set reached $memo $seen
     return $seen
 }
 

@@ -26,6 +26,11 @@ namespace eval ::omrosense::rings {
 
     # skewed corners of the full-length check, ΔVtn and ΔVtp in mV
     variable skews {nfast_pslow -200 200 nslow_pfast 200 -200}
+
+    # Every node's first four rising and falling crossings are measured for
+    # the per-stage delays.  The window's own are the second ones, so a node
+    # whose count runs one ahead still has its window and the crossing after.
+    variable crossings 4
 }
 
 # ----------------------------------------------------------------------------
@@ -81,9 +86,13 @@ proc ::omrosense::rings::stage {ring {sizes ""}} {
 # Ring deck
 # ----------------------------------------------------------------------------
 
-# A point is a dict: ring, supply_mv, dvtn_mv, dvtp_mv, tox, stages.  The
-# kind is pilot (period only) or full (period and direct stage delay).
+# A point is a dict: ring, supply_mv, dvtn_mv, dvtp_mv, tox, stages and
+# an optional seed, which loads the kit's mismatch section.  The kind is
+# pilot (period only), full (period and direct stage delay) or stages (full
+# and the crossing times of every node).
 proc ::omrosense::rings::deck {root point kind step_ps stop_ps {sizes ""}} {
+    variable crossings
+    set seed ""
     dict with point {}
     if {![string is integer -strict $stages] || $stages < 3 || $stages % 2 == 0} {
         error "ring of $stages stages: need an odd count of at least 3"
@@ -93,6 +102,17 @@ proc ::omrosense::rings::deck {root point kind step_ps stop_ps {sizes ""}} {
     }
     set vdd  [format %.3f [expr {$supply_mv / 1000.0}]]
     set half [format %.4f [expr {$supply_mv / 2000.0}]]
+
+    # mismatch draws
+    set section mos_tt
+    set option  ""
+    if {$seed ne ""} {
+        if {![::omrosense::measure::positive_integer $seed]} {
+            error "seed '$seed' is not a positive integer"
+        }
+        set section mos_tt_mismatch
+        set option  " seed=[::omrosense::measure::whole_number $seed]"
+    }
 
     set instances {}
     set start {}
@@ -108,12 +128,21 @@ proc ::omrosense::rings::deck {root point kind step_ps stop_ps {sizes ""}} {
         ".meas tran period param='rise3-rise2'"]
     switch -- $kind {
         pilot {}
-        full {
+        full - stages {
             lappend measures \
                 ".meas tran tphl trig v(n1) val=$half rise=2 targ v(n2) val=$half fall=2" \
                 ".meas tran tplh trig v(n1) val=$half fall=2 targ v(n2) val=$half rise=2"
         }
         default { error "unknown ring deck kind '$kind'" }
+    }
+    if {$kind eq "stages"} {
+        for {set i 1} {$i <= $stages} {incr i} {
+            foreach edge {rise fall} {
+                for {set count 1} {$count <= $crossings} {incr count} {
+                    lappend measures ".meas tran n${i}_$edge$count when v(n$i)=$half $edge=$count"
+                }
+            }
+        }
     }
 
     set values [dict create \
@@ -123,7 +152,8 @@ proc ::omrosense::rings::deck {root point kind step_ps stop_ps {sizes ""}} {
         DVTN      $dvtn_mv \
         DVTP      $dvtp_mv \
         TOX       $tox \
-        PROCESS   [::omrosense::deck::process_block $root $dvtn_mv $dvtp_mv $tox] \
+        PROCESS   [::omrosense::deck::process_block $root $dvtn_mv $dvtp_mv $tox $section] \
+        SEED      $option \
         STAGE     [stage $ring $sizes] \
         VDD       $vdd \
         INSTANCES [join $instances \n] \
@@ -143,8 +173,13 @@ proc ::omrosense::rings::join_ic {settings} {
 }
 
 proc ::omrosense::rings::label {point} {
+    set seed ""
     dict with point {}
-    return "$ring n=$stages ${supply_mv}mV ($dvtn_mv,$dvtp_mv mV, Tox $tox)"
+    set text "$ring n=$stages ${supply_mv}mV ($dvtn_mv,$dvtp_mv mV, Tox $tox)"
+    if {$seed ne ""} {
+        append text " seed $seed"
+    }
+    return $text
 }
 
 # ----------------------------------------------------------------------------
@@ -172,17 +207,32 @@ proc ::omrosense::rings::check_step {step_ps delay_ps} {
 # ----------------------------------------------------------------------------
 
 # Runs every point, pilots first, and returns one dict a point: period_ps,
-# frequency_hz, tphl_ps, tplh_ps, direct_ps, step_ps and seconds.
-proc ::omrosense::rings::measure {root points {sizes ""}} {
+# frequency_hz, tphl_ps, tplh_ps, direct_ps, step_ps, seconds and
+# pilot_seconds.  A point may name in pilot_at (dvtn_mv, dvtp_mv, tox) the
+# process point whose pilot sets its step, so that neighbouring points of a
+# finite difference share one step and one pilot run.  The stages kind
+# adds crossings, each node's rising and falling crossing times in ps.
+proc ::omrosense::rings::measure {root points {sizes ""} {kind full}} {
     variable pilot_step_ps
     variable pilot_ceiling_ps
     variable stop_periods
+    variable crossings
 
     variable pilot_stages
 
+    if {$kind ni {full stages}} {
+        error "unknown ring measurement kind '$kind'"
+    }
+
+    # A seeded point takes the pilot of its mismatch-free ring, so every
+    # sample of one ring runs at the same step and shares one pilot run.
     set pilots {}
     foreach point $points {
-        set pilot [dict replace $point stages $pilot_stages]
+        set pilot [dict replace [dict remove $point seed] stages $pilot_stages]
+        if {[dict exists $point pilot_at]} {
+            set pilot [dict merge $pilot [dict get $point pilot_at]]
+            dict unset pilot pilot_at
+        }
         set stop [expr {$stop_periods * 2 * $pilot_stages * $pilot_ceiling_ps}]
         lappend pilots [dict create \
             deck  [deck $root $pilot pilot $pilot_step_ps $stop $sizes] \
@@ -200,27 +250,42 @@ proc ::omrosense::rings::measure {root points {sizes ""}} {
         set stop [expr {$stop_periods * 2 * $stages * $expected}]
         lappend steps $step
         lappend mains [dict create \
-            deck  [deck $root $point full $step $stop $sizes] \
+            deck  [deck $root $point $kind $step $stop $sizes] \
             label [label $point] \
             root  $root]
     }
     set main_results [::omrosense::pool::run $mains]
 
     set out {}
-    foreach point $points result $main_results step $steps {
+    foreach point $points result $main_results step $steps pilot $pilot_results {
         set period [expr {[dict get $result period] * 1e12}]
         set tphl   [expr {[dict get $result tphl] * 1e12}]
         set tplh   [expr {[dict get $result tplh] * 1e12}]
         set direct [expr {($tphl + $tplh) / 2.0}]
         check_step $step $direct
-        lappend out [dict merge $point [dict create \
+        set row [dict merge $point [dict create \
             period_ps    $period \
             frequency_hz [expr {1e12 / $period}] \
             tphl_ps      $tphl \
             tplh_ps      $tplh \
             direct_ps    $direct \
             step_ps      $step \
-            seconds      [dict get $result seconds]]]
+            seconds      [dict get $result seconds] \
+            pilot_seconds [dict get $pilot seconds]]]
+        if {$kind eq "stages"} {
+            set times {}
+            for {set i 1} {$i <= [dict get $point stages]} {incr i} {
+                foreach edge {rise fall} {
+                    set list {}
+                    for {set count 1} {$count <= $crossings} {incr count} {
+                        lappend list [expr {[dict get $result n${i}_$edge$count] * 1e12}]
+                    }
+                    dict set times $i $edge $list
+                }
+            }
+            dict set row crossings $times
+        }
+        lappend out $row
     }
     return $out
 }

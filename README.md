@@ -7,8 +7,9 @@ shift and the gate-oxide thickness ratio. Every figure comes from ngspice runs o
 the kit's PSP low-voltage MOS models, driven from Tcl 8.6 with tcllib.
 
 This release holds the kit readers, the ring and calibration benches, the job
-pool and the measurement reader. The fit, the decoder and the supply tables are
-not built yet, and signoff/pending lists each of them.
+pool, the measurement reader and the ring sizing screen. The fit, the decoder
+and the supply tables are not built yet, and signoff/pending lists each of
+them.
 
 ## Set-up
 
@@ -37,6 +38,12 @@ The commands below print figures as "name = value" lines.
 | `bin/omrosense kit` | the three supplies from the Liberty headers, the flat-band magnitudes and the mos_tt knobs |
 | `bin/omrosense calibrate` | `vth_shift_error_mv` and `tox_cap_exponent` (one line a device type) |
 | `bin/omrosense rings` | T0, T1 and T2 at the three supplies, `formula_error_pct` and `full_length_error_pct` |
+| `bin/omrosense sizing` | the sizing screen of 30 candidates, the three kept, the provisional choice, its mismatch spread and the silicon stage count |
+
+`sizing` is a study, not part of CI. It makes about 6,500 ngspice runs and
+takes about an hour and a half on two processes. Its short report is
+reports/sizing.md and every sensitivity matrix goes to
+build/sizing/sensitivity.csv.
 
 Runs are cached under `build/runs/`, keyed by the SHA-256 of each deck.
 
