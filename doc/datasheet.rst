@@ -303,3 +303,98 @@ autostop did not end the run                               transient decks
 A failed run is an error. It is never cached, never replaced by a default
 and never counted as zero. The pool prints one progress line a run to
 stderr, with the counts done, cached, failed and remaining.
+
+-----------------------------------------------------------------------------
+7 Monitor sizing
+-----------------------------------------------------------------------------
+
+The ring sizes are chosen in two steps. A screen by finite differences
+narrows 30 candidates to three, and the whole method (fit, search and
+decoded error at selection points of their own) will choose among those
+three once the fit and the search exist. Until then the best of the three
+is the provisional choice and stands in the deck defaults. The screen is
+run by ``bin/omrosense sizing``, which is a study and not part of CI.
+
+7.1 Candidates
+~~~~~~~~~~~~~~
+
+Every candidate uses L = 0.13 µm and Wp = 2 Wn. The screen covers the
+values below, 30 candidates in all.
+
+=================  ============================
+size               values
+=================  ============================
+Wn (µm)            0.30, 0.50
+m                  4, 10, 30
+k                  1, 2, 4, 8, 20
+=================  ============================
+
+7.2 Method
+~~~~~~~~~~
+
+For each candidate the three rings are run at the three supplies around
+three base points, nominal (0, 0 mV, Tox 1.00), fast (−200, −200 mV,
+Tox 0.95) and slow (+200, +200 mV, Tox 1.05). Around each base, T is
+measured a step either side in each variable (±25 mV in ΔVtn and ΔVtp,
+±0.025 in Tox), and central differences give a sensitivity matrix of nine
+rows (ring and supply) and three columns, in % of T per mV of ΔVtn and
+ΔVtp and per 1 % of Tox. The seven runs around a base share one time
+step, taken from the pilot of the point one step below the base in all
+three variables, so that the step's own error stays out of the
+differences and the T/40 rule holds at every point. The screen runs the
+9-stage ring for every candidate.
+
+The parameter error is the worst error of ΔVtn, ΔVtp and Tox when every
+one of the nine delays may be off by 0.5 % in either sense, taken through
+the least-squares inverse of the matrix. It is 0.5 % times the sum of
+magnitudes along each row of the inverse. This is a bound for the worst
+combination of signs, so it is far larger than the error of a fit whose
+residual is smooth across supplies. It ranks the candidates but does not
+predict the decoded error. The score of a candidate is its largest
+parameter error as a fraction of its limit (20 mV, 20 mV and 3 %), worst
+over the three bases. The three candidates with the least score are kept.
+On equal scores the earlier candidate in the order Wn, m, k is kept.
+
+The screen also reports, for each candidate, the mean ngspice time of one
+main run at the T/40 step, the shortest T of all its runs against the
+40 ps below which the 2 ps playback bound is the larger one, and the drawn
+gate area (W × L of every device) of the three rings at 31 stages. For each
+kept candidate the 9-stage ring is compared with a 31-stage ring at
+1200 mV, at nominal and at the two skewed corners.
+
+7.3 Silicon stage count
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The silicon ring length is set by device mismatch. The base ring of the
+choice is run 100 times with the PDK's mismatch section mos_tt_mismatch,
+sample i with ``.options seed`` 1000 + i, at nominal process and at each
+of the three supplies. Each device instance draws its own threshold,
+mobility, width and length deviation, and one seed gives the same draws
+at every supply, so a sample is one die measured three times. At 1200 mV
+every sample also measures the crossing times of every node, and each
+stage delay is the mean of its rising and falling 50 % delays inside the
+period window.
+
+The ring spread of T at each supply is expressed as the shift of one
+parameter alone that moves the base ring's T by as much, the spread over
+that parameter's sensitivity at nominal, worst over the three supplies.
+The spread falls as 1/√n from the 9 stages simulated, and the silicon n is
+the least odd n at which the equivalent spread of both thresholds is at
+most 5 mV. The n that would hold the equivalent Tox spread to 1 % is
+reported beside it.
+
+The decoder does not see one parameter alone. Each sample's deviation from
+the sample mean at the three supplies is therefore also taken through the
+least-squares inverse of the sensitivity matrix at nominal to a decoded
+ΔVtn, ΔVtp and Tox. The three rings hold their own devices, so their
+deviations are independent and their variances add. Only the base ring is
+simulated, and the pwide and nwide rings are given its spread. This
+decoded spread, and the n that would hold it to 5 mV and 1 %, are
+reported as well.
+
+Neighbouring stages are correlated, because a stage's delay depends on the
+input of the stage that it drives as well as on its own devices. The ring
+spread is therefore larger than the stage spread over √n, and the stage
+spread alone would understate it. The decoded spread is taken from the
+ring periods, so the correlation is included. It is assumed that the
+correlation reaches no further than the nine stages simulated.

@@ -170,7 +170,9 @@ The findings are listed below.
        come from the full grid and the 40 unseen points under the split
        fit.
      - Sizing report with full-method figures for the three candidates.
-     - Later part (sizing study). Stands on signoff/pending as unbuilt.
+     - Screen built (``bin/omrosense sizing``, datasheet section 7). The
+       full-method choice among the three kept candidates is a later part
+       and stands on signoff/pending as unbuilt.
    * - F15
      - A 10 mV coarse scan refined over ±10 mV missed the least-error
        point on 40 of 283 dies. At (−150, −50 mV) its coarse best lay
@@ -199,8 +201,9 @@ The findings are listed below.
        until the project's runs replace them.
      - The benches of this part use k 4, m 10, and the datasheet quotes no
        scratch figure. The final sizes come from the sizing study.
-     - Provisional sizes built. Sizing study and fit are later parts and
-       stand on signoff/pending as unbuilt.
+     - Provisional sizes built, and the sizing screen's choice is in the
+       deck defaults. The full-method choice and the fit are later parts
+       and stand on signoff/pending as unbuilt.
    * - F18
      - Found by the full_ring row on this project's first run, not by the
        plan's review. At k 4, m 10 a 5-stage pwide or nwide ring reads fast
@@ -212,8 +215,9 @@ The findings are listed below.
      - The benches simulate 9 stages (within 0.01 % of 31 stages at every
        probed point, 7 stages reach 0.14 %). Pilot runs stay at 5 stages.
      - full_ring row, now also at the two skewed corners at 1200 mV.
-     - Built. The sizing study must take the simulated n again for every
-       candidate, because heavier skews need more stages.
+     - Built. The sizing screen compares the 9-stage ring with 31 stages
+       for each of the three kept candidates. The full-method choice sets
+       the simulated n of each, and stands on signoff/pending as unbuilt.
 
 -----------------------------------------------------------------------------
 2 Cases from the second review of the plan

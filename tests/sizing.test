@@ -166,26 +166,81 @@ test sizing-rank-4 {a candidate without a score is refused} -body {
 # Silicon length
 # ----------------------------------------------------------------------------
 
-# Hand values: the base ring's three inverse entries of 1 / (3 x 0.2) add
-# to 5 mV for 1 % common to its supplies, and the other rings add nothing
-# to ΔVtn.  Likewise 3 / (3 x 0.1) = 10 mV and 3 / (3 x 0.5) = 2 %.
-test sizing-gain-1 {decoded spread for 1 % of ring spread} -body {
+# Hand values: the base ring's three inverse entries of 1 / (3 x 0.2) turn
+# a deviation of +1, -1 and 0 % at every supply into +5, -5 and 0 mV of
+# ΔVtn, a sample deviation of 5 mV.  The other rings add nothing to ΔVtn.
+# Likewise 3 / (3 x 0.1) gives 10 mV of ΔVtp and 3 / (3 x 0.5) 2 % of Tox.
+test sizing-spread-1 {decoded spread of ring mismatch} -body {
     set matrix [::omrosense::sizing::sensitivity [linear_delays $::separable] $::supplies]
-    set gain [::omrosense::sizing::mismatch_gain $matrix $::supplies]
-    rounded [list [dict get $gain vtn] [dict get $gain vtp] [dict get $gain tox]]
+    set spread [::omrosense::sizing::decoded_spread $matrix $::supplies {{1 1 1} {-1 -1 -1} {0 0 0}}]
+    rounded [list [dict get $spread vtn] [dict get $spread vtp] [dict get $spread tox]]
 } -result {5.000000 10.000000 2.000000}
 
-# Hand values: (5 x 3 / 5)^2 = 9 stages exactly; (5 x 3.01 / 5)^2 = 9.06
-# rounds up to 10 and then to the odd 11.
+# Hand value: the base ring's entries are equal, so a sample of 2, 1 and
+# 0 % decodes to (2 + 1 + 0) / 0.6 = 5 mV and its opposite to -5 mV, a
+# sample deviation of 7.071 mV.
+test sizing-spread-2 {deviations that differ between supplies} -body {
+    set matrix [::omrosense::sizing::sensitivity [linear_delays $::separable] $::supplies]
+    set spread [::omrosense::sizing::decoded_spread $matrix $::supplies {{2 1 0} {-2 -1 0}}]
+    format %.3f [dict get $spread vtn]
+} -result 7.071
+
+test sizing-spread-3 {a short or garbled sample is refused} -body {
+    set matrix [::omrosense::sizing::sensitivity [linear_delays $::separable] $::supplies]
+    list [catch {::omrosense::sizing::decoded_spread $matrix $::supplies {{1 1 1} {1 1}}} first] $first \
+        [catch {::omrosense::sizing::decoded_spread $matrix $::supplies {{1 1 1} {1 x 1}}} second] $second \
+        [catch {::omrosense::sizing::decoded_spread $matrix $::supplies {{1 1 1}}} third] $third
+} -result {1 {mismatch sample '1 1' does not hold one deviation a supply} 1 {mismatch deviation 'x' is not a number} 1 {1 mismatch samples give no spread}}
+
+# The separable table with a base ring that also moves with ΔVtp (0.1 %/mV
+# at 1080 mV, 0.2 %/mV above) and with Tox (0.4 % for 1 %).
+proc base_moving_matrix {} {
+    set delays [linear_delays $::separable]
+    foreach supply $::supplies change {0.025 0.05 0.05} {
+        set centre [dict get $delays base $supply centre]
+        dict set delays base $supply vtp+ [expr {$centre * (1 + $change)}]
+        dict set delays base $supply vtp- [expr {$centre * (1 - $change)}]
+        dict set delays base $supply tox+ [expr {$centre * 1.01}]
+        dict set delays base $supply tox- [expr {$centre * 0.99}]
+    }
+    return [::omrosense::sizing::sensitivity $delays $::supplies]
+}
+
+# Hand values: with sigmas of 1.0, 0.8 and 0.5 % the worst is at 1080 mV,
+# 1.0 / 0.2 = 5 mV, 1.0 / 0.1 = 10 mV and 1.0 / 0.4 = 2.5 %.  With 0.5,
+# 0.8 and 1.2 % it is at 1320 mV, 1.2 / 0.2 = 6 mV both ways and
+# 1.2 / 0.4 = 3 %.
+test sizing-equivalent-1 {ring spread as a parameter shift, worst supply either end} -body {
+    set matrix [base_moving_matrix]
+    set first [::omrosense::sizing::equivalent_spread $matrix $::supplies {1.0 0.8 0.5}]
+    set second [::omrosense::sizing::equivalent_spread $matrix $::supplies {0.5 0.8 1.2}]
+    list [rounded [dict values $first] 3] [rounded [dict values $second] 3]
+} -result {{5.000 10.000 2.500} {6.000 6.000 3.000}}
+
+test sizing-equivalent-2 {a garbled or missing sigma is refused} -body {
+    set matrix [base_moving_matrix]
+    list [catch {::omrosense::sizing::equivalent_spread $matrix $::supplies {1.0 0.8}} first] $first \
+        [catch {::omrosense::sizing::equivalent_spread $matrix $::supplies {1.0 x 0.5}} second] $second
+} -result {1 {ring sigmas '1.0 0.8' do not hold one value a supply} 1 {ring sigma 'x' at 1200 mV is not a magnitude}}
+
+test sizing-equivalent-3 {a base ring that does not move with a parameter is refused} -body {
+    set matrix [::omrosense::sizing::sensitivity [linear_delays $::separable] $::supplies]
+    ::omrosense::sizing::equivalent_spread $matrix $::supplies {1.0 0.8 0.5}
+} -returnCodes error -result {base ring at 1080 mV does not move with vtp}
+
+# Hand values: 5 mV at 9 stages meets 5 mV at 9 stages exactly; 5.01 mV
+# needs 9 x 1.004 = 9.04, so 10 and then the odd 11; 10 mV needs 36, so
+# 37; 1 mV needs fewer than 3.
 test sizing-stages-1 {silicon stages at a limit and just past it} -body {
-    list [::omrosense::sizing::silicon_stages 3.0 5.0 5.0] \
-        [::omrosense::sizing::silicon_stages 3.01 5.0 5.0] \
-        [::omrosense::sizing::silicon_stages 0.1 1.0 5.0]
-} -result {9 11 3}
+    list [::omrosense::sizing::silicon_stages 5.0 9 5.0] \
+        [::omrosense::sizing::silicon_stages 5.01 9 5.0] \
+        [::omrosense::sizing::silicon_stages 10.0 9 5.0] \
+        [::omrosense::sizing::silicon_stages 1.0 9 5.0]
+} -result {9 11 37 3}
 
 test sizing-stages-2 {a garbled spread is refused} -body {
-    ::omrosense::sizing::silicon_stages 3.x 5.0 5.0
-} -returnCodes error -result {stage spread '3.x' is not a positive number}
+    ::omrosense::sizing::silicon_stages 3.x 9 5.0
+} -returnCodes error -result {spread '3.x' is not a positive number}
 
 # ----------------------------------------------------------------------------
 # Geometry and time step
@@ -280,7 +335,7 @@ test sizing-run-1 {pwide slopes against runs a grid step away} -constraints ngsp
         lassign $values dvtn dvtp tox
         lappend points [dict create offset $offset ring pwide supply_mv 1200 \
             dvtn_mv $dvtn dvtp_mv $dvtp tox $tox stages 9 \
-            pilot_at {dvtn_mv 0 dvtp_mv 0 tox 1.00}]
+            pilot_at {dvtn_mv -25 dvtp_mv -25 tox 0.975}]
     }
     foreach {offset dvtn dvtp tox} {far_vtn 50 0 1.00 far_vtp 0 50 1.00 far_tox 0 0 1.05} {
         lappend points [dict create offset $offset ring pwide supply_mv 1200 \

@@ -18,8 +18,8 @@ namespace eval ::omrosense::sizing {
     }
 
     # Central differences of half a grid step.  The seven points around a
-    # base share the base's pilot and so one time step, which keeps the
-    # step's own error out of the differences.
+    # base share one pilot and so one time step, which keeps the step's own
+    # error out of the differences.
     variable step_mv  25
     variable step_tox 0.025
 
@@ -76,17 +76,26 @@ proc ::omrosense::sizing::offsets {dvtn dvtp tox} {
     return $out
 }
 
+# The seven points of a base share the pilot of the point a step below the
+# base in all three variables, which is faster than any of them, so the
+# shared step keeps the T/40 rule at every point.
 proc ::omrosense::sizing::points {supplies stages} {
     variable bases
+    variable step_mv
+    variable step_tox
     set out {}
     foreach {base dvtn dvtp tox} $bases {
+        set fastest [dict create \
+            dvtn_mv [expr {$dvtn - $step_mv}] \
+            dvtp_mv [expr {$dvtp - $step_mv}] \
+            tox     [format %.3f [expr {$tox - $step_tox}]]]
         foreach {offset values} [offsets $dvtn $dvtp $tox] {
             lassign $values n p t
             foreach supply $supplies {
                 foreach ring $::omrosense::rings::names {
                     lappend out [dict create base $base offset $offset ring $ring \
                         supply_mv $supply dvtn_mv $n dvtp_mv $p tox $t stages $stages \
-                        pilot_at [dict create dvtn_mv $dvtn dvtp_mv $dvtp tox $tox]]
+                        pilot_at $fastest]
                 }
             }
         }
@@ -318,46 +327,93 @@ proc ::omrosense::sizing::screen {root candidates {progress stderr}} {
 # Silicon length
 # ----------------------------------------------------------------------------
 
-# Decoded spread of each parameter for a 1 % spread of T in each ring.  The
-# rings hold their own devices, so their spreads are independent, while one
-# ring's deviation is taken as common to its three supplies because the same
-# devices are measured at each.
-proc ::omrosense::sizing::mismatch_gain {matrix supplies} {
+# Spread of the decoded parameters that ring mismatch causes.  Each sample
+# is the base ring's deviation in % at each supply, from the same devices.
+# Only the base ring is simulated, so the pwide and nwide rings are given
+# the same spread; the rings hold their own devices, so their deviations
+# are independent and the variances of the three rings add.
+proc ::omrosense::sizing::decoded_spread {matrix supplies samples} {
     set count [llength $supplies]
     set rings $::omrosense::rings::names
     if {[llength $matrix] != [llength $rings] * $count} {
         error "sensitivity matrix has [llength $matrix] rows, expected [expr {[llength $rings] * $count}]"
     }
+    if {[llength $samples] < 2} {
+        error "[llength $samples] mismatch samples give no spread"
+    }
+    foreach sample $samples {
+        if {[llength $sample] != $count} {
+            error "mismatch sample '$sample' does not hold one deviation a supply"
+        }
+        foreach value $sample {
+            if {![string is double -strict $value]} {
+                error "mismatch deviation '$value' is not a number"
+            }
+        }
+    }
+
     set inverse [inverse $matrix]
     set out {}
     foreach variable {vtn vtp tox} row $inverse {
-        set sum 0.0
+        set variance 0.0
         for {set ring 0} {$ring < [llength $rings]} {incr ring} {
-            set common 0.0
-            foreach value [lrange $row [expr {$ring * $count}] [expr {($ring + 1) * $count - 1}]] {
-                set common [expr {$common + $value}]
+            set weights [lrange $row [expr {$ring * $count}] [expr {($ring + 1) * $count - 1}]]
+            set decoded {}
+            foreach sample $samples {
+                set sum 0.0
+                foreach weight $weights value $sample {
+                    set sum [expr {$sum + $weight * $value}]
+                }
+                lappend decoded $sum
             }
-            set sum [expr {$sum + $common * $common}]
+            set mean [expr {[::tcl::mathop::+ {*}$decoded] / [llength $decoded]}]
+            set squares 0.0
+            foreach value $decoded {
+                set squares [expr {$squares + ($value - $mean) ** 2}]
+            }
+            set variance [expr {$variance + $squares / ([llength $decoded] - 1)}]
         }
-        dict set out $variable [expr {sqrt($sum)}]
+        dict set out $variable [expr {sqrt($variance)}]
     }
     return $out
 }
 
-# Least odd stage count, at least 3, whose ring spread sigma / sqrt(n)
-# decodes to at most the limit through the gain.
-proc ::omrosense::sizing::silicon_stages {stage_sigma_pct gain limit} {
-    foreach {label value} [list "stage spread" $stage_sigma_pct gain $gain limit $limit] {
+# Ring spread of the base ring expressed as the shift of each parameter
+# alone that moves T as much, worst over the supplies.  Sigmas are in % at
+# each supply, in the order of the supplies.
+proc ::omrosense::sizing::equivalent_spread {matrix supplies sigmas} {
+    if {[llength $sigmas] != [llength $supplies]} {
+        error "ring sigmas '$sigmas' do not hold one value a supply"
+    }
+    set out {vtn 0.0 vtp 0.0 tox 0.0}
+    foreach supply $supplies sigma $sigmas row [lrange $matrix 0 [expr {[llength $supplies] - 1}]] {
+        if {![string is double -strict $sigma] || $sigma < 0} {
+            error "ring sigma '$sigma' at $supply mV is not a magnitude"
+        }
+        foreach variable {vtn vtp tox} slope $row {
+            if {abs($slope) == 0} {
+                error "base ring at $supply mV does not move with $variable"
+            }
+            dict set out $variable [expr {max([dict get $out $variable], $sigma / abs($slope))}]
+        }
+    }
+    return $out
+}
+
+# Least odd stage count, at least 3, at which a spread measured at the
+# simulated length falls to the limit as 1/sqrt(n).
+proc ::omrosense::sizing::silicon_stages {spread stages limit} {
+    foreach {label value} [list spread $spread stages $stages limit $limit] {
         if {![string is double -strict $value] || $value <= 0} {
             error "$label '$value' is not a positive number"
         }
     }
-    set needed [expr {($gain * $stage_sigma_pct / $limit) ** 2}]
-    set stages [expr {max(3, int(ceil($needed - 1e-9)))}]
-    if {$stages % 2 == 0} {
-        incr stages
+    set needed [expr {$stages * ($spread / $limit) ** 2}]
+    set out [expr {max(3, int(ceil($needed - 1e-9)))}]
+    if {$out % 2 == 0} {
+        incr out
     }
-    return $stages
+    return $out
 }
 
 # ----------------------------------------------------------------------------
@@ -404,33 +460,68 @@ proc ::omrosense::sizing::worst_errors {figures} {
 # The screen, the short-ring check of the kept candidates, the Monte Carlo
 # of the best one's base ring and the silicon stage count it implies.
 proc ::omrosense::sizing::study {root {samples 100} {first_seed 1000}} {
-    variable kept
     set screen [screen $root [candidates]]
-    set choice [lindex [dict get $screen kept] 0]
-    set sizes [dict get $screen candidates $choice sizes]
-
     puts stderr "sizing: short-ring check of [join [dict get $screen kept] {, }]"
     foreach name [dict get $screen kept] {
         dict set screen candidates $name short_ring_pct \
             [short_ring $root [dict get $screen candidates $name sizes]]
     }
+    return [silicon $root $screen $samples $first_seed]
+}
 
+# Monte Carlo of the choice's base ring at the three supplies and the
+# silicon stage count that its decoded spread implies.
+proc ::omrosense::sizing::silicon {root screen samples first_seed} {
+    set choice [lindex [dict get $screen kept] 0]
+    set sizes [dict get $screen candidates $choice sizes]
     puts stderr "sizing: $samples-sample Monte Carlo of the $choice base ring"
-    set monte [::omrosense::mismatch::run $root $sizes $::omrosense::rings::simulated $samples $first_seed]
-    set matrix [dict get $screen candidates $choice bases nominal matrix]
-    set gain [mismatch_gain $matrix [dict get $screen supplies]]
+    set stages $::omrosense::rings::simulated
+    set monte [::omrosense::mismatch::run $root $sizes $stages $samples $first_seed]
+    set supplies [dict get $screen supplies]
+    set nominal [lindex $supplies 1]
+    set points {}
+    foreach supply $supplies {
+        if {$supply == $nominal} {
+            continue
+        }
+        for {set i 0} {$i < $samples} {incr i} {
+            lappend points [dict create ring base supply_mv $supply dvtn_mv 0 dvtp_mv 0 \
+                tox 1.00 stages $stages seed [expr {$first_seed + $i}]]
+        }
+    }
+    set delays [dict create $nominal [dict get $monte ring_ps]]
+    foreach result [::omrosense::rings::measure $root $points $sizes] {
+        dict lappend delays [dict get $result supply_mv] \
+            [::omrosense::measure::stage_delay_ps $stages [dict get $result frequency_hz]]
+    }
 
-    # Neighbouring stages share devices through the load and the next
-    # input, so their delays are correlated and a ring averages less than
-    # 1/sqrt(n) of the stage spread.  The stage spread that the measured
-    # ring spread implies is used instead.
-    set sigma [dict get $monte effective_sigma_pct]
+    # deviation of each sample from the sample mean, % at each supply
+    set columns {}
+    foreach supply $supplies {
+        set values [dict get $delays $supply]
+        set mean [expr {[::tcl::mathop::+ {*}$values] / [llength $values]}]
+        lappend columns [lmap value $values {expr {($value / $mean - 1.0) * 100.0}}]
+    }
+    set deviations {}
+    for {set i 0} {$i < $samples} {incr i} {
+        lappend deviations [lmap column $columns {lindex $column $i}]
+    }
+
+    set matrix [dict get $screen candidates $choice bases nominal matrix]
+    set sigmas [lmap supply $supplies {::omrosense::mismatch::sigma_pct [dict get $delays $supply]}]
+    set equivalent [equivalent_spread $matrix $supplies $sigmas]
+    set spread [decoded_spread $matrix $supplies $deviations]
     dict set screen monte_carlo $monte
-    dict set screen gain $gain
-    dict set screen stages_vtn [silicon_stages $sigma [dict get $gain vtn] 5.0]
-    dict set screen stages_vtp [silicon_stages $sigma [dict get $gain vtp] 5.0]
-    dict set screen stages_tox [silicon_stages $sigma [dict get $gain tox] 1.0]
+    dict set screen ring_sigma $sigmas
+    dict set screen equivalent $equivalent
+    dict set screen spread $spread
+    dict set screen stages_vtn [silicon_stages [dict get $equivalent vtn] $stages 5.0]
+    dict set screen stages_vtp [silicon_stages [dict get $equivalent vtp] $stages 5.0]
+    dict set screen stages_tox [silicon_stages [dict get $equivalent tox] $stages 1.0]
     dict set screen silicon [expr {max([dict get $screen stages_vtn], [dict get $screen stages_vtp])}]
+    foreach variable {vtn vtp tox} limit {5.0 5.0 1.0} {
+        dict set screen decoded_stages_$variable [silicon_stages [dict get $spread $variable] $stages $limit]
+    }
     dict set screen choice $choice
     return $screen
 }
@@ -464,13 +555,21 @@ proc ::omrosense::sizing::figures {study runs seconds} {
     }
     lappend pairs {*}[::omrosense::mismatch::figures $monte]
     lappend pairs \
-        gain_vtn_mv            [format %.2f [dict get $study gain vtn]] \
-        gain_vtp_mv            [format %.2f [dict get $study gain vtp]] \
-        gain_tox_pct           [format %.3f [dict get $study gain tox]] \
+        ring_sigma_low_pct     [format %.4f [lindex [dict get $study ring_sigma] 0]] \
+        ring_sigma_high_pct    [format %.4f [lindex [dict get $study ring_sigma] 2]] \
+        equivalent_vtn_mv      [format %.2f [dict get $study equivalent vtn]] \
+        equivalent_vtp_mv      [format %.2f [dict get $study equivalent vtp]] \
+        equivalent_tox_pct     [format %.3f [dict get $study equivalent tox]] \
+        decoded_sigma_vtn_mv   [format %.2f [dict get $study spread vtn]] \
+        decoded_sigma_vtp_mv   [format %.2f [dict get $study spread vtp]] \
+        decoded_sigma_tox_pct  [format %.3f [dict get $study spread tox]] \
         silicon_stages_vtn     [dict get $study stages_vtn] \
         silicon_stages_vtp     [dict get $study stages_vtp] \
         silicon_stages_tox     [dict get $study stages_tox] \
         silicon_stages         [dict get $study silicon] \
+        decoded_stages_vtn     [dict get $study decoded_stages_vtn] \
+        decoded_stages_vtp     [dict get $study decoded_stages_vtp] \
+        decoded_stages_tox     [dict get $study decoded_stages_tox] \
         study_runs             $runs \
         study_seconds          [format %.0f $seconds]
     return $pairs
@@ -550,9 +649,10 @@ proc ::omrosense::sizing::sections {study} {
     }
     lassign [dict get $monte seeds] first last
     lappend lines "## Monte Carlo of the [dict get $study choice] base ring" "" \
-        [format "%d samples, seeds %d to %d, %d stages, %d mV, nominal process, section mos_tt_mismatch. The per-stage delay sigma is %.3f %% and the ring T sigma %.4f %%, which is %.3f times the stage sigma over the square root of the stage count, because neighbouring stages are correlated. The silicon stage count uses the stage sigma that the ring spread implies, %.3f %%." \
+        [format "%d samples, seeds %d to %d, %d stages, nominal process, section mos_tt_mismatch, at each supply. At %d mV the per-stage delay sigma is %.3f %% and the ring T sigma %.4f %%, which is %.3f times the stage sigma over the square root of the stage count, because neighbouring stages are correlated. Through the least-squares inverse at nominal, the ring spread at %d stages decodes to a sigma of %.2f mV (ΔVtn), %.2f mV (ΔVtp) and %.3f %% (Tox)." \
             [dict get $monte samples] $first $last [dict get $monte stages] [dict get $monte supply_mv] \
             [dict get $monte stage_sigma_pct] [dict get $monte ring_sigma_pct] \
-            [dict get $monte sigma_ratio] [dict get $monte effective_sigma_pct]] ""
+            [dict get $monte sigma_ratio] [dict get $monte stages] \
+            [dict get $study spread vtn] [dict get $study spread vtp] [dict get $study spread tox]] ""
     return [join $lines \n]
 }
