@@ -320,6 +320,41 @@ test sizing-screen-2 {every candidate is scored and three are kept} -body {
 } -result {4 {wn0.30-m4-k1 wn0.30-m4-k2 wn0.30-m4-k4} {2.500 5.000 1.000} 0.342 216}
 
 # ----------------------------------------------------------------------------
+# Simulated stage count
+# ----------------------------------------------------------------------------
+
+# A stand-in for the 31-stage comparison, from a table of errors by count.
+proc with_short_ring {errors script} {
+    rename ::omrosense::sizing::short_ring ::omrosense::sizing::short_ring_real
+    proc ::omrosense::sizing::short_ring {root sizes stages {long 31}} \
+        "return \[dict get [list $errors] \$stages\]"
+    try {
+        uplevel 1 $script
+    } finally {
+        rename ::omrosense::sizing::short_ring {}
+        rename ::omrosense::sizing::short_ring_real ::omrosense::sizing::short_ring
+    }
+}
+
+test sizing-simulated-1 {nine stages at the limit are kept} -body {
+    with_short_ring {9 0.1 11 0.01} {
+        ::omrosense::sizing::simulated_stages $::shipped_root {wn 0.30 wp 0.60 l 0.13 m 10 k 4}
+    }
+} -result {9 {9 0.1}}
+
+test sizing-simulated-2 {just past the limit at nine stages, eleven are taken} -body {
+    with_short_ring {9 0.1001 11 0.02 13 0.01} {
+        ::omrosense::sizing::simulated_stages $::shipped_root {wn 0.30 wp 0.60 l 0.13 m 10 k 4}
+    }
+} -result {11 {9 0.1001 11 0.02}}
+
+test sizing-simulated-3 {no count up to 21 within the limit is an error} -body {
+    with_short_ring {9 0.9 11 0.8 13 0.7 15 0.6 17 0.5 19 0.4 21 0.3} {
+        ::omrosense::sizing::simulated_stages $::shipped_root {wn 0.30 wp 0.60 l 0.13 m 10 k 4 name x}
+    }
+} -returnCodes error -match glob -result {wn0.30-m10-k4: no ring of 9 to 21 stages is within 0.1 % of 31 stages*}
+
+# ----------------------------------------------------------------------------
 # Slopes against a second simulation
 # ----------------------------------------------------------------------------
 

@@ -420,16 +420,16 @@ proc ::omrosense::sizing::silicon_stages {spread stages limit} {
 # Short ring
 # ----------------------------------------------------------------------------
 
-# Worst difference of T between the simulated ring and a 31-stage ring at
-# 1.20 V, at nominal and at the two skewed corners, in percent.
-proc ::omrosense::sizing::short_ring {root sizes {long 31}} {
+# Worst difference of T between a ring of the given stages and a 31-stage
+# ring at 1.20 V, at nominal and at the two skewed corners, in percent.
+proc ::omrosense::sizing::short_ring {root sizes stages {long 31}} {
     set nominal [lindex [::omrosense::kit::supplies $root] 1]
     set points {}
     foreach {corner dvtn dvtp} [list nominal 0 0 {*}$::omrosense::rings::skews] {
         foreach ring $::omrosense::rings::names {
-            foreach stages [list $::omrosense::rings::simulated $long] {
+            foreach count [list $stages $long] {
                 lappend points [dict create ring $ring supply_mv $nominal \
-                    dvtn_mv $dvtn dvtp_mv $dvtp tox 1.00 stages $stages]
+                    dvtn_mv $dvtn dvtp_mv $dvtp tox 1.00 stages $count]
             }
         }
     }
@@ -440,6 +440,21 @@ proc ::omrosense::sizing::short_ring {root sizes {long 31}} {
             [::omrosense::measure::stage_delay_ps [dict get $full stages] [dict get $full frequency_hz]]
     }
     return [::omrosense::rings::worst_error_pct $pairs]
+}
+
+# Least odd stage count from the bench's own upward whose ring stays within
+# the full_ring limit of a 31-stage ring.  Returns the count and the error
+# at each count tried.
+proc ::omrosense::sizing::simulated_stages {root sizes {limit 0.1} {most 21}} {
+    set tried {}
+    for {set stages $::omrosense::rings::simulated} {$stages <= $most} {incr stages 2} {
+        set error [short_ring $root $sizes $stages]
+        lappend tried $stages $error
+        if {$error <= $limit} {
+            return [list $stages $tried]
+        }
+    }
+    error "[name $sizes]: no ring of $::omrosense::rings::simulated to $most stages is within $limit % of 31 stages ($tried)"
 }
 
 # ----------------------------------------------------------------------------
@@ -461,10 +476,11 @@ proc ::omrosense::sizing::worst_errors {figures} {
 # of the best one's base ring and the silicon stage count it implies.
 proc ::omrosense::sizing::study {root {samples 100} {first_seed 1000}} {
     set screen [screen $root [candidates]]
-    puts stderr "sizing: short-ring check of [join [dict get $screen kept] {, }]"
+    puts stderr "sizing: simulated stage count of [join [dict get $screen kept] {, }]"
     foreach name [dict get $screen kept] {
-        dict set screen candidates $name short_ring_pct \
-            [short_ring $root [dict get $screen candidates $name sizes]]
+        lassign [simulated_stages $root [dict get $screen candidates $name sizes]] stages tried
+        dict set screen candidates $name simulated $stages
+        dict set screen candidates $name short_ring $tried
     }
     return [silicon $root $screen $samples $first_seed]
 }
@@ -550,8 +566,9 @@ proc ::omrosense::sizing::figures {study runs seconds} {
         choice_shortest_ps     [format %.2f [dict get $figures shortest_ps]] \
         choice_gate_area_um2   [format %.2f [dict get $figures area_um2]]
     foreach rank {first second third} name [dict get $study kept] {
-        lappend pairs kept_${rank}_short_ring_pct \
-            [format %.4f [dict get $study candidates $name short_ring_pct]]
+        set tried [dict get $study candidates $name short_ring]
+        lappend pairs kept_${rank}_short_ring_pct [format %.4f [lindex $tried 1]] \
+            kept_${rank}_simulated_stages [dict get $study candidates $name simulated]
     }
     lappend pairs {*}[::omrosense::mismatch::figures $monte]
     lappend pairs \

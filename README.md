@@ -40,10 +40,11 @@ The commands below print figures as "name = value" lines.
 | `bin/omrosense rings` | T0, T1 and T2 at the three supplies, `formula_error_pct` and `full_length_error_pct` |
 | `bin/omrosense sizing` | the sizing screen of 30 candidates, the three kept, the provisional choice, its mismatch spread and the silicon stage count |
 
-`sizing` is a study, not part of CI. It makes about 6,500 ngspice runs and
-takes about an hour and a half on two processes. Its short report is
-reports/sizing.md and every sensitivity matrix goes to
-build/sizing/sensitivity.csv.
+`sizing` is a study, not part of CI. It makes about 6,900 ngspice runs and
+takes about two hours on two processes. Every run is cached as it ends, so
+a study that is stopped resumes where it left off when it is started
+again. Its short report is reports/sizing.md and every sensitivity matrix
+goes to build/sizing/sensitivity.csv.
 
 Runs are cached under `build/runs/`, keyed by the SHA-256 of each deck.
 
