@@ -124,44 +124,48 @@ k times the base size. The load inverter's output is left open, and the
 load is drawn with the device multiplier. The three rings share one stage
 subcircuit and differ only in their driver widths.
 
-The provisional sizes are Wn = 0.30 µm, Wp = 0.60 µm and L = 0.13 µm, with
-m = 10 and k = 4. They give the rings below.
+The provisional sizes are Wn = 0.50 µm, Wp = 1.00 µm and L = 0.13 µm, with
+m = 30 and k = 20, the best of the sizing screen in section 7. They give the
+rings below.
 
-=====  ============  ============  ================  =====
-ring   driver nMOS   driver pMOS   load nMOS, pMOS   delay
-=====  ============  ============  ================  =====
-base   0.30 µm       0.60 µm       4 × 0.30, 0.60    T0
-pwide  0.30 µm       6.00 µm       4 × 0.30, 0.60    T1
-nwide  3.00 µm       0.60 µm       4 × 0.30, 0.60    T2
-=====  ============  ============  ================  =====
+=====  ============  ============  =================  =====
+ring   driver nMOS   driver pMOS   load nMOS, pMOS    delay
+=====  ============  ============  =================  =====
+base   0.50 µm       1.00 µm       20 × 0.50, 1.00    T0
+pwide  0.50 µm       30.00 µm      20 × 0.50, 1.00    T1
+nwide  15.00 µm      1.00 µm       20 × 0.50, 1.00    T2
+=====  ============  ============  =================  =====
 
-The source used m = 30 and k = 20 at its own process. The sizing study confirms or
-replaces the provisional sizes, and its figures will justify the final
-choice. A device wider than 10 µm, the upper end of the model's valid width,
-is drawn as fingers of at most 10 µm each. No device at the provisional
-sizes needs fingers.
+The source used the same m = 30 and k = 20 at its own process. The final
+sizes will come from the whole method on the three candidates that the
+screen kept. A device wider than 10 µm, the upper end of the model's valid
+width, is drawn as fingers of at most 10 µm each, so the pwide driver pMOS
+has 3 fingers of 10 µm and the nwide driver nMOS 2 fingers of 7.5 µm.
 
 The per-stage delay is T = 1 / (2 n F), where F is the ring frequency. One
 period holds a rising and a falling transition of every stage, so T is the
 mean of the rise and fall stage delays. Every bench simulates a 9-stage
 ring, because the run time grows roughly as n² while beyond nine stages the
-stage delay no longer depends on n. Five stages are not enough at these
-sizes. The slow edge of a pwide or nwide stage has not settled when the next
-edge arrives, so a 5-stage ring reads fast against 31 stages, by 0.50 % for
-nwide at nominal and by 2.6 % at ΔVtn = −200 mV, ΔVtp = +200 mV. Seven
-stages still read 0.14 % fast there, and nine stay within 0.01 % at every
-point of the probe given below.
+stage delay hardly depends on n. Five stages are not enough. The slow edge
+of a pwide or nwide stage has not settled when the next edge arrives, so a
+short ring reads fast against a long one. At the earlier sizes (Wn =
+0.30 µm, m = 10, k = 4) a 5-stage ring read fast against 31 stages by
+0.50 % for nwide at nominal and by 2.6 % at ΔVtn = −200 mV, ΔVtp = +200 mV.
+Seven stages still read 0.14 % fast there, and nine stayed within 0.01 % at
+every point of the probe given below. At the present sizes nine stages stay
+within 0.095 % of 31 at 1200 mV (section 7.4).
 
-The silicon ring has n = 31 stages, a provisional count set by device
-mismatch alone. The model and every measurement file carry the silicon n,
-and a frequency is converted with the n of the file it comes from. The
-rings bench runs each ring at n = 31 and 1200 mV at nominal process and at
-the two skewed corners (ΔVtn, ΔVtp) = (−200, +200) and (+200, −200) mV, and
-holds its T to the 9-stage T at the same point within the limit given below.
+The silicon ring has n = 35 stages, set by device mismatch (section 7.5).
+The model and every measurement file carry the silicon n, and a frequency
+is converted with the n of the file it comes from. The rings bench runs
+each ring at n = 35 and 1200 mV at nominal process and at the two skewed
+corners (ΔVtn, ΔVtp) = (−200, +200) and (+200, −200) mV, and holds its T to
+the 9-stage T at the same point within the limit given below.
 
-The probe ran the three rings at the skewed corners, Tox 0.95, 1080 and
-1320 mV, with 5, 7, 9 and 31 stages through the project's own pool. The
-table below gives the worst difference against 31 stages over those points.
+The probe ran the three rings at the earlier sizes at the skewed corners,
+Tox 0.95, 1080 and 1320 mV, with 5, 7, 9 and 31 stages through the
+project's own pool. The table below gives the worst difference against 31
+stages over those points.
 
 ===========  ==============================
 stages       worst T against 31 stages (%)
@@ -185,36 +189,37 @@ it fails this check.
 
 The time step follows the expected stage delay. A 5-stage pilot run at a
 fixed 4 ps step measures the period, and the main run uses the pilot's stage
-delay divided by 44. A short ring only reads fast, so the step errs small. After the main run the step must not exceed the measured
+delay divided by 44. A short ring reads fast, so the step errs small. After the main run the step must not exceed the measured
 direct delay divided by 40, or the bench fails. The transient uses
 ``.options autostop`` with a stop time of 40 expected periods, so a run is
 bounded by a count of periods, never by seconds. A measure still missing at
 the stop time fails the run.
 
 The stage delays below come from the rings bench at nominal process
-(ΔVtn = ΔVtp = 0, Tox 1.00), run 20261220T005728Z-5908cefb of
+(ΔVtn = ΔVtp = 0, Tox 1.00), run 20261220T060754Z-5976f1ee of
 ``bin/omrosense rings``.
 
 ==================================  ===========  ===========  ===========
 figure                              1080 mV      1200 mV      1320 mV
 ==================================  ===========  ===========  ===========
-T0, base (ps)                       123.761      98.236       81.980
-T1, pwide (ps)                      144.327      112.370      92.432
-T2, nwide (ps)                      102.289      80.151       65.685
+T0, base (ps)                       491.267      392.912      329.817
+T1, pwide (ps)                      378.992      287.882      230.618
+T2, nwide (ps)                      259.092      198.435      159.801
 ==================================  ===========  ===========  ===========
 
-The checks of the same run are given below with their limits. The 5-stage
-cost comes from run 20261220T005826Z-50f5332a, the nine nominal rings at
-5 stages through the same pool.
+The checks of the same run are given below with their limits.
 
 ==================================================  =======  ===========
 figure                                              limit    value
 ==================================================  =======  ===========
-T from F against direct stage delay, worst (%)      0.1      0.0147
-T at n = 31 against T at n = 9, worst (%)           0.1      0.0036
-ngspice time of one 9-stage run, mean (s)           none     0.863
-ngspice time of one 5-stage run, mean (s)           none     0.365
+T from F against direct stage delay, worst (%)      0.1      0.0198
+T at n = 35 against T at n = 9, worst (%)           0.1      0.0946
+ngspice time of one 9-stage run, mean (s)           none     2.737
 ==================================================  =======  ===========
+
+The full-length check passes with little margin at these sizes. Nine
+stages are the least odd count within its limit, and the sizing screen
+found 0.0947 % against 31 stages at the same points (section 7.4).
 
 -----------------------------------------------------------------------------
 5 Calibration
@@ -398,3 +403,190 @@ spread is therefore larger than the stage spread over √n, and the stage
 spread alone would understate it. The decoded spread is taken from the
 ring periods, so the correlation is included. It is assumed that the
 correlation reaches no further than the nine stages simulated.
+
+7.4 Screen results
+~~~~~~~~~~~~~~~~~~
+
+The figures in this section come from run 20261220T051954Z-15dd272d of
+``bin/omrosense sizing``, whose short report is reports/sizing.md. The
+table below gives every candidate with its worst parameter error for
+0.5 % of delay error, its score, the mean ngspice time of one main run, the
+shortest T of its runs (marked * below 40 ps) and its gate area.
+
+==============  ====  ==  ==  =======  =======  ======  =====  =====  ========  ========  ======
+candidate       Wn    m   k   ΔVtn mV  ΔVtp mV  Tox %   score  run s  T min ps  area µm²  kept  
+==============  ====  ==  ==  =======  =======  ======  =====  =====  ========  ========  ======
+wn0.30-m4-k1    0.30  4   1   68.66    26.52    18.461  6.154  2.64   22.4*     32.6
+wn0.30-m4-k2    0.30  4   2   63.31    26.00    17.230  5.743  2.56   27.9*     43.5
+wn0.30-m4-k4    0.30  4   4   61.30    27.44    16.620  5.540  2.35   39.3*     65.3
+wn0.30-m4-k8    0.30  4   8   62.56    28.25    15.933  5.311  1.82   62.7      108.8
+wn0.30-m4-k20   0.30  4   20  61.00    28.15    15.153  5.051  2.16   133.2     239.4
+wn0.30-m10-k1   0.30  10  1   48.75    30.03    11.474  3.825  2.54   24.9*     54.4
+wn0.30-m10-k2   0.30  10  2   47.32    30.45    11.000  3.667  2.49   32.6*     65.3
+wn0.30-m10-k4   0.30  10  4   48.79    31.31    11.185  3.728  2.25   40.0*     87.0
+wn0.30-m10-k8   0.30  10  8   50.75    31.91    11.607  3.869  2.17   55.4      130.6
+wn0.30-m10-k20  0.30  10  20  51.66    32.07    11.399  3.800  2.49   103.2     261.1
+wn0.30-m30-k1   0.30  30  1   43.92    45.21    13.544  4.515  2.75   24.9*     126.9
+wn0.30-m30-k2   0.30  30  2   43.41    46.16    13.661  4.554  2.79   35.1*     137.8
+wn0.30-m30-k4   0.30  30  4   44.10    49.37    12.882  4.294  2.86   56.0      159.6
+wn0.30-m30-k8   0.30  30  8   45.75    55.00    12.175  4.058  2.77   68.6      203.1
+wn0.30-m30-k20  0.30  30  20  46.34    62.55    10.933  3.644  2.89   97.6      333.7
+wn0.50-m4-k1    0.50  4   1   64.49    27.95    17.634  5.878  3.03   22.2*     54.4
+wn0.50-m4-k2    0.50  4   2   59.36    27.35    16.513  5.504  3.10   27.6*     72.5
+wn0.50-m4-k4    0.50  4   4   58.06    28.71    15.810  5.270  3.16   39.0*     108.8
+wn0.50-m4-k8    0.50  4   8   59.54    29.68    14.923  4.974  3.21   62.2      181.4
+wn0.50-m4-k20   0.50  4   20  59.26    29.71    14.557  4.852  3.14   132.5     399.0
+wn0.50-m10-k1   0.50  10  1   48.16    31.73    11.365  3.788  2.99   25.2*     90.7
+wn0.50-m10-k2   0.50  10  2   46.31    32.07    10.913  3.638  3.07   32.4*     108.8
+wn0.50-m10-k4   0.50  10  4   48.12    33.21    11.045  3.682  3.01   39.7*     145.1
+wn0.50-m10-k8   0.50  10  8   49.79    34.06    11.395  3.798  3.15   54.8      217.6
+wn0.50-m10-k20  0.50  10  20  50.86    34.51    11.095  3.698  3.14   101.6     435.2
+wn0.50-m30-k1   0.50  30  1   42.67    45.58    9.894   3.298  3.05   25.2*     211.6
+wn0.50-m30-k2   0.50  30  2   41.91    45.99    9.913   3.304  3.10   35.6*     229.7
+wn0.50-m30-k4   0.50  30  4   42.87    49.02    9.564   3.188  3.09   52.0      266.0     third
+wn0.50-m30-k8   0.50  30  8   43.92    53.32    9.410   3.137  3.05   61.8      338.5     second
+wn0.50-m30-k20  0.50  30  20  45.09    60.64    9.301   3.100  2.78   91.5      556.1     first
+==============  ====  ==  ==  =======  =======  ======  =====  =====  ========  ========  ======
+
+The ratio m decides the score, and k and Wn move it little. At m = 4 the
+pwide and nwide rings differ too little from the base ring to tell the two
+thresholds and the oxide apart. At m = 30 the ΔVtp error at the fast base
+grows, but the Tox error falls further, and Wn = 0.50 µm lowers the score
+at every m. The three
+kept candidates are Wn = 0.50 µm, m = 30 with k = 20, 8 and 4, and the
+best of them, Wn = 0.50 µm, Wp = 1.00 µm, m = 30, k = 20, is the
+provisional choice in the deck defaults. The scores of the ten best
+candidates lie within 20 % of each other, so the screen narrows the field
+but cannot choose within it. Every score is above 1, because the bound
+takes the worst combination of signs in all nine delays. The Tox error
+sets the score of every candidate in the top ten, so the oxide is the
+hardest of the three parameters to extract. The screen's choice has the
+sizes of the source (m = 30, k = 20) at a wider base, and the scratch
+runs of the plan found those sizes weaker than m = 10, k = 4 under the
+decoder's split fit. The whole method on the three kept candidates, at
+selection points of their own, makes the final choice.
+
+The provisional choice has the figures below.
+
+=============================================  ===========
+figure                                         value
+=============================================  ===========
+parameter error for 0.5 %, ΔVtn (mV)           45.09
+parameter error for 0.5 %, ΔVtp (mV)           60.64
+parameter error for 0.5 %, Tox (%)             9.301
+score                                          3.100
+ngspice time of one 9-stage main run (s)       2.785
+ngspice time of one 5-stage pilot run (s)      1.653
+shortest T (ps)                                91.51
+gate area of the three rings at 31 stages      556.1 µm²
+=============================================  ===========
+
+Its sensitivity matrix at nominal is given below. Every T rises with each
+of the three parameters, the pwide ring reads mostly the nMOS and the
+nwide ring mostly the pMOS.
+
+=====  ==========  ============  ============  ===============
+ring   supply mV   %/mV ΔVtn     %/mV ΔVtp     % for 1 % Tox
+=====  ==========  ============  ============  ===============
+base   1080        0.1602        0.1305        0.6538
+base   1200        0.1285        0.1069        0.5150
+base   1320        0.1065        0.0895        0.4071
+pwide  1080        0.2642        0.1399        0.9612
+pwide  1200        0.2144        0.1376        0.8560
+pwide  1320        0.1769        0.1318        0.7674
+nwide  1080        0.1654        0.2494        0.7268
+nwide  1200        0.1535        0.2027        0.5989
+nwide  1320        0.1374        0.1643        0.4781
+=====  ==========  ============  ============  ===============
+
+The 9-stage ring of each kept candidate was compared with a 31-stage ring
+at 1200 mV, at nominal and at the two skewed corners. Nine stages stay
+within the full_ring limit of 0.1 % for the choice only, and the two
+lighter loads need eleven.
+
+================  ======================  ==============
+candidate         9 against 31 stages     simulated n
+================  ======================  ==============
+wn0.50-m30-k20    0.0947 %                9
+wn0.50-m30-k8     0.1413 %                11
+wn0.50-m30-k4     0.1560 %                11
+================  ======================  ==============
+
+The screen's T slopes were checked against a second simulation. For the
+pwide ring at nominal and 1200 mV, the slope times a whole grid step
+(50 mV, 5 % of Tox) must lie within 0.8 to 1.25 of separate runs a grid
+step away, which a factor of 2, a swapped column or a swapped sense fails
+(the sizing-run-1 test).
+
+7.5 Mismatch and silicon length
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The Monte Carlo of the choice's base ring, in the same run, gave the
+figures below at 9 stages and nominal process.
+
+===============================================  ===========
+figure                                           value
+===============================================  ===========
+stage delay without mismatch, 1200 mV (ps)       392.912
+stage delay sigma, 1200 mV (%)                   1.997
+stage delay, least and greatest (ps)             369.2, 419.6
+ring T sigma at 1080, 1200, 1320 mV (%)          1.1216, 0.9729, 0.8759
+ring sigma × √9 over stage sigma                 1.462
+hand estimate of the stage sigma (%)             2.068
+hand estimate over Monte Carlo                   1.036
+===============================================  ===========
+
+The hand estimate takes the PDK's threshold sigma of each driver (15.30 mV
+for the 0.50 µm nMOS, 6.10 mV for the 1.00 µm pMOS, from delvto_mm over
+the root of the gate area) times the ring's own T slope per mV of each
+threshold, combined in quadrature. It leaves out the load devices and the
+mobility, width and length terms, and books the neighbouring stages' part
+of the slope to the driver, so its agreement within 4 % is partly
+coincidence. It would still show a mismatch section that was not loaded
+or a sigma off by a factor of 2. The ring spread is 1.46 times what
+independent stages would give, because neighbouring stages are
+correlated.
+
+The table below gives the spread at 9 stages as an equivalent shift of
+each parameter alone and as the decoded spread through the inverse, with
+the silicon n each would need for 5 mV of ΔVt and 1 % of Tox.
+
+==========  ================  ===========  ================  ===========
+parameter   equivalent        n needed     decoded           n needed
+==========  ================  ===========  ================  ===========
+ΔVtn        8.22 mV           25           7.42 mV           21
+ΔVtp        9.78 mV           35           10.85 mV          43
+Tox         2.152 %           43           3.802 %           131
+==========  ================  ===========  ================  ===========
+
+The silicon n is 35 stages, set by the equivalent ΔVtp spread, and it is
+in the deck defaults and the full_ring check. At 35 stages the decoded
+spread is 7.42 × √(9/35) = 3.8 mV for ΔVtn, 5.5 mV for ΔVtp and 1.9 % for
+Tox, so the decoded ΔVtp spread is slightly over 5 mV and the decoded Tox
+spread uses 64 % of the 3 % limit. Holding the decoded Tox spread to 1 %
+would take 131 stages. These spreads are a property of the silicon ring,
+not of the simulation, and the extraction rows, which decode simulated
+rings without mismatch, do not see them.
+
+7.6 Cost and coverage
+~~~~~~~~~~~~~~~~~~~~~
+
+The run of section 7.4 made 5,446 distinct ngspice decks and took 2,732 s
+on two processes. Its first 22 candidates, and part of the 23rd, were read
+from the cache, where earlier starts of the same screen had left them.
+Those starts were stopped to add the simulated-n search and, before it, to
+move the shared pilot to the fastest point of each base (section 7.2).
+From the first start of the final pilot rule to the end of the run, the
+screen took about two and a quarter hours. A main run of the screen took
+1.8 to 3.2 s at the T/40 step on this machine. The previous landing
+measured 0.863 s for a 9-stage main run at the earlier sizes, and the rings
+bench at those sizes gave 2.489 s a run in a CI run of this change, so the
+machine's speed is part of every time given here.
+
+The screen covers no point between its three bases, judges no fit
+residual and decodes nothing. Its delay error of 0.5 % is assumed, not
+measured. The Monte Carlo covers the base ring of the choice only, at
+nominal process, and the pwide and nwide rings are assumed to spread
+alike. Each kept candidate's simulated n was compared with 31 stages,
+not with the silicon length of 35. The enable gate of the silicon ring is
+not modelled.

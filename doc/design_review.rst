@@ -40,7 +40,7 @@ The findings are listed below.
      - Every bench simulates a short ring, 9 stages since F18, whose stage
        delay equals that of a long ring. The silicon n is set by mismatch
        and carried in the model and measurement files.
-     - full_ring row: each ring at n = 31 against the 9-stage ring, within
+     - full_ring row: each ring at n = 35 against the 9-stage ring, within
        0.1 %, at nominal and at the two skewed corners.
      - Built.
    * - F2
@@ -201,9 +201,11 @@ The findings are listed below.
        until the project's runs replace them.
      - The benches of this part use k 4, m 10, and the datasheet quotes no
        scratch figure. The final sizes come from the sizing study.
-     - Provisional sizes built, and the sizing screen's choice is in the
-       deck defaults. The full-method choice and the fit are later parts
-       and stand on signoff/pending as unbuilt.
+     - The sizing screen's best (Wn 0.50 µm, m 30, k 20) replaced k 4,
+       m 10 in the deck defaults, as the screen's rule requires. The
+       plan's scratch runs found m 30, k 20 at Wn 0.30 µm weaker under the
+       split fit, so the full-method choice among the three kept
+       candidates decides. It stands on signoff/pending as unbuilt.
    * - F18
      - Found by the full_ring row on this project's first run, not by the
        plan's review. At k 4, m 10 a 5-stage pwide or nwide ring reads fast
@@ -215,9 +217,10 @@ The findings are listed below.
      - The benches simulate 9 stages (within 0.01 % of 31 stages at every
        probed point, 7 stages reach 0.14 %). Pilot runs stay at 5 stages.
      - full_ring row, now also at the two skewed corners at 1200 mV.
-     - Built. The sizing screen compares the 9-stage ring with 31 stages
-       for each of the three kept candidates. The full-method choice sets
-       the simulated n of each, and stands on signoff/pending as unbuilt.
+     - Built. The sizing screen takes the least simulated n within 0.1 %
+       of 31 stages for each kept candidate, 9 for the choice (0.0947 %)
+       and 11 for the two others. The full-method choice is a later part
+       and stands on signoff/pending as unbuilt.
 
 -----------------------------------------------------------------------------
 2 Cases from the second review of the plan

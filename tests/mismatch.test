@@ -6,6 +6,10 @@ source [file join [file dirname [file normalize [info script]]] support.tcl]
 
 set ::nominal [dict create ring base supply_mv 1200 dvtn_mv 0 dvtp_mv 0 tox 1.00 stages 9]
 
+# Sizes of the hand values and of the committed plain deck, which are not
+# the deck defaults.
+set ::sizes {wn 0.30 wp 0.60 l 0.13 m 10 k 4}
+
 # Three-stage ring with a period of 60 ps and the window from 100 to 160 ps.
 # Rising and falling input delays are 10/12, 9/11 and 8/10 ps, so the stage
 # delays are 11, 10 and 9 ps.
@@ -87,12 +91,12 @@ test mismatch-hand-3 {a zero shift is refused} -body {
 # Hand values: 3.9 mV um / sqrt(0.30 * 0.13) = 19.75 mV and
 # 2.2 mV um / sqrt(0.60 * 0.13) = 7.88 mV.
 test mismatch-kit-1 {driver threshold sigmas of the base ring} -body {
-    set sigmas [::omrosense::mismatch::kit_sigmas $::shipped_root base $::omrosense::rings::sizes]
+    set sigmas [::omrosense::mismatch::kit_sigmas $::shipped_root base $::sizes]
     list [format %.2f [dict get $sigmas nmos]] [format %.2f [dict get $sigmas pmos]]
 } -result {19.75 7.88}
 
 test mismatch-kit-2 {the pwide ring's pMOS is m times wider} -body {
-    set sigmas [::omrosense::mismatch::kit_sigmas $::shipped_root pwide $::omrosense::rings::sizes]
+    set sigmas [::omrosense::mismatch::kit_sigmas $::shipped_root pwide $::sizes]
     format %.3f [dict get $sigmas pmos]
 } -result 2.491
 
@@ -121,7 +125,7 @@ test mismatch-deck-1 {a seeded deck loads mos_tt_mismatch and sets the seed} -bo
 } -result {{{.lib cornerMOSlv.lib mos_tt_mismatch}} {{.options num_threads=1 autostop seed=1000}} 6}
 
 test mismatch-deck-2 {a deck without a seed is the one before the seed existed} -body {
-    set text [::omrosense::rings::deck $::shipped_root $::nominal full 2.23 14400.0]
+    set text [::omrosense::rings::deck $::shipped_root $::nominal full 2.23 14400.0 $::sizes]
     expr {[body $text] eq [read_file [file join $::tests_dir cases ring_plain.sp]]}
 } -result 1
 

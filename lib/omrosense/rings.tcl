@@ -4,12 +4,12 @@
 
 namespace eval ::omrosense::rings {
     variable names     {base pwide nwide}
-    variable sizes     {wn 0.30 wp 0.60 l 0.13 m 10 k 4}
-    variable silicon   31
+    variable sizes     {wn 0.50 wp 1.00 l 0.13 m 30 k 20}
+    variable silicon   35
 
-    # Nine stages, not five: a 5-stage pwide or nwide ring runs up to 2.6 %
-    # fast against 31 stages at the skewed corners, because its slow edges
-    # have not settled before the next one arrives.  Nine stay within 0.01 %.
+    # Nine stages, not five: a short pwide or nwide ring runs fast at the
+    # skewed corners, because its slow edges have not settled before the
+    # next one arrives.  At these sizes nine stay within 0.095 % of 31.
     variable simulated 9
 
     # Pilot runs set the time step: a coarse 5-stage run first, then the main
