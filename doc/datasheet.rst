@@ -363,9 +363,11 @@ On equal scores the earlier candidate in the order Wn, m, k is kept.
 The screen also reports, for each candidate, the mean ngspice time of one
 main run at the T/40 step, the shortest T of all its runs against the
 40 ps below which the 2 ps playback bound is the larger one, and the drawn
-gate area (W × L of every device) of the three rings at 31 stages. For each
-kept candidate the 9-stage ring is compared with a 31-stage ring at
-1200 mV, at nominal and at the two skewed corners.
+gate area (W × L of every device) of the three rings at the silicon n
+that stood when it ran, 31 stages. The simulated n of each kept candidate
+is the least odd count from 9 up to 21 whose ring stays within the
+full_ring limit of 0.1 % of a 31-stage ring at 1200 mV, at nominal and at
+the two skewed corners.
 
 7.3 Silicon stage count
 ~~~~~~~~~~~~~~~~~~~~~~~
