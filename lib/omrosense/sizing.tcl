@@ -485,8 +485,9 @@ proc ::omrosense::sizing::study {root {samples 100} {first_seed 1000}} {
     return [silicon $root $screen $samples $first_seed]
 }
 
-# Monte Carlo of the choice's base ring at the three supplies and the
-# silicon stage count that its decoded spread implies.
+# Monte Carlo of the choice's base ring at the three supplies, the silicon
+# stage count that its equivalent spread implies, and the count that the
+# decoded spread would need.
 proc ::omrosense::sizing::silicon {root screen samples first_seed} {
     set choice [lindex [dict get $screen kept] 0]
     set sizes [dict get $screen candidates $choice sizes]
@@ -515,7 +516,7 @@ proc ::omrosense::sizing::silicon {root screen samples first_seed} {
     set columns {}
     foreach supply $supplies {
         set values [dict get $delays $supply]
-        set mean [expr {[::tcl::mathop::+ {*}$values] / [llength $values]}]
+        set mean [::omrosense::mismatch::mean $values]
         lappend columns [lmap value $values {expr {($value / $mean - 1.0) * 100.0}}]
     }
     set deviations {}
@@ -531,13 +532,11 @@ proc ::omrosense::sizing::silicon {root screen samples first_seed} {
     dict set screen ring_sigma $sigmas
     dict set screen equivalent $equivalent
     dict set screen spread $spread
-    dict set screen stages_vtn [silicon_stages [dict get $equivalent vtn] $stages 5.0]
-    dict set screen stages_vtp [silicon_stages [dict get $equivalent vtp] $stages 5.0]
-    dict set screen stages_tox [silicon_stages [dict get $equivalent tox] $stages 1.0]
-    dict set screen silicon [expr {max([dict get $screen stages_vtn], [dict get $screen stages_vtp])}]
     foreach variable {vtn vtp tox} limit {5.0 5.0 1.0} {
+        dict set screen stages_$variable [silicon_stages [dict get $equivalent $variable] $stages $limit]
         dict set screen decoded_stages_$variable [silicon_stages [dict get $spread $variable] $stages $limit]
     }
+    dict set screen silicon [expr {max([dict get $screen stages_vtn], [dict get $screen stages_vtp])}]
     dict set screen choice $choice
     return $screen
 }
