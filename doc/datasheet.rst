@@ -189,8 +189,16 @@ it fails this check.
 
 The time step follows the expected stage delay. A 5-stage pilot run at a
 fixed 4 ps step measures the period, and the main run uses the pilot's stage
-delay divided by 44. A short ring reads fast, so the step errs small. After the main run the step must not exceed the measured
-direct delay divided by 40, or the bench fails. The transient uses
+delay divided by 44. A short ring reads fast, so the step errs small. A slow
+edge can stall at VDD/2 while the next stage switches and cross it twice,
+which would cut the measured period to a fraction. The pilot therefore
+times the gaps between its rising crossings 2 to 5. When all three lie
+within 5 % of the first, the first is the period, and otherwise the
+longest, which a doubled crossing can only shorten. The
+fit grid shares one pilot among the nine points of a 3 × 3 block of shifts,
+run at the block's fastest corner (section 8.1). After the main run the step
+must not exceed the measured direct delay divided by 40, or the bench
+fails. The transient uses
 ``.options autostop`` with a stop time of 40 expected periods, so a run is
 bounded by a count of periods, never by seconds. A measure still missing at
 the stop time fails the run.
@@ -592,3 +600,241 @@ nominal process, and the pwide and nwide rings are assumed to spread
 alike. Each kept candidate's simulated n was compared with 31 stages,
 not with the silicon length of 35. The enable gate of the silicon ring is
 not modelled.
+
+-----------------------------------------------------------------------------
+8 Ring-delay model
+-----------------------------------------------------------------------------
+
+The decoder compares measured stage delays with a model of T0, T1 and T2
+over the process point. The model keeps the form of the research results
+report, section 4 (1) ②. For each ring, supply and Tox level the stage
+delay is a quadratic surface in the two threshold shifts (equation 2), and
+each of its six coefficients is a quadratic in Tox through the three Tox
+levels (equation 3).
+
+::
+
+    T  = A5·ΔVtn² + A4·ΔVtp² + A3·ΔVtn·ΔVtp + A2·ΔVtn + A1·ΔVtp + A0
+    Ai = Bi2·Tox² + Bi1·Tox + Bi0
+
+Shifts are in V, Tox is the ratio to the typical oxide and T is in ps, so
+B5j to B3j are in ps/V², B2j and B1j in ps/V and B0j in ps. A ring and
+supply take 18 coefficients. The form is fitted twice. The whole-range fit
+is the report's own method over the whole grid and is kept for comparison.
+The split fit fits the same form separately over a 3 × 3 division of the
+threshold plane, and the decoder uses it (section 8.6).
+
+8.1 Fit grid
+~~~~~~~~~~~~
+
+``bin/omrosense study`` runs the three 9-stage rings at the three supplies
+at every point of the grid below, 243 points and 2,187 ring runs, and fits
+both forms. Each grid point is written as one die of a measurement file,
+and the fit reads its stage delays through the decoder's reader and
+T = 1 / (2 n F), as it would read a tester's file.
+
+=========  =====================================
+variable   grid values
+=========  =====================================
+ΔVtn       −200 to +200 mV in 50 mV steps
+ΔVtp       −200 to +200 mV in 50 mV steps
+Tox        0.95, 1.00, 1.05
+=========  =====================================
+
+The nine points of each 3 × 3 block of shifts (−200 to −100, −50 to +50
+and +100 to +200 mV on each axis) share one pilot run, taken at the
+block's fastest corner, its most negative ΔVtn and ΔVtp. A positive shift
+slows every ring, so that pilot's stage delay is the least of the block
+and its step keeps every point within T/40. The step is finer than a
+pilot of its own would give at the slow points of a block. That costs
+less than a pilot a point, because a pilot at a fixed 4 ps step costs more
+the slower the ring. The grid takes 243 pilots and 2,187 main runs.
+
+8.2 Fit
+~~~~~~~
+
+Each surface is fitted by least squares with every point weighted by
+1/T², so the fit minimises relative error. Without the weight the surface
+would leave its worst relative error on the short delays. The columns of
+the least-squares matrix are scaled to a peak of one, and tcllib's
+math::linearalgebra solves it by singular-value decomposition. A set of
+points that cannot fix all six terms is refused. The Tox quadratic of
+each coefficient passes exactly through its values at the three Tox
+levels.
+
+The split regions meet at ΔVt = −75 and +75 mV on both axes. A shift
+below −75 mV lies in the low side, above +75 mV in the high side, and from
+−75 to +75 mV, both edges included, in the mid side. Each region is fitted
+over its own grid lines and one grid line beyond each inner edge, as the
+table below gives for one axis.
+
+======  =======================  ==========================
+side    shifts decoded           grid lines fitted
+======  =======================  ==========================
+low     below −75 mV             −200, −150, −100, −50 mV
+mid     −75 to +75 mV            −100, −50, 0, +50, +100 mV
+high    above +75 mV             +50, +100, +150, +200 mV
+======  =======================  ==========================
+
+A region therefore holds 16, 20 or 25 grid points at each Tox level. The
+model is discontinuous at the region edges. The search of the decoder cuts
+its cells there, so no cell straddles an edge.
+
+8.3 Model file
+~~~~~~~~~~~~~~
+
+The model is the plain-text file model/sg13g2_rings.model, written by
+``bin/omrosense study`` into build/model/ and committed as generated. Its
+header holds the keys below, then one table for each fit, ring, supply and
+region (the whole range counts as the region "all"), 90 tables in all,
+each with the 18 coefficients at seven significant digits and their units.
+The file ends with the line "end model".
+
+==================  ===================================================
+key                 meaning
+==================  ===================================================
+generator           the command that wrote the file
+input_digest        first eight hex digits of the hash over the study's
+                    deck hashes
+kit                 the PDK the rings were simulated in
+silicon_stages      n of the silicon ring, used to convert frequencies
+simulated_stages    n of the simulated ring
+wn_um, wp_um, l_um  base driver sizes (µm)
+m, k                width multiplier of the wide rings and load multiplier
+supplies_mv         the three supplies (mV)
+region_edges_mv     edges of the split regions (mV)
+fits                the fits held, whole and split
+==================  ===================================================
+
+The file holds no time stamp, so a rebuild from the same decks gives the
+same file, and sign-off holds the file just built equal to the committed
+one word by word. The reader refuses a file with a garbled or unknown
+line, a missing or repeated table, coefficient or header key, a value
+that is not a number in the fixed format, a coefficient whose unit is
+missing or wrong, or text after "end model", and names the line.
+
+8.4 Unseen points
+~~~~~~~~~~~~~~~~~
+
+Playback and extraction are measured at 40 process points that no fit
+sees, tests/cases/unseen_points.csv, written by
+``bin/omrosense points 20261220 unseen``. The generator seeds Tcl's
+rand() with the given seed. The first eight points lie one in each corner
+cell of the grid, the last 50 mV interval of ΔVtn and of ΔVtp at either
+end and one half of the Tox range, so every axis is tested in its last
+interval at both ends. The other 32 are drawn uniformly over ±200 mV ×
+±200 mV × Tox 0.95 to 1.05, and two of them also fall in corner cells.
+Shifts are rounded to whole mV and Tox to 0.001, and a point on a grid
+value of any axis is drawn again, so none lies on one.
+
+``bin/omrosense validate`` runs the three rings at the three supplies at
+each point, 360 ring runs with a pilot each, and plays the committed model
+back against the direct stage delay of every run. The error bound at a run
+is 5 % of the direct delay or 2 ps, whichever is larger. The score of a run
+is its error in percent where 5 % applies, and its error in ps times
+5 / 2 ps where 2 ps applies, so the limit is 5 either way. The bench prints
+the worst score of the split fit as ``playback_worst_pct`` and that of the
+whole-range fit as ``playback_whole_range_pct``, and counts the runs at
+which the 2 ps bound applied. It also prints ``reference_error_pct``, the
+worst gap between T = 1/(2nF) and the direct stage delay of its runs.
+
+The sign-off plants the doubled_length fault, which draws the driver nMOS
+of the shared stage at L = 0.26 µm, and spec:playback must fail on its
+figure. On a patched copy (run 20261220T082129Z-237a7cca) the bench gave
+94.27 % for the split fit and 94.38 % for the whole-range fit. The worst
+run there, unseen10 on the nwide ring at 1080 mV, paired crossings of
+different edges (7168.6 ps against 377.4 ps from its period), which the
+reference row catches. Over the other eight rings and supplies the split
+fit's worst is 17.11 %, the pwide ring at 1320 mV at unseen03.
+
+8.5 Residuals
+~~~~~~~~~~~~~
+
+The committed model and the figures below come from run
+20261220T083456Z-637655b8 of ``bin/omrosense study`` (reports/study.md)
+and run 20261220T083550Z-e3de845f of ``bin/omrosense validate``
+(reports/validate.md). Both read every ngspice result from the cache. The
+grid's main runs were made by run 20261220T074214Z-62ae3f3a (2,187 runs and
+243 pilots of an earlier pilot rule, 1,213 s on two processes), and its
+present pilots, with 99 main runs whose step they moved, by run
+20261220T082849Z-637655b8. The unseen points' main runs were made by run
+20261220T080220Z-6457e72f (720 runs, 263 s) and their present pilots by
+run 20261220T083148Z-e3de845f. The table below gives the worst relative error of
+each fit for each ring and supply, at the 243 fitted points against T from
+the ring frequency, and at the 40 unseen points against the direct stage
+delay. The 2 ps bound applied at none of the 360 unseen runs, because the
+shortest delay of the grid is well above 40 ps.
+
+=====  ===========  ===========  ===========  ===========  ===========
+ring   supply (mV)  fitted,      fitted,      unseen,      unseen,
+                    whole (%)    split (%)    whole (%)    split (%)
+=====  ===========  ===========  ===========  ===========  ===========
+base   1080         4.1864       0.4404       2.5649       0.3894
+base   1200         2.3415       0.2449       1.3990       0.2013
+base   1320         1.3768       0.1442       0.8121       0.1284
+pwide  1080         6.8886       0.7019       4.7617       0.4743
+pwide  1200         3.2549       0.4409       2.5366       0.3167
+pwide  1320         2.3106       0.2864       1.6905       0.2468
+nwide  1080         5.0347       0.6825       3.6269       0.5363
+nwide  1200         3.6841       0.4955       2.0646       0.3666
+nwide  1320         3.4756       0.2844       2.0088       0.2545
+=====  ===========  ===========  ===========  ===========  ===========
+
+The playback figures and their limits are given below. The reference row
+compares T = 1/(2nF) of every unseen run with its own direct stage delay
+at the stage_formula limit, so a direct delay taken from a miscounted
+crossing cannot pass as a playback reference. The study refuses its grid
+on the same rule, and the grid's worst is 0.0642 % at
+(−50, +100 mV, Tox 1.05), nwide ring, 1200 mV.
+
+=====================  ==============================  =====  ========
+row                    figure                          limit  value
+=====================  ==============================  =====  ========
+playback               model.playback_worst_pct        5      0.5363
+playback_report_form   model.playback_whole_range_pct  5      4.7617
+playback_reference     model.reference_error_pct       0.1    0.0331
+=====================  ==============================  =====  ========
+
+The split fit's worst unseen run is the nwide ring at 1080 mV at unseen18
+(−192, +92 mV, Tox 1.001), 233.910 ps against 235.171 ps. The whole-range
+fit's worst is the pwide ring at 1080 mV at unseen16 (+193, +107 mV,
+Tox 1.013), 780.774 ps against 819.811 ps.
+
+The whole-range fit passes its row with little margin, and only because
+of where the unseen points fall. At the fitted points it exceeds 5 % at
+14 of 2,187 runs, all at 1080 mV. Twelve of them are the pwide ring along
+the ΔVtn = +200 mV edge with ΔVtp from +50 to +200 mV, worst 6.89 % at
+(+200, +200 mV, Tox 1.05), and two are the nwide ring at (0, +200 mV),
+5.00 % and 5.03 %. No unseen point lies beyond ΔVtn = +193 mV with a
+positive ΔVtp, so a draw with a point nearer that edge would fail the
+row. The miss stands on signoff/pending as a listed weakness of the
+report's form. At 1080 mV a +200 mV shift leaves the slow device with
+little gate overdrive, and one quadratic over ±200 mV cannot follow the
+delay's rise there.
+
+8.6 Choice of fit for the decoder
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The decoder uses the split fit. Its worst residual is 0.70 % at the fitted
+points and 0.54 % at the unseen points, about a tenth of the whole-range
+fit's, at every ring and supply. The residual of the whole-range fit is
+smooth and differs from supply to supply, so a search that matches three
+supplies takes it for a process shift, and the extraction error follows
+the residual. The extraction with either fit is not measured yet, because
+the decoder is not built. The scratch runs behind the architecture gave
+33 mV, 46 mV and 13.1 % with the whole-range fit at m = 30, k = 20, outside
+the 20 mV and 3 % limits, and the project's own figures will replace them
+when the decoder lands. The split model steps at the region edges, by up
+to the difference of two neighbouring regions' residuals.
+
+8.7 Coverage
+~~~~~~~~~~~~
+
+The model covers the three rings at the three supplies at 25 °C, at the
+sizes of section 4 and the simulated length of 9 stages, over ±200 mV of
+both shifts and Tox 0.95 to 1.05. The Tox quadratic is exact at the three
+Tox levels, and no run checks it between them except the unseen points,
+whose Tox lies anywhere from 0.951 to 1.046. Outside the grid the model is
+an extrapolation, and nothing here measures it there. The silicon length
+of 35 stages enters only through the frequency conversion, and the
+full-length check of section 4 stands for it.

@@ -14,8 +14,9 @@ architecture, section 6). Every fix of F1 to F17 is in the architecture. F18
 was found by this project's own runs, and its fix is in the project.
 
 Every covering test or run belongs to this project. A status of "Built"
-means that it belongs to the part that adds the kit readers, the deck
-templates, the job pool, the rings bench and the calibration. A status of
+means that it belongs to a part that has landed: the kit readers, the deck
+templates, the job pool, the rings bench, the calibration, the sizing
+screen, the fit grid, the model and its playback. A status of
 "Later part" means that its test belongs to a part not built yet, and the
 row stands on the project's pending list, signoff/pending, as an unbuilt
 part until that part lands.
@@ -53,8 +54,9 @@ The findings are listed below.
        3 × 3 split of the threshold plane.
      - playback row at 40 unseen points, eight of them in corner cells.
        Sizing study.
-     - Later part (fit, model, sizing study). Stands on signoff/pending as
-       unbuilt.
+     - Built for the fit and playback (``bin/omrosense study`` and
+       ``bin/omrosense validate``, datasheet section 8). The sizing
+       choice by the whole method stands on signoff/pending as unbuilt.
    * - F3
      - With the search range equal to the fit grid, a die at +194 mV that
        decodes 6 mV high lands on the edge and exits non-zero, so CI fails
@@ -94,7 +96,7 @@ The findings are listed below.
      - Models and tables carry the input digest only, at a fixed
        precision. The time goes into reports.
      - [[rebuilt]] on the ring-delay model.
-     - Later part (model). Stands on signoff/pending as unbuilt.
+     - Built. CI rebuilds the model from fresh ngspice runs.
    * - F7
      - The frequency × 1000 fault scaled F in the decoder's reader, but
        stage_formula compared a period and a stage delay from one deck
@@ -160,7 +162,8 @@ The findings are listed below.
        fit. The docs state that the whole-range form misses the
        extraction limits.
      - playback_report_form row.
-     - Later part (fit, model). Stands on signoff/pending as unbuilt.
+     - Built. The extraction with the whole-range fit is measured when the
+       decoder is built.
    * - F14
      - The sizing screen ranked k 20, m 30 first by the whole-range
        curvature along the diagonal, while under the split fit the order
@@ -221,6 +224,27 @@ The findings are listed below.
        of 31 stages for each kept candidate, 9 for the choice (0.0947 %)
        and 11 for the two others. The full-method choice is a later part
        and stands on signoff/pending as unbuilt.
+   * - F25
+     - Found by the doubled_length fault on this project's first sign-off
+       of the fit, not by the plan's review. With the driver nMOS at
+       L = 0.26 µm, the nwide pilot at 1080 mV, (−64, +2 mV, Tox 0.965)
+       stalled at VDD/2 on every rising edge and crossed it twice. It read
+       a period of 37 ps in place of about 2.1 ns, the main run stopped
+       before its measures, and the bench ended with no figure, which the
+       sign-off does not count as a catch. Under the same fault one main
+       run (unseen10, nwide, 1080 mV) paired crossings of different edges
+       and gave a direct delay of 7168.6 ps against 377.4 ps from its
+       period.
+     - serious
+     - The pilot times the gaps between its rising crossings 2 to 5 and
+       takes the longest when one is more than 5 % off the first. The
+       validation bench prints the worst gap between T = 1/(2nF) and the
+       direct delay of its runs, held to the stage_formula limit, and the
+       study refuses a grid past that limit.
+     - Tests rings-pilot-1 to -9 and study-reference-1 to -6, the
+       playback_reference row and the doubled_length fault.
+     - Built. No run of the unpatched rings has shown a double crossing
+       (grid and unseen points, 2,547 runs).
 
 -----------------------------------------------------------------------------
 2 Cases from the second review of the plan

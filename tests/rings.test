@@ -50,6 +50,65 @@ test rings-step-4 {a pilot delay that is not positive is refused} -body {
 } -returnCodes error -result {expected stage delay '0' ps is not positive}
 
 # ----------------------------------------------------------------------------
+# Pilot period
+# ----------------------------------------------------------------------------
+
+# Rising crossings 2 to 5 in ns from three gaps
+proc pilot {first second third} {
+    set times [list 1.0]
+    foreach gap [list $first $second $third] {
+        lappend times [expr {[lindex $times end] + $gap}]
+    }
+    return [dict create rise2 [expr {[lindex $times 0] * 1e-9}] rise3 [expr {[lindex $times 1] * 1e-9}] \
+        rise4 [expr {[lindex $times 2] * 1e-9}] rise5 [expr {[lindex $times 3] * 1e-9}]]
+}
+
+proc period_ns {result} {
+    format %.4f [expr {[::omrosense::rings::pilot_period $result] * 1e9}]
+}
+
+test rings-pilot-1 {gaps within 5 % of the first: the first gap stands} -body {
+    period_ns [pilot 1.0 1.0495 0.9505]
+} -result 1.0000
+
+test rings-pilot-2 {a gap just past 5 % above: the longest gap} -body {
+    period_ns [pilot 1.0 1.0505 1.0]
+} -result 1.0505
+
+test rings-pilot-3 {a gap just past 5 % below: the longest gap} -body {
+    period_ns [pilot 1.0 1.0 0.9495]
+} -result 1.0000
+
+# Recorded from the nwide pilot with the driver nMOS at L = 0.26 um, 1080 mV,
+# (-64, +2 mV, Tox 0.965): every rising edge stalled at VDD/2 and crossed it
+# twice, so the gaps alternate.
+test rings-pilot-4 {an edge that crosses VDD/2 twice: the longest gap} -body {
+    period_ns [dict create rise2 2.57582e-09 rise3 2.61311e-09 rise4 4.71799e-09 rise5 4.75517e-09]
+} -result 2.1049
+
+test rings-pilot-5 {the longest of unequal gaps, in both orders} -body {
+    list [period_ns [pilot 0.5 1.2 1.1]] [period_ns [pilot 0.5 1.1 1.2]]
+} -result {1.2000 1.2000}
+
+test rings-pilot-6 {a pilot without its fifth crossing is refused} -body {
+    ::omrosense::rings::pilot_period [dict remove [pilot 1 1 1] rise5]
+} -returnCodes error -result {pilot result has no rise5}
+
+test rings-pilot-7 {a crossing that is not a number is refused} -body {
+    ::omrosense::rings::pilot_period [dict replace [pilot 1 1 1] rise4 failed]
+} -returnCodes error -result {pilot rise4 'failed' is not a positive time}
+
+test rings-pilot-8 {crossings out of order are refused} -body {
+    ::omrosense::rings::pilot_period [dict create rise2 2e-9 rise3 1e-9 rise4 3e-9 rise5 4e-9]
+} -returnCodes error -result {pilot crossings '2e-9 1e-9 3e-9 4e-9' do not rise in time}
+
+test rings-pilot-9 {a pilot deck measures rising crossings 2 to 5 at VDD/2} -body {
+    set point [dict create ring base supply_mv 1200 dvtn_mv 0 dvtp_mv 0 tox 1.00 stages 5]
+    set deck [::omrosense::rings::deck $::shipped_root $point pilot 4.0 400000]
+    regexp -all -inline -line {^\.meas tran rise\d when v\(n1\)=\S+ rise=\d$} $deck
+} -result {{.meas tran rise2 when v(n1)=0.6000 rise=2} {.meas tran rise3 when v(n1)=0.6000 rise=3} {.meas tran rise4 when v(n1)=0.6000 rise=4} {.meas tran rise5 when v(n1)=0.6000 rise=5}}
+
+# ----------------------------------------------------------------------------
 # One real ring
 # ----------------------------------------------------------------------------
 

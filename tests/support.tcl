@@ -26,6 +26,7 @@ proc ::tcltest::cleanupTests {args} {
     file delete -force -- $::scratch_root
     uplevel 1 [list ::tcltest::cleanupTestsAfterScratch {*}$args]
 }
+namespace import -force ::tcltest::cleanupTests
 
 # Progress lines go to a file, because tcltest takes a test file's
 # stderr for an error.

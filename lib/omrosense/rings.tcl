@@ -21,6 +21,12 @@ namespace eval ::omrosense::rings {
     variable pilot_step_ps    4.0
     variable pilot_ceiling_ps 2000.0
     variable steps_per_delay  44
+
+    # A slow edge can stall at VDD/2 while the next stage switches, and
+    # cross it twice.  The pilot therefore times three gaps between rising
+    # crossings, and when one is more than 5 % off the first, it takes the
+    # longest, which a doubled crossing can only shorten.
+    variable pilot_agreement 0.05
     variable rule_per_delay   40
     variable stop_periods     40
 
@@ -127,7 +133,11 @@ proc ::omrosense::rings::deck {root point kind step_ps stop_ps {sizes ""}} {
         ".meas tran rise3 when v(n1)=$half rise=3" \
         ".meas tran period param='rise3-rise2'"]
     switch -- $kind {
-        pilot {}
+        pilot {
+            lappend measures \
+                ".meas tran rise4 when v(n1)=$half rise=4" \
+                ".meas tran rise5 when v(n1)=$half rise=5"
+        }
         full - stages {
             lappend measures \
                 ".meas tran tphl trig v(n1) val=$half rise=2 targ v(n2) val=$half fall=2" \
@@ -185,6 +195,36 @@ proc ::omrosense::rings::label {point} {
 # ----------------------------------------------------------------------------
 # Time step rule
 # ----------------------------------------------------------------------------
+
+# Pilot period in s from its rising crossings 2 to 5.
+proc ::omrosense::rings::pilot_period {result} {
+    variable pilot_agreement
+    set times {}
+    foreach name {rise2 rise3 rise4 rise5} {
+        if {![dict exists $result $name]} {
+            error "pilot result has no $name"
+        }
+        set value [dict get $result $name]
+        if {![string is double -strict $value] || $value <= 0} {
+            error "pilot $name '$value' is not a positive time"
+        }
+        lappend times $value
+    }
+    set gaps {}
+    foreach earlier [lrange $times 0 end-1] later [lrange $times 1 end] {
+        if {$later <= $earlier} {
+            error "pilot crossings '$times' do not rise in time"
+        }
+        lappend gaps [expr {$later - $earlier}]
+    }
+    set first [lindex $gaps 0]
+    foreach gap $gaps {
+        if {abs($gap - $first) > $pilot_agreement * $first} {
+            return [tcl::mathfunc::max {*}$gaps]
+        }
+    }
+    return $first
+}
 
 # Main-run step from the pilot's stage delay, rounded down to 0.01 ps.
 proc ::omrosense::rings::main_step_ps {expected_ps} {
@@ -245,7 +285,7 @@ proc ::omrosense::rings::measure {root points {sizes ""} {kind full}} {
     set steps {}
     foreach point $points pilot $pilot_results {
         set stages [dict get $point stages]
-        set expected [expr {[dict get $pilot period] * 1e12 / (2.0 * $pilot_stages)}]
+        set expected [expr {[pilot_period $pilot] * 1e12 / (2.0 * $pilot_stages)}]
         set step [main_step_ps $expected]
         set stop [expr {$stop_periods * 2 * $stages * $expected}]
         lappend steps $step

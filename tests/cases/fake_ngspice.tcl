@@ -3,8 +3,9 @@
 # fake_ngspice.tcl        Stand-in simulator for the pool tests
 # ----------------------------------------------------------------------------
 
-# Lines "* fake: WORD ARG" in the deck choose the behaviour; every .meas
-# otherwise prints 1.5e-10 and a transient deck ends by autostop.
+# Lines "* fake: WORD ARG" in the deck choose the behaviour.  Otherwise a
+# crossing riseN prints N x 1.5e-10, so a ring's period is 1.5e-10, every
+# other .meas prints 1.5e-10, and a transient deck ends by autostop.
 
 proc note {word} {
     if {[info exists ::env(FAKE_NGSPICE_LOG)]} {
@@ -55,6 +56,10 @@ foreach name $measures {
     }
     if {[dict exists $actions failed] && [dict get $actions failed] eq $name} {
         puts "$name = failed"
+        continue
+    }
+    if {[regexp {^rise([0-9]+)$} $name -> count]} {
+        puts "$name = [expr {$count * 1.5e-10}]"
         continue
     }
     puts "$name = 1.5e-10"

@@ -1,0 +1,104 @@
+# ----------------------------------------------------------------------------
+# points.tcl        Seeded off-grid process points
+# ----------------------------------------------------------------------------
+
+namespace eval ::omrosense::points {
+    variable span_mv   200
+    variable cell_mv   50
+    variable tox_range {0.95 1.05}
+    variable count     40
+}
+
+# Tcl's rand() is a seeded Park-Miller generator, the same on every build
+# of 8.6, so a seed gives the same points everywhere.  The state is global,
+# so it is reseeded at every call.
+proc ::omrosense::points::uniform {low high} {
+    return [expr {$low + ($high - $low) * rand()}]
+}
+
+proc ::omrosense::points::on_grid {dvtn_mv dvtp_mv tox} {
+    variable cell_mv
+    variable tox_range
+    lassign $tox_range low high
+    set middle [expr {($low + $high) / 2.0}]
+    if {$dvtn_mv % $cell_mv == 0 || $dvtp_mv % $cell_mv == 0} {
+        return 1
+    }
+    foreach level [list $low $middle $high] {
+        if {abs($tox - $level) < 1e-9} {
+            return 1
+        }
+    }
+    return 0
+}
+
+# One point drawn in the box {nlow nhigh plow phigh toxlow toxhigh}, shifts
+# rounded to whole mV and Tox to 0.001, drawn again while it lies on a grid
+# value.
+proc ::omrosense::points::draw {box} {
+    lassign $box nlow nhigh plow phigh toxlow toxhigh
+    while 1 {
+        set dvtn [expr {round([uniform $nlow $nhigh])}]
+        set dvtp [expr {round([uniform $plow $phigh])}]
+        set tox  [format %.3f [uniform $toxlow $toxhigh]]
+        if {$dvtn < $nlow || $dvtn > $nhigh || $dvtp < $plow || $dvtp > $phigh
+                || $tox < $toxlow || $tox > $toxhigh} {
+            continue
+        }
+        if {![on_grid $dvtn $dvtp $tox]} {
+            return [list $dvtn $dvtp $tox]
+        }
+    }
+}
+
+# The first eight points lie one in each corner cell of the grid (the last
+# interval of every axis at either end), the rest anywhere in the box.
+# Points are named PREFIX01 upward.
+proc ::omrosense::points::generate {seed prefix} {
+    variable span_mv
+    variable cell_mv
+    variable tox_range
+    variable count
+    if {![::omrosense::measure::positive_integer $seed]} {
+        error "seed '$seed' is not a positive integer"
+    }
+    expr {srand([::omrosense::measure::whole_number $seed])}
+
+    lassign $tox_range toxlow toxhigh
+    set toxmid [expr {($toxlow + $toxhigh) / 2.0}]
+    set inner [expr {$span_mv - $cell_mv}]
+    set boxes {}
+    foreach n [list [list -$span_mv -$inner] [list $inner $span_mv]] {
+        foreach p [list [list -$span_mv -$inner] [list $inner $span_mv]] {
+            foreach t [list [list $toxlow $toxmid] [list $toxmid $toxhigh]] {
+                lappend boxes [concat $n $p $t]
+            }
+        }
+    }
+    while {[llength $boxes] < $count} {
+        lappend boxes [list -$span_mv $span_mv -$span_mv $span_mv $toxlow $toxhigh]
+    }
+
+    set points {}
+    set index 0
+    foreach box $boxes {
+        incr index
+        lassign [draw $box] dvtn dvtp tox
+        lappend points [dict create die [format %s%02d $prefix $index] \
+            dvtn_mv $dvtn dvtp_mv $dvtp tox $tox]
+    }
+    return $points
+}
+
+proc ::omrosense::points::corner_cell {point} {
+    variable span_mv
+    variable cell_mv
+    set inner [expr {$span_mv - $cell_mv}]
+    foreach name {dvtn_mv dvtp_mv} {
+        set value [dict get $point $name]
+        if {abs($value) <= $inner || abs($value) >= $span_mv} {
+            return 0
+        }
+    }
+    return 1
+}

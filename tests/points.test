@@ -1,0 +1,117 @@
+# ----------------------------------------------------------------------------
+# points.test        Seeded off-grid process points
+# ----------------------------------------------------------------------------
+
+source [file join [file dirname [file normalize [info script]]] support.tcl]
+
+set ::points [::omrosense::points::generate 20261220 unseen]
+
+# Corner cell of a point as {n side, p side, Tox half}
+proc cell {point} {
+    return [list [expr {[dict get $point dvtn_mv] < 0 ? "low" : "high"}] \
+        [expr {[dict get $point dvtp_mv] < 0 ? "low" : "high"}] \
+        [expr {[dict get $point tox] < 1.0 ? "thin" : "thick"}]]
+}
+
+# ----------------------------------------------------------------------------
+# Seeds
+# ----------------------------------------------------------------------------
+
+test points-seed-1 {the same seed gives the same 40 points} -body {
+    set again [::omrosense::points::generate 20261220 unseen]
+    list [llength $::points] [expr {$again eq $::points}]
+} -result {40 1}
+
+test points-seed-2 {another seed gives other points} -body {
+    set other [::omrosense::points::generate 20261221 unseen]
+    set shared 0
+    foreach a $::points b $other {
+        if {[dict remove $a die] eq [dict remove $b die]} {
+            incr shared
+        }
+    }
+    set shared
+} -result 0
+
+test points-seed-3 {points are named from the prefix upward} -body {
+    set names [lmap point $::points {dict get $point die}]
+    list [lindex $names 0] [lindex $names 8] [lindex $names end] [llength [lsort -unique $names]]
+} -result {unseen01 unseen09 unseen40 40}
+
+test points-seed-4 {seeds that are not positive integers are refused} -body {
+    lmap seed {0 -1 abc} {
+        catch {::omrosense::points::generate $seed unseen} message
+        set message
+    }
+} -result {{seed '0' is not a positive integer} {seed '-1' is not a positive integer} {seed 'abc' is not a positive integer}}
+
+# ----------------------------------------------------------------------------
+# Placement
+# ----------------------------------------------------------------------------
+
+test points-place-1 {the first eight lie one in each corner cell} -body {
+    set first [lrange $::points 0 7]
+    list [lmap point $first {::omrosense::points::corner_cell $point}] \
+        [llength [lsort -unique [lmap point $first {cell $point}]]]
+} -result {{1 1 1 1 1 1 1 1} 8}
+
+# Corner cells are 150 to 200 mV from nominal in both shifts.
+test points-place-2 {corner cells checked by hand} -body {
+    set first [lrange $::points 0 7]
+    lmap point $first {
+        expr {abs([dict get $point dvtn_mv]) > 150 && abs([dict get $point dvtn_mv]) < 200
+            && abs([dict get $point dvtp_mv]) > 150 && abs([dict get $point dvtp_mv]) < 200}
+    }
+} -result {1 1 1 1 1 1 1 1}
+
+test points-place-3 {no point lies on a grid value} -body {
+    set found {}
+    foreach point $::points {
+        dict with point {}
+        if {$dvtn_mv % 50 == 0 || $dvtp_mv % 50 == 0} {
+            lappend found $die
+        }
+        foreach level {0.95 1.00 1.05} {
+            if {abs($tox - $level) < 1e-9} {
+                lappend found $die
+            }
+        }
+    }
+    set found
+} -result {}
+
+test points-place-4 {every point lies in the grid's range} -body {
+    set found {}
+    foreach point $::points {
+        dict with point {}
+        if {abs($dvtn_mv) > 200 || abs($dvtp_mv) > 200 || $tox < 0.95 || $tox > 1.05
+                || ![string is integer -strict $dvtn_mv] || ![regexp {^[01]\.[0-9]{3}$} $tox]} {
+            lappend found $die
+        }
+    }
+    set found
+} -result {}
+
+test points-grid-1 {grid values of each axis} -body {
+    list [::omrosense::points::on_grid -150 37 1.013] [::omrosense::points::on_grid 37 0 1.013] \
+        [::omrosense::points::on_grid 37 -163 1.0] [::omrosense::points::on_grid 37 -163 0.95] \
+        [::omrosense::points::on_grid 37 -163 1.05] [::omrosense::points::on_grid 37 -163 1.013]
+} -result {1 1 1 1 1 0}
+
+test points-grid-2 {corner cell edges belong to no corner cell} -body {
+    lmap pair {{-151 151} {-150 180} {180 -200} {199 -199}} {
+        lassign $pair dvtn dvtp
+        ::omrosense::points::corner_cell [dict create dvtn_mv $dvtn dvtp_mv $dvtp tox 1.013]
+    }
+} -result {1 0 0 1}
+
+# ----------------------------------------------------------------------------
+# Committed points
+# ----------------------------------------------------------------------------
+
+test points-file-1 {the committed unseen points match the command} -body {
+    set output [exec [info nameofexecutable] [file join $::project bin omrosense] points 20261220 unseen]
+    expr {"$output\n" eq [read_file [file join $::tests_dir cases unseen_points.csv]]}
+} -result 1
+
+cleanupTests

@@ -7,9 +7,10 @@ shift and the gate-oxide thickness ratio. Every figure comes from ngspice runs o
 the kit's PSP low-voltage MOS models, driven from Tcl 8.6 with tcllib.
 
 This release holds the kit readers, the ring and calibration benches, the job
-pool, the measurement reader and the ring sizing screen. The fit, the decoder
-and the supply tables are not built yet, and signoff/pending lists each of
-them.
+pool, the measurement reader, the ring sizing screen, the fit grid, the
+ring-delay model model/sg13g2_rings.model and its playback at 40 unseen
+process points. The decoder and the supply tables are not built yet, and
+signoff/pending lists each of them.
 
 ## Set-up
 
@@ -39,6 +40,15 @@ The commands below print figures as "name = value" lines.
 | `bin/omrosense calibrate` | `vth_shift_error_mv` and `tox_cap_exponent` (one line a device type) |
 | `bin/omrosense rings` | T0, T1 and T2 at the three supplies, `formula_error_pct` and `full_length_error_pct` |
 | `bin/omrosense sizing` | the sizing screen of 30 candidates, the three kept, the provisional choice, its mismatch spread and the silicon stage count |
+| `bin/omrosense study` | runs the 243-point fit grid, fits both forms and writes build/model/sg13g2_rings.model; prints the worst residual of each fit at the fitted points |
+| `bin/omrosense validate` | direct runs at the 40 unseen points of tests/cases/unseen_points.csv against the committed model: `playback_worst_pct` (split fit) and `playback_whole_range_pct` (whole-range fit) |
+| `bin/omrosense points SEED PREFIX` | 40 seeded off-grid process points as CSV, eight of them in the corner cells of the grid |
+
+`study` makes 2,430 ngspice runs (2,187 ring runs and 243 pilots) and takes
+about 20 minutes on two processes. Its model must equal the committed
+model/sg13g2_rings.model word by word, which sign-off checks. After a change
+to the benches, run `bin/omrosense study` and copy
+build/model/sg13g2_rings.model to model/.
 
 `sizing` is a study, not part of CI. It makes about 6,900 ngspice runs and
 takes about two hours on two processes. Every run is cached as it ends, so
@@ -56,8 +66,8 @@ The project needs the sign-off command `signoff`, installed on the machine.
 
 Only its last line reading `SIGNOFF PASS` is signed off. `signoff/pending` lists
 every figure not yet met and every part not yet built, each with its reason.
-`.ci/run` installs what it uses, runs the tests and the sign-off, and prints
-the pending list.
+`.ci/run` installs what it uses, runs the tests, rebuilds the study and its
+model, runs the sign-off and prints the pending list.
 
 The datasheet is doc/datasheet.rst and the design review is
 doc/design_review.rst.
