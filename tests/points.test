@@ -56,7 +56,7 @@ test points-place-1 {the first eight lie one in each corner cell} -body {
 } -result {{1 1 1 1 1 1 1 1} 8}
 
 # Corner cells are 150 to 200 mV from nominal in both shifts.
-test points-place-2 {corner cells checked by hand} -body {
+test points-place-2 {corner cells from the shift bounds alone} -body {
     set first [lrange $::points 0 7]
     lmap point $first {
         expr {abs([dict get $point dvtn_mv]) > 150 && abs([dict get $point dvtn_mv]) < 200
