@@ -247,12 +247,17 @@ proc ::omrosense::measure::write {path rows} {
             [format %.10g [scan [dict get $row frequency_hz] %g]]]]
     }
 
-    # Written aside and renamed, so a crash leaves no partial file
+    return [write_text $path [join $lines \n]\n]
+}
+
+# Written aside and renamed, so a crash leaves no partial file.
+proc ::omrosense::measure::write_text {path text} {
+    file mkdir [file dirname $path]
     set partial $path.tmp
     set channel [open $partial w]
     if {[catch {
         fconfigure $channel -encoding utf-8 -translation lf
-        puts -nonewline $channel [join $lines \n]\n
+        puts -nonewline $channel $text
         close $channel
     } message options]} {
         catch {close $channel}

@@ -111,15 +111,7 @@ proc ::omrosense::model::format_text {header tables} {
 }
 
 proc ::omrosense::model::write {path header tables} {
-    set text [format_text $header $tables]
-    file mkdir [file dirname $path]
-    set partial $path.tmp
-    set channel [open $partial w]
-    fconfigure $channel -encoding utf-8 -translation lf
-    puts -nonewline $channel $text
-    close $channel
-    file rename -force $partial $path
-    return $path
+    return [::omrosense::measure::write_text $path [format_text $header $tables]]
 }
 
 # ----------------------------------------------------------------------------

@@ -21,14 +21,14 @@ namespace eval ::omrosense::rings {
     variable pilot_step_ps    4.0
     variable pilot_ceiling_ps 2000.0
     variable steps_per_delay  44
+    variable rule_per_delay   40
+    variable stop_periods     40
 
     # A slow edge can stall at VDD/2 while the next stage switches, and
     # cross it twice.  The pilot therefore times three gaps between rising
     # crossings, and when one is more than 5 % off the first, it takes the
     # longest, which a doubled crossing can only shorten.
-    variable pilot_agreement 0.05
-    variable rule_per_delay   40
-    variable stop_periods     40
+    variable pilot_agreement  0.05
 
     # skewed corners of the full-length check, ΔVtn and ΔVtp in mV
     variable skews {nfast_pslow -200 200 nslow_pfast 200 -200}

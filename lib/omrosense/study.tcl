@@ -58,14 +58,7 @@ proc ::omrosense::study::write_csv {path columns rows} {
     foreach row $rows {
         lappend lines [csv::join [lmap name $columns {dict get $row $name}]]
     }
-    file mkdir [file dirname $path]
-    set partial $path.tmp
-    set channel [open $partial w]
-    fconfigure $channel -encoding utf-8 -translation lf
-    puts -nonewline $channel [join $lines \n]\n
-    close $channel
-    file rename -force $partial $path
-    return $path
+    return [::omrosense::measure::write_text $path [join $lines \n]\n]
 }
 
 # Reads a CSV file with exactly the given columns into a list of dicts.
@@ -325,6 +318,21 @@ proc ::omrosense::study::residuals {model fit samples} {
 # Reference check
 # ----------------------------------------------------------------------------
 
+# Rows of a direct.csv file, each direct delay checked.
+proc ::omrosense::study::read_direct {path} {
+    set rows [read_csv $path {die supply_mv ring direct_ps step_ps seconds}]
+    foreach row $rows {
+        if {![::omrosense::measure::positive_number [dict get $row direct_ps]]} {
+            ::omrosense::measure::fail $path [dict get $row line] \
+                "direct delay '[dict get $row direct_ps]' ps is not a positive number"
+        }
+    }
+    if {[llength $rows] == 0} {
+        error "$path: no direct runs"
+    }
+    return $rows
+}
+
 # Worst gap in percent between T = 1/(2nF) of each run and its direct stage
 # delay, with the die, supply and ring where it occurs.  The two come from
 # different crossings of one run, so a crossing counted twice shows here.
@@ -332,22 +340,16 @@ proc ::omrosense::study::reference_error {folder supplies} {
     set delays [::omrosense::measure::stage_delays [file join $folder frequencies.csv] $supplies]
     set path [file join $folder direct.csv]
     set worst ""
-    foreach row [read_csv $path {die supply_mv ring direct_ps step_ps seconds}] {
+    foreach row [read_direct $path] {
         dict with row {}
         if {![dict exists $delays $die $supply_mv $ring]} {
             ::omrosense::measure::fail $path $line "no frequency for $die, $ring at $supply_mv mV"
-        }
-        if {![::omrosense::measure::positive_number $direct_ps]} {
-            ::omrosense::measure::fail $path $line "direct delay '$direct_ps' ps is not a positive number"
         }
         set period_ps [dict get $delays $die $supply_mv $ring]
         set error [expr {abs($period_ps - $direct_ps) / $direct_ps * 100.0}]
         if {$worst eq "" || $error > [lindex $worst 0]} {
             set worst [list $error $die $supply_mv $ring]
         }
-    }
-    if {$worst eq ""} {
-        error "$path: no direct runs"
     }
     return $worst
 }
@@ -370,19 +372,13 @@ proc ::omrosense::study::direct_runs {folder} {
     set points [read_points [file join $folder points.csv]]
     set path [file join $folder direct.csv]
     set runs {}
-    foreach row [read_csv $path {die supply_mv ring direct_ps step_ps seconds}] {
+    foreach row [read_direct $path] {
         dict with row {}
         if {![dict exists $points $die]} {
             ::omrosense::measure::fail $path $line "die '$die' has no process point"
         }
-        if {![::omrosense::measure::positive_number $direct_ps]} {
-            ::omrosense::measure::fail $path $line "direct delay '$direct_ps' ps is not a positive number"
-        }
         lappend runs [dict merge [dict get $points $die] [dict create \
             die $die ring $ring supply_mv $supply_mv direct_ps $direct_ps]]
-    }
-    if {[llength $runs] == 0} {
-        error "$path: no direct runs"
     }
     return $runs
 }
