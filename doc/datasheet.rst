@@ -820,12 +820,10 @@ points and 0.54 % at the unseen points, about a tenth of the whole-range
 fit's, at every ring and supply. The residual of the whole-range fit is
 smooth and differs from supply to supply, so a search that matches three
 supplies takes it for a process shift, and the extraction error follows
-the residual. The extraction with either fit is not measured yet, because
-the decoder is not built. The scratch runs behind the architecture gave
-33 mV, 46 mV and 13.1 % with the whole-range fit at m = 30, k = 20, outside
-the 20 mV and 3 % limits, and the project's own figures will replace them
-when the decoder lands. The split model steps at the region edges, by up
-to the difference of two neighbouring regions' residuals.
+the residual. Decoded with the whole-range fit, the unseen points miss all
+three extraction limits (37 mV, 35 mV and 12.37 %, section 9.3), while the
+split fit meets them. The split model steps at the region edges, by up to
+the difference of two neighbouring regions' residuals.
 
 8.7 Coverage
 ~~~~~~~~~~~~
@@ -838,3 +836,192 @@ whose Tox lies anywhere from 0.951 to 1.046. Outside the grid the model is
 an extrapolation, and nothing here measures it there. The silicon length
 of 35 stages enters only through the frequency conversion, and the
 full-length check of section 4 stands for it.
+
+-----------------------------------------------------------------------------
+9 Decoder
+-----------------------------------------------------------------------------
+
+The decoder returns the process point of a die from the measured
+frequencies of its three rings at one, two or three supplies. Each
+frequency is turned into a stage delay T = 1 / (2 n F) with the stage count
+of its row, and the error of a candidate point is the sum over rings and
+supplies of |T_model − T| / T, with T_model from the split fit of the
+committed model. The search returns the point of least error on the grid
+below, exactly, and ties go to the first point in the order Tox, ΔVtn,
+ΔVtp, each ascending.
+
+=========  ====================================
+variable   search grid
+=========  ====================================
+ΔVtn       −250 to +250 mV in 1 mV steps
+ΔVtp       −250 to +250 mV in 1 mV steps
+Tox        0.90 to 1.10 in 0.01 steps
+=========  ====================================
+
+The search reaches 50 mV past the fit grid, so that a die near ±200 mV
+that decodes a few mV outward is still inside it. A result beyond ±200 mV,
+or at a Tox below 0.95 or above 1.05, is flagged as extrapolated. A result
+on the edge of the search (±250 mV, Tox 0.90 or 1.10) is out of range.
+
+A die past the span need not decode on its edge. A die built from the
+model at ΔVtn = +251 mV, ΔVtp = 0, Tox 1.00 has its least error inside the
+span at (+248, −1 mV, Tox 1.01), because one Tox step trades for about
+3 mV of ΔVtn. Every extrapolated result is therefore searched again over
+±300 mV and Tox 0.85 to 1.15. When a point there has less error the die is
+out of range too, and the decoded point printed is still the least one
+inside the span.
+
+9.1 Search
+~~~~~~~~~~
+
+For each Tox step and split region the model gives each ring and supply a
+quadratic in the two shifts, and dividing by the measured T turns it into
+the relative error q = T_model / T − 1 of that term. The search visits
+cells of the shift plane coarse to fine, starting from one cell for each
+region and Tox step, and halves each axis of a cell at every level. A
+cell's lower bound is the larger of two bounds on the error inside it,
+both exact for a quadratic:
+
+- term by term, |q(c)| less the Euclidean norm of q's gradient at the
+  centre c times the half-diagonal h, less half the largest magnitude of
+  its Hessian's eigenvalues times h², summed over the terms where that is
+  positive;
+- the terms signed as at the centre, summed into one quadratic that lies
+  below the error everywhere and equals it at c, bounded the same way.
+  Its gradient cancels along the error valley, where the first bound is
+  weak.
+
+The error at each cell's centre is evaluated too, and after the first
+level a pattern search from the best centre lowers the best error early.
+A cell is split again while its bound is at most the best error found so
+far, and a cell of at most 3 points a side is scanned point by point.
+Because ties are decided by the stated order whatever order the cells are
+visited in, the result does not depend on the visiting order. The split
+model steps at ±75 mV, and a slope bound cannot cover a step, so the
+region edges are cell edges and every cell is bounded with its own
+region's polynomial. A bound is lowered by 10⁻¹⁰ before it is compared, so
+that rounding never prunes the cell of the least point.
+
+The exhaustive scan of every 1 mV point is kept as a second method
+(``bin/omrosense decode --method exhaustive``). Both methods sum the error
+of a point from the same row coefficients in the same order, so they give
+the same double at the same point and decide ties alike. The tests hold
+the two to the same answer on five measured dies (the grid dies
+(−150, −50 mV, Tox 1.00) and (+200, −200 mV, Tox 1.05), and unseen01,
+unseen16 and unseen29) and on two dies built from the model at
+(−77, +74) and (+76, −73) mV, Tox 1.00, within 2 mV of a region edge.
+Both methods were also run once on all 283 dies at three supplies, the
+243 grid dies of study run 20261220T083456Z-637655b8 and the 40 unseen dies
+of validate run 20261220T083550Z-e3de845f, and gave the same decoded point
+and residual (to the four printed decimals) on every die. That comparison
+is not part of CI, because the exhaustive scan takes about 13 s a die.
+
+9.2 Decode command
+~~~~~~~~~~~~~~~~~~
+
+``bin/omrosense decode FILE`` reads a measurement file, CSV with the
+columns die, supply_mv, ring (base, pwide or nwide), stages and
+frequency_hz, one row a ring and supply. The reader refuses a missing or
+unknown column, an unknown ring, a supply other than the three, a stage
+count or frequency that is not a positive number, a repeated ring and a die
+that lacks a ring at a supply it lists, and names the file and line. A
+line whose first non-blank character is # is a comment, so a die name must
+not start with #. The command prints one CSV line a die with the columns
+below. Without a file it decodes the example die
+tests/cases/example_die.csv, the frequencies of split point split03
+(+105, +5 mV, Tox 0.991) from the extraction bench, which decodes to
+(+103, +4 mV, Tox 1.00).
+
+=============  =====================================================
+column         meaning
+=============  =====================================================
+die            die name of the measurement file
+dvtn_mv        decoded ΔVtn (mV)
+dvtp_mv        decoded ΔVtp (mV)
+tox            decoded Tox ratio
+residual_pct   least summed relative error, in percent
+supplies_mv    supplies used, separated by spaces
+flags          none, extrapolated, or extrapolated out_of_range
+=============  =====================================================
+
+``--supplies`` restricts the decode to a subset of the supplies, and a
+listed supply that a die lacks is an error. ``--fit whole`` decodes with
+the whole-range fit. A die out of range is printed like any other and the
+command then exits with status 3, and a result is never clamped. A file
+that the reader refuses exits with status 1 and names the file and line.
+
+9.3 Extraction at the unseen and split points
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``bin/omrosense extract`` runs the rings at the 40 unseen points of
+section 8.4 and at eight split points, writes each set as a measurement
+file and decodes it with ``bin/omrosense decode`` at all three supplies,
+with the split fit and with the whole-range fit. The split points,
+tests/cases/split_points.csv from ``bin/omrosense points 20261222 split
+split``, are drawn off the grid with ΔVtn − ΔVtp = +100 mV for four of them
+and −100 mV for the other four, so that a pwide and nwide ring exchanged
+shows. The table below gives the worst errors of run
+20261220T123328Z-bda5674c (reports/extract.md).
+
+===========================  =======  ==========================  ========
+figure                       limit    split fit                   whole
+                                                                  range
+===========================  =======  ==========================  ========
+ΔVtn, unseen (mV)            20       7 (unseen35)                37
+ΔVtp, unseen (mV)            20       6 (unseen29)                35
+Tox, unseen (%)              3        2.10 (unseen18)             12.37
+either shift, split (mV)     20       4 (split05)                 21
+===========================  =======  ==========================  ========
+
+The split fit meets every limit and the whole-range fit, the source
+report's own form recomputed here, misses all four. The Tox figure holds
+the 0.01 step of the search, which alone can give up to 0.53 % at the
+unseen points' Tox of 0.951 to 1.046. Four of the 48 split-fit decodes
+were flagged as extrapolated and none was out of range.
+
+The sign-off plants the swapped_wide_rings fault, which makes the reader
+take the pwide frequency as the nwide one and the other way round, and
+spec:extract_split must fail on its value. On a patched copy the bench
+gave 371 mV at split04 (+121, +21 mV, Tox 0.978), and every die decoded
+out of range.
+
+9.4 Supply sets
+~~~~~~~~~~~~~~~
+
+``bin/omrosense histograms`` decodes the 40 unseen points and the 243 grid
+points with each of the seven supply sets, each supply alone, each pair
+and all three, and writes the error histograms as tables in
+reports/extraction.md and as gnuplot pictures into build/histograms/. The
+grid points are labelled fitted points, because the model was fitted on
+them. The table below gives the worst errors at the unseen points, split
+fit, from run 20261220T123343Z-e3de845f (reports/extraction.md).
+
+================  =========  =========  =======
+supplies (mV)     ΔVtn (mV)  ΔVtp (mV)  Tox (%)
+================  =========  =========  =======
+1080              50         45         6.22
+1200              38         47         4.31
+1320              175        136        10.89
+1080 + 1200       8          6          2.29
+1080 + 1320       7          6          2.29
+1200 + 1320       8          6          2.56
+all three         7          6          2.10
+================  =========  =========  =======
+
+One supply gives three equations for three unknowns, so the model's
+residual moves the point freely and one supply alone misses the limits.
+Any two supplies meet them at the unseen points, and the third adds little.
+At the fitted points the three supplies give 10 mV, 15 mV and 2.11 %.
+
+9.5 Decode time
+~~~~~~~~~~~~~~~
+
+Decode time was measured on this machine as whole processes, five runs
+after a warm-up, and the medians are quoted. The 40 unseen dies in one
+file decode in 5.31 s, 0.133 s a three-supply die, within the 0.2 s
+target. The die unseen01 alone took 0.257 s with the bounded search and
+13.4 s with the exhaustive scan, a ratio of 0.0187 taken run by run. Both
+single-die figures include starting tclsh and reading the model. A
+one-supply decode of the same die took 0.294 s. The histograms' 1,981
+decodes take about a minute on six processes.
+

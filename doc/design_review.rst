@@ -10,16 +10,19 @@ The plan of omrosense was checked against the statement of work before any
 design work. Concrete cases were worked through it, and only faults that
 could be shown with a failing case were kept. F1 to F12 came from that
 check, and F13 to F17 from the same check of the change to a split fit (the
-architecture, section 6). Every fix of F1 to F17 is in the architecture. F18
-was found by this project's own runs, and its fix is in the project.
+architecture, section 6). F18 was found by this project's own runs, and its
+fix is in the project. After the first landing the plan was changed to
+9-stage benches, a bounded exact search and a sizing choice made on points
+of its own. F19 to F24 came from reading the changed plan once more. Every
+fix of F1 to F17 and of F19 to F24 is in the architecture.
 
 Every covering test or run belongs to this project. A status of "Built"
 means that it belongs to a part that has landed: the kit readers, the deck
 templates, the job pool, the rings bench, the calibration, the sizing
-screen, the fit grid, the model and its playback. A status of
-"Later part" means that its test belongs to a part not built yet, and the
-row stands on the project's pending list, signoff/pending, as an unbuilt
-part until that part lands.
+screen, the fit grid, the model and its playback, and the inversion. A
+status of "Later part" means that its test belongs to a part not built yet,
+and the row stands on the project's pending list, signoff/pending, as an
+unbuilt part until that part lands.
 
 The findings are listed below.
 
@@ -64,8 +67,14 @@ The findings are listed below.
      - serious
      - The search spans ±250 mV and flags results beyond ±200 mV as
        extrapolated. Only the user's decode command exits on the edge.
-     - Decode tests at +199 and +251 mV. The extract rows.
-     - Later part (inversion). Stands on signoff/pending as unbuilt.
+       The project's test found that a die built at +251 mV decodes to
+       +248 mV, Tox 1.01, inside the span, so every extrapolated result is
+       also searched over ±300 mV and Tox 0.85 to 1.15, and a die that fits
+       better there is out of range.
+     - Tests decode-range-1 to decode-range-3 and decode-range-6 (+199 mV
+       not flagged, +201 mV flagged as extrapolated, +251 mV out of range
+       with a non-zero exit). The extract rows of the inversion bench.
+     - Built.
    * - F4
      - The supply tables were costed at 18 hours but need about 79 at 3 s
        a Monte Carlo sample, and a decoded Tox can fall where no table
@@ -162,8 +171,8 @@ The findings are listed below.
        fit. The docs state that the whole-range form misses the
        extraction limits.
      - playback_report_form row.
-     - Built. The extraction with the whole-range fit is measured when the
-       decoder is built.
+     - Built. The extraction with the whole-range fit is reported beside
+       that of the split fit in reports/extraction.md.
    * - F14
      - The sizing screen ranked k 20, m 30 first by the whole-range
        curvature along the diagonal, while under the split fit the order
@@ -181,11 +190,14 @@ The findings are listed below.
        point on 40 of 283 dies. At (−150, −50 mV) its coarse best lay
        33 mV away, across a region edge.
      - serious
-     - The search must return the exhaustive 1 mV answer. A 5 mV coarse
-       scan is used.
+     - The search must return the exhaustive 1 mV answer. Since F22 it
+       bounds its cells coarse to fine in place of a 5 mV coarse scan.
      - Search test on five fixed dies, (−150, −50 mV) among them, and the
        comparison of both methods on all 283 dies.
-     - Later part (inversion). Stands on signoff/pending as unbuilt.
+     - Built. CI holds the search to the exhaustive one on five fixed
+       dies, the grid die at (−150, −50 mV) among them. Both methods gave
+       the same point on all 283 dies in one run outside CI (datasheet
+       section 9.1).
    * - F16
      - The budget priced a ring run at a 25 ps step, while the T/40 rule
        makes every run about as long as the slowest.
@@ -224,6 +236,71 @@ The findings are listed below.
        of 31 stages for each kept candidate, 9 for the choice (0.0947 %)
        and 11 for the two others. The full-method choice is a later part
        and stands on signoff/pending as unbuilt.
+   * - F19
+     - Sizes picked by decoded error at the 40 unseen points would turn the
+       extract rows into a measurement on the points the design was picked
+       on.
+     - serious
+     - The sizes are picked at 40 selection points drawn with a seed of
+       their own, none of which is an unseen point.
+     - The sizing study's test of its selection points. The sizing report.
+     - Later part (full-method sizing choice). Stands on signoff/pending as
+       ``unbuilt:sizing_choice``.
+   * - F20
+     - A 5 mV cell centred on −75 mV spans −77 to −73 mV, two regions of
+       the split model. For a die built from the left region at (−77, y),
+       the bound from the middle region's polynomial skips the cell, and
+       the bounded search returns −78 mV where the exhaustive one returns
+       −77 mV.
+     - serious
+     - Cells are cut at −75 and +75 mV, and each part is bounded with its
+       own region's polynomial, by the Euclidean norm of the gradient and
+       the largest eigenvalue magnitude of the Hessian.
+     - Tests search-edge-1 and search-edge-2 (tests/search.test) on dies
+       built from the model at (−77, +74) and (+76, −73) mV, Tox 1.00,
+       against the exhaustive search.
+     - Built.
+   * - F21
+     - The fastest cells of the Tox 0.90 to 0.95 tables reach the old
+       900 mV floor of the supply grid, so the floor would be written in
+       place of their least supply.
+     - serious
+     - The supply grid spans 600 to 1500 mV. A cell that meets the target
+       at 600 mV is an error and is never written as 600 mV.
+     - Supply-table test that the fastest cell of the Tox 0.90 table fails
+       at the step below its supply.
+     - Later part (supply tables). The rule stands in the reason of
+       ``unbuilt:supply_tables`` on signoff/pending.
+   * - F22
+     - A flat 10 mV coarse pass takes about 0.5 s on a three-supply die,
+       against the 0.2 s target at which the histogram decodes were
+       priced.
+     - minor
+     - The search bounds its cells coarse to fine.
+     - Decode time measured against the exhaustive scan on the same die.
+     - Built. 0.133 s a three-supply die over the 40 unseen dies, and
+       0.0187 of the exhaustive scan's time on one die (whole processes,
+       medians of five runs, datasheet section 9.5).
+   * - F23
+     - Two points of equal error, such as (4, 0) and (0, 15) mV, are met in
+       a different order by searches that visit the cells differently. The
+       bounded and the exhaustive search can then return different points.
+     - minor
+     - On equal error the point earlier in the order Tox, ΔVtn, ΔVtp, each
+       ascending, is kept. A cell is scanned whenever its bound is at most
+       the best error.
+     - Tests search-tie-1 and search-tie-2 (tests/search.test).
+     - Built.
+   * - F24
+     - The architecture, section 4, quoted 4.4 s a run at 11 stages. At
+       9 stages that prices the fit grid at about 70 minutes, while the
+       project measured 0.86 to 0.89 s a run.
+     - minor
+     - The architecture, section 4, quotes the project's runs at the T/40
+       step.
+     - Wall time of a whole CI pass, given in each closing note.
+     - Built. Datasheet section 4 gives 2.737 s as the mean ngspice time of
+       one 9-stage run at the present sizes and no figure at 11 stages.
    * - F25
      - Found by the doubled_length fault on this project's first sign-off
        of the fit, not by the plan's review. With the driver nMOS at

@@ -366,5 +366,63 @@ test measure-4.32 {stage delays pass a refusal through} -body {
     string map [list $path FILE] [catch {::omrosense::measure::stage_delays $path $supplies} message]$message
 } -result {1FILE line 2: die d1 at 1200 mV has no pwide ring}
 
+# ----------------------------------------------------------------------------
+# Comment lines
+# ----------------------------------------------------------------------------
+
+set plain $header[full_die d1 1080 31 {1e8 2e8 3e8}][full_die d1 1200 31 {1.5e8 2.5e8 3.5e8}]
+
+test measure-5.1 {comment lines before the header, between rows and indented are skipped} -body {
+    set commented [lines \
+        "# lot 7, wafer 3" \
+        "#die,supply_mv,ring,stages,frequency_hz" \
+        die,supply_mv,ring,stages,frequency_hz \
+        d1,1080,base,31,1e8 \
+        "# d1,1080,pwide,31,9e9" \
+        d1,1080,pwide,31,2e8 \
+        d1,1080,nwide,31,3e8 \
+        "   # probe card 2" \
+        "\t#d1,1200,base,31,9e9" \
+        d1,1200,base,31,1.5e8 \
+        d1,1200,pwide,31,2.5e8 \
+        d1,1200,nwide,31,3.5e8 \
+        "#"]
+    expr {[::omrosense::measure::stage_delays [case commented $commented] $supplies]
+        eq [::omrosense::measure::stage_delays [case plain $plain] $supplies]}
+} -result 1
+
+test measure-5.2 {comment lines count in the line numbers of later rows} -body {
+    refusal counted [lines \
+        "# first" \
+        die,supply_mv,ring,stages,frequency_hz \
+        "  # third" \
+        d1,1200,base,31,0]
+} -result {FILE line 4: frequency '0' Hz is not a positive number}
+
+test measure-5.3 {a row whose die name starts with # is a comment, so its die is not read} -body {
+    set path [case hash_die $plain#d2,1200,base,31,1e8\n#d2,1200,pwide,31,2e8\n]
+    dict keys [::omrosense::measure::read $path $supplies]
+} -result d1
+
+test measure-5.4 {a file of comments only is empty} -body {
+    refusal comments_only "# one\n  # two\n\n"
+} -result {FILE line 1: file is empty}
+
+# The reader takes such a row for a comment, so writing it silently would
+# lose the die.
+test measure-5.5 {a die name starting with # is refused on writing or read back} -body {
+    set path [file join $scratch hash_written.csv]
+    set rows [lmap ring {base pwide nwide} {
+        dict create die #7 supply_mv 1200 ring $ring stages 31 frequency_hz 1e8
+    }]
+    if {[catch {::omrosense::measure::write $path $rows}]} {
+        return refused
+    }
+    if {[catch {::omrosense::measure::read $path $supplies} measured]} {
+        return "lost: $measured"
+    }
+    dict keys $measured
+} -match regexp -result {^(refused|#7)$}
+
 removeDirectory [file tail $stub] [file dirname $stub]
 cleanupTests

@@ -95,6 +95,11 @@ proc ::omrosense::measure::read_lines {path} {
     return [split $text \n]
 }
 
+# A line whose first non-blank character is # is a comment.
+proc ::omrosense::measure::comment {text} {
+    return [expr {[string index [string trimleft $text] 0] eq "#"}]
+}
+
 proc ::omrosense::measure::read {path supplies} {
     variable columns
     variable rings
@@ -102,12 +107,12 @@ proc ::omrosense::measure::read {path supplies} {
     set supplies [supply_list $supplies]
     set lines    [read_lines $path]
 
-    # Header
+    # Header, after blank and comment lines
     set header {}
     set number 0
     foreach text $lines {
         incr number
-        if {[string trim $text] ne ""} {
+        if {[string trim $text] ne "" && ![comment $text]} {
             set header [lmap name [csv::split $text] {string trim $name}]
             break
         }
@@ -136,7 +141,7 @@ proc ::omrosense::measure::read {path supplies} {
     set first  {}
     foreach text [lrange $lines $header_line end] {
         incr number
-        if {[string trim $text] eq ""} {
+        if {[string trim $text] eq "" || [comment $text]} {
             continue
         }
         set values [lmap value [csv::split $text] {string trim $value}]
@@ -226,6 +231,9 @@ proc ::omrosense::measure::write {path rows} {
         set die [dict get $row die]
         if {$die eq "" || [string first \n $die] >= 0 || [string first \r $die] >= 0} {
             error "row $index: die name '$die' is empty or spans lines"
+        }
+        if {[comment $die]} {
+            error "row $index: die name '$die' starts with #, which the reader takes for a comment"
         }
         if {[whole_number [dict get $row supply_mv]] eq ""} {
             error "row $index: supply '[dict get $row supply_mv]' mV is not a whole number of millivolts"

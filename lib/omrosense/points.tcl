@@ -102,3 +102,50 @@ proc ::omrosense::points::corner_cell {point} {
     }
     return 1
 }
+
+# ----------------------------------------------------------------------------
+# Split points
+# ----------------------------------------------------------------------------
+
+# One point whose shifts differ by exactly difference_mv.  The larger shift
+# is drawn over the range that keeps the other one inside the grid's span.
+proc ::omrosense::points::draw_split {difference_mv} {
+    variable span_mv
+    variable tox_range
+    lassign $tox_range toxlow toxhigh
+    set distance [expr {abs($difference_mv)}]
+    while 1 {
+        set larger [expr {round([uniform [expr {$distance - $span_mv}] $span_mv])}]
+        set smaller [expr {$larger - $distance}]
+        set tox [format %.3f [uniform $toxlow $toxhigh]]
+        if {$difference_mv > 0} {
+            set dvtn $larger
+            set dvtp $smaller
+        } else {
+            set dvtn $smaller
+            set dvtp $larger
+        }
+        if {![on_grid $dvtn $dvtp $tox]} {
+            return [list $dvtn $dvtp $tox]
+        }
+    }
+}
+
+# Four points with dvtn_mv - dvtp_mv = +100, then four with -100, named
+# PREFIX01 to PREFIX08.
+proc ::omrosense::points::split_generate {seed prefix} {
+    if {![::omrosense::measure::positive_integer $seed]} {
+        error "seed '$seed' is not a positive integer"
+    }
+    expr {srand([::omrosense::measure::whole_number $seed])}
+
+    set points {}
+    set index 0
+    foreach difference {100 100 100 100 -100 -100 -100 -100} {
+        incr index
+        lassign [draw_split $difference] dvtn dvtp tox
+        lappend points [dict create die [format %s%02d $prefix $index] \
+            dvtn_mv $dvtn dvtp_mv $dvtp tox $tox]
+    }
+    return $points
+}

@@ -1,0 +1,577 @@
+# ----------------------------------------------------------------------------
+# extraction.tcl   Extraction errors, histograms and pictures
+# ----------------------------------------------------------------------------
+
+namespace eval ::omrosense::extraction {
+    # the specification's extraction limits
+    variable limits {dvtn_mv 20 dvtp_mv 20 tox_pct 3}
+
+    # upper bin edges of the absolute error, the last bin is open
+    variable shift_edges_mv {2 5 10 20 50}
+    variable tox_edges_pct  {0.5 1 2 3 5}
+
+    # Letters outside ASCII are written as escapes, so the text does not
+    # depend on the encoding that source reads this file with.
+    variable quantities [list \
+        dvtn_mv [list label "\u0394Vtn" unit mV short dvtn] \
+        dvtp_mv [list label "\u0394Vtp" unit mV short dvtp] \
+        tox_pct [list label Tox         unit %  short tox]]
+
+    variable kinds {
+        unseen {unseen points}
+        split  {split points}
+        fitted {fitted points}
+    }
+    variable fits {
+        split {column split       title {split fit}}
+        whole {column {whole range} title {whole-range fit}}
+    }
+    variable flags {extrapolated out_of_range}
+
+    # fit whose decodes are binned and drawn
+    variable decoder_fit split
+
+    # bar colours in supply-set order, so a set keeps its colour in every
+    # picture of a run
+    variable palette {#9400d3 #009e73 #56b4e9 #e69f00 #f0e442 #0072b2 #e51e10}
+
+    variable record_keys {kind die fit supplies true_dvtn_mv true_dvtp_mv true_tox
+        dvtn_mv dvtp_mv tox residual_pct flags}
+}
+
+# ----------------------------------------------------------------------------
+# Supply sets
+# ----------------------------------------------------------------------------
+
+proc ::omrosense::extraction::supply_sets {supplies} {
+    lassign [lsort -integer [::omrosense::measure::supply_list $supplies]] low nominal high
+    return [list \
+        [list $low] [list $nominal] [list $high] \
+        [list $low $nominal] [list $low $high] [list $nominal $high] \
+        [list $low $nominal $high]]
+}
+
+proc ::omrosense::extraction::set_label {supplies} {
+    return [join $supplies +]
+}
+
+# Singles first, then pairs, then the three, each group in ascending order.
+proc ::omrosense::extraction::compare_sets {first second} {
+    set order [expr {[llength $first] - [llength $second]}]
+    if {$order != 0} {
+        return $order
+    }
+    foreach a $first b $second {
+        if {$a != $b} {
+            return [expr {$a < $b ? -1 : 1}]
+        }
+    }
+    return 0
+}
+
+# ----------------------------------------------------------------------------
+# Records
+# ----------------------------------------------------------------------------
+
+proc ::omrosense::extraction::check {record} {
+    variable record_keys
+    variable kinds
+    variable fits
+    variable flags
+
+    if {[catch {dict size $record}]} {
+        error "decode record '$record' is not a dict"
+    }
+    set die [expr {[dict exists $record die] ? [dict get $record die] : "?"}]
+    foreach key $record_keys {
+        if {![dict exists $record $key]} {
+            error "decode record of die '$die' has no $key"
+        }
+    }
+    if {![dict exists $kinds [dict get $record kind]]} {
+        error "decode record of die '$die': kind '[dict get $record kind]' is not one of [join [dict keys $kinds] {, }]"
+    }
+    if {![dict exists $fits [dict get $record fit]]} {
+        error "decode record of die '$die': fit '[dict get $record fit]' is not one of [join [dict keys $fits] {, }]"
+    }
+
+    set supplies [dict get $record supplies]
+    set values [lmap supply $supplies {::omrosense::measure::whole_number $supply}]
+    if {[llength $values] < 1 || [llength $values] > 3 || "" in $values || 0 in $values
+            || $values ne [lsort -integer -unique $values]} {
+        error "decode record of die '$die': supplies '$supplies' are not one to three ascending millivolt values"
+    }
+
+    foreach flag [dict get $record flags] {
+        if {$flag ni $flags} {
+            error "decode record of die '$die': flag '$flag' is not one of [join $flags {, }]"
+        }
+    }
+    errors $record
+    return $record
+}
+
+# A field as a number, or an error naming the die and key.
+proc ::omrosense::extraction::field {record key} {
+    set die [expr {[dict exists $record die] ? [dict get $record die] : "?"}]
+    if {![dict exists $record $key]} {
+        error "decode record of die '$die' has no $key"
+    }
+    return [::omrosense::calibrate::number [dict get $record $key] "die '$die': $key"]
+}
+
+# Errors are rounded to six decimals, so that a decoded Tox of 1.03
+# against 1.00 reads exactly 3 % and falls on the edge, not just past it.
+proc ::omrosense::extraction::errors {record} {
+    set true_tox [field $record true_tox]
+    if {$true_tox <= 0} {
+        error "die '[dict get $record die]': true_tox '[dict get $record true_tox]' is not positive"
+    }
+    set dvtn [expr {[field $record dvtn_mv] - [field $record true_dvtn_mv]}]
+    set dvtp [expr {[field $record dvtp_mv] - [field $record true_dvtp_mv]}]
+    set tox  [expr {([field $record tox] - $true_tox) / $true_tox * 100.0}]
+    return [dict create \
+        dvtn_mv [rounded $dvtn] \
+        dvtp_mv [rounded $dvtp] \
+        tox_pct [rounded $tox]]
+}
+
+proc ::omrosense::extraction::rounded {value} {
+    return [expr {round($value * 1e6) / 1e6}]
+}
+
+proc ::omrosense::extraction::quantity {name} {
+    variable quantities
+    if {![dict exists $quantities $name]} {
+        error "quantity '$name' is not one of [join [dict keys $quantities] {, }]"
+    }
+    return [dict get $quantities $name]
+}
+
+# ----------------------------------------------------------------------------
+# Histogram, worst and limits
+# ----------------------------------------------------------------------------
+
+proc ::omrosense::extraction::edges {name} {
+    variable shift_edges_mv
+    variable tox_edges_pct
+    quantity $name
+    return [expr {$name eq "tox_pct" ? $tox_edges_pct : $shift_edges_mv}]
+}
+
+# Counts of the absolute values, bin i holding edge(i-1) < |e| <= edge(i),
+# with one open bin above the last edge.
+proc ::omrosense::extraction::histogram {values edges} {
+    if {[llength $edges] == 0} {
+        error "no bin edges"
+    }
+    set previous 0.0
+    foreach text $edges {
+        set edge [::omrosense::calibrate::number $text "bin edge"]
+        if {$edge <= $previous} {
+            error "bin edges '$edges' are not positive and ascending"
+        }
+        set previous $edge
+    }
+
+    set counts [lrepeat [expr {[llength $edges] + 1}] 0]
+    foreach text $values {
+        set value [expr {abs([::omrosense::calibrate::number $text "error"])}]
+        set bin 0
+        foreach edge $edges {
+            if {$value <= $edge} {
+                break
+            }
+            incr bin
+        }
+        lset counts $bin [expr {[lindex $counts $bin] + 1}]
+    }
+    return $counts
+}
+
+# The record of largest absolute error, the first of equal ones kept.
+proc ::omrosense::extraction::worst {records name} {
+    quantity $name
+    if {[llength $records] == 0} {
+        error "no decode records to pick the worst $name from"
+    }
+    set found ""
+    foreach record $records {
+        set value [expr {abs([dict get [errors $record] $name])}]
+        if {$found eq "" || $value > [dict get $found value]} {
+            set found [dict create value $value record $record]
+        }
+    }
+    return $found
+}
+
+# A value equal to its limit passes.
+proc ::omrosense::extraction::verdict {name value} {
+    variable limits
+    quantity $name
+    set value [::omrosense::calibrate::number $value "worst $name"]
+    return [expr {abs($value) <= [dict get $limits $name] ? "pass" : "miss"}]
+}
+
+# ----------------------------------------------------------------------------
+# Grouping
+# ----------------------------------------------------------------------------
+
+# Checked records as a dict kind -> fit -> set label -> records, kinds and
+# fits in report order and sets in supply_sets order.
+proc ::omrosense::extraction::group {records} {
+    variable kinds
+    variable fits
+    if {[llength $records] == 0} {
+        error "no decode records"
+    }
+    set raw [dict create]
+    foreach record $records {
+        check $record
+        dict lappend raw [list [dict get $record kind] [dict get $record fit]] $record
+    }
+
+    set out [dict create]
+    foreach kind [dict keys $kinds] {
+        foreach fit [dict keys $fits] {
+            if {![dict exists $raw [list $kind $fit]]} {
+                continue
+            }
+            set bySet [dict create]
+            foreach record [dict get $raw [list $kind $fit]] {
+                dict lappend bySet [dict get $record supplies] $record
+            }
+            foreach supplies [lsort -command compare_sets [dict keys $bySet]] {
+                dict set out $kind $fit [set_label $supplies] [dict get $bySet $supplies]
+            }
+        }
+    }
+    return $out
+}
+
+proc ::omrosense::extraction::die_count {bySet} {
+    set dies {}
+    dict for {label records} $bySet {
+        foreach record $records {
+            lappend dies [dict get $record die]
+        }
+    }
+    return [llength [lsort -unique $dies]]
+}
+
+# "40 unseen points", from the dies decoded
+proc ::omrosense::extraction::kind_title {kind bySet} {
+    variable kinds
+    return "[die_count $bySet] [dict get $kinds $kind]"
+}
+
+proc ::omrosense::extraction::bin_labels {edges} {
+    set labels {}
+    set low 0
+    foreach edge $edges {
+        lappend labels "$low to $edge"
+        set low $edge
+    }
+    lappend labels "above $low"
+    return $labels
+}
+
+proc ::omrosense::extraction::shown {name value} {
+    return [format [expr {$name eq "tox_pct" ? "%.2f" : "%.1f"}] $value]
+}
+
+# ----------------------------------------------------------------------------
+# Report sections
+# ----------------------------------------------------------------------------
+
+proc ::omrosense::extraction::histogram_table {name bySet} {
+    set info [quantity $name]
+    set unit [dict get $info unit]
+    set edges [edges $name]
+    set labels [bin_labels $edges]
+
+    set lines [list "| supplies (mV) | [join $labels { | }] | worst ($unit) | die |" \
+        "|---|[string repeat ---| [expr {[llength $labels] + 2}]]"]
+    dict for {label records} $bySet {
+        set values [lmap record $records {dict get [errors $record] $name}]
+        set found [worst $records $name]
+        lappend lines "| $label | [join [histogram $values $edges] { | }] | [shown $name [dict get $found value]] | [dict get $found record die] |"
+    }
+    return $lines
+}
+
+proc ::omrosense::extraction::kind_lines {kind bySet} {
+    variable decoder_fit
+    variable fits
+    variable quantities
+
+    set title [kind_title $kind $bySet]
+    set lines [list "## Extraction error at the $title" ""]
+    switch -- $kind {
+        unseen {
+            lappend lines "The unseen points take no part in the fit or in the choice of sizes, so their errors measure the accuracy of the monitor." ""
+        }
+        split {
+            lappend lines "The threshold shifts of each split point differ by exactly 100 mV, one way or the other, so a decoder that exchanges the wide rings shows here." ""
+        }
+        fitted {
+            lappend lines "The model was fitted on these grid points, so their errors do not measure the accuracy on a new die and are given for comparison only." ""
+        }
+    }
+
+    dict for {name info} $quantities {
+        lappend lines "### [dict get $info label]" ""
+        lappend lines [format "The table below counts the decodes of the %s by absolute %s error in %s for each set of supplies, with the worst error and the die where it occurs." \
+            [dict get $fits $decoder_fit title] [dict get $info label] [dict get $info unit]] ""
+        lappend lines {*}[histogram_table $name $bySet] ""
+    }
+    return $lines
+}
+
+# Names joined as "a", "a and b" or "a, b and c"
+proc ::omrosense::extraction::spoken {names} {
+    if {[llength $names] < 2} {
+        return [join $names]
+    }
+    return "[join [lrange $names 0 end-1] {, }] and [lindex $names end]"
+}
+
+proc ::omrosense::extraction::limit_lines {groups} {
+    variable fits
+    variable limits
+    variable quantities
+
+    set lines [list "## Extraction limits" ""]
+    set judged [dict create]
+    foreach fit [dict keys $fits] {
+        set full {}
+        if {[dict exists $groups unseen $fit]} {
+            dict for {label records} [dict get $groups unseen $fit] {
+                if {[llength [dict get [lindex $records 0] supplies]] == 3} {
+                    set full $records
+                }
+            }
+        }
+        if {[llength $full] > 0} {
+            dict set judged $fit $full
+        }
+    }
+    if {[dict size $judged] == 0} {
+        lappend lines "No unseen point was decoded with all three supplies, so the extraction limits are not judged in this report." ""
+        return $lines
+    }
+
+    lappend lines "The table below compares the worst error at the unseen points decoded with all three supplies with the specification's limits. The decoder uses the split fit, and the whole-range fit is the source report's own form." ""
+    lappend lines "| fit | quantity | worst | limit | result | die |" "|---|---|---|---|---|---|"
+    set misses [dict create]
+    dict for {fit records} $judged {
+        dict set misses $fit {}
+        dict for {name info} $quantities {
+            set found [worst $records $name]
+            set value [dict get $found value]
+            set result [verdict $name $value]
+            set unit [dict get $info unit]
+            lappend lines [format "| %s | %s (%s) | %s | %s | %s | %s |" \
+                [dict get $fits $fit column] [dict get $info label] $unit \
+                [shown $name $value] [dict get $limits $name] $result [dict get $found record die]]
+            if {$result eq "miss"} {
+                dict lappend misses $fit [dict get $info label]
+            }
+        }
+    }
+    lappend lines ""
+
+    set clauses {}
+    dict for {fit missed} $misses {
+        if {[llength $missed] == 0} {
+            lappend clauses "the [dict get $fits $fit title] is within all three limits"
+        } elseif {[llength $missed] == 1} {
+            lappend clauses "the [dict get $fits $fit title] misses the [lindex $missed 0] limit"
+        } else {
+            lappend clauses "the [dict get $fits $fit title] misses the [spoken $missed] limits"
+        }
+    }
+    foreach fit [dict keys $fits] {
+        if {![dict exists $judged $fit]} {
+            lappend clauses "the [dict get $fits $fit title] was not decoded with all three supplies at the unseen points, so its limits are not judged"
+        }
+    }
+    set missed [concat {*}[dict values $misses]]
+    if {[dict size $judged] == [dict size $fits] && [llength $missed] == 0} {
+        set sentence "Both fits are within all three limits."
+    } else {
+        set sentence "[string toupper [lindex $clauses 0] 0 0][join [lmap clause [lrange $clauses 1 end] {string cat ", and " $clause}] {}]."
+    }
+    lappend lines $sentence ""
+    return $lines
+}
+
+proc ::omrosense::extraction::flag_lines {groups} {
+    variable kinds
+    variable fits
+    set lines [list "## Flagged decodes" "" \
+        "A decode beyond \u00b1200 mV in either shift, or at a Tox outside 0.95 to 1.05, is flagged as extrapolated. One on the \u00b1250 mV or Tox edge of the search, or whose die fits better past that edge, is out of range. The table below counts both for each set of points and fit." "" \
+        "| points | fit | decodes | extrapolated | out of range |" "|---|---|---|---|---|"]
+    dict for {kind byFit} $groups {
+        dict for {fit bySet} $byFit {
+            set count 0
+            set extrapolated 0
+            set outside 0
+            dict for {label records} $bySet {
+                foreach record $records {
+                    incr count
+                    if {"extrapolated" in [dict get $record flags]} {
+                        incr extrapolated
+                    }
+                    if {"out_of_range" in [dict get $record flags]} {
+                        incr outside
+                    }
+                }
+            }
+            lappend lines "| [dict get $kinds $kind] | [dict get $fits $fit column] | $count | $extrapolated | $outside |"
+        }
+    }
+    return $lines
+}
+
+proc ::omrosense::extraction::sections {records run} {
+    variable decoder_fit
+    set groups [group $records]
+
+    set lines [list "## Decoded points" "" \
+        "Each record of run $run is one decode of a die at one set of supplies. Its error is the decoded point less the simulated one, in mV for the threshold shifts and in percent of the simulated value for Tox. A value on a bin edge is counted in the lower bin." ""]
+    dict for {kind byFit} $groups {
+        if {[dict exists $byFit $decoder_fit]} {
+            lappend lines {*}[kind_lines $kind [dict get $byFit $decoder_fit]]
+        }
+    }
+    lappend lines {*}[limit_lines $groups]
+    lappend lines {*}[flag_lines $groups]
+    return [join $lines \n]
+}
+
+# ----------------------------------------------------------------------------
+# Pictures
+# ----------------------------------------------------------------------------
+
+proc ::omrosense::extraction::gnuplot_string {text} {
+    return '[string map {' ''} $text]'
+}
+
+proc ::omrosense::extraction::plot_data {name bySet} {
+    set edges [edges $name]
+    set columns [list bin {*}[lmap label [dict keys $bySet] {string cat \" $label \"}]]
+    set rows [lmap label [bin_labels $edges] {list \"$label\"}]
+    dict for {label records} $bySet {
+        set counts [histogram [lmap record $records {dict get [errors $record] $name}] $edges]
+        for {set bin 0} {$bin < [llength $rows]} {incr bin} {
+            lset rows $bin end+1 [lindex $counts $bin]
+        }
+    }
+    set highest [::tcl::mathfunc::max 0 {*}[lmap row $rows {::tcl::mathfunc::max {*}[lrange $row 1 end]}]]
+    set lines [list [join $columns " "]]
+    foreach row $rows {
+        lappend lines [join $row " "]
+    }
+    return [list [join $lines \n]\n $highest]
+}
+
+proc ::omrosense::extraction::plot_script {title unit data png colours highest} {
+    set lines [list \
+        "set encoding utf8" \
+        "set terminal png size 900,500 noenhanced" \
+        "set output [gnuplot_string $png]" \
+        "set title [gnuplot_string $title]" \
+        "set xlabel [gnuplot_string "absolute error ($unit)"]" \
+        "set ylabel 'decodes'" \
+        "set style data histograms" \
+        "set style histogram clustered gap 1" \
+        "set style fill solid 0.8 border -1" \
+        "set boxwidth 0.9" \
+        "set grid ytics" \
+        "set yrange \[0:*\]" \
+        "set key outside right top title 'supplies (mV)'"]
+
+    # Small counts would get fractional tics.
+    if {$highest <= 10} {
+        lappend lines "set ytics 1"
+    }
+
+    set bars {}
+    set column 2
+    foreach colour $colours {
+        set source [expr {$column == 2 ? [gnuplot_string $data] : "''"}]
+        lappend bars "$source using $column:xtic(1) title columnheader($column) linecolor rgb '$colour'"
+        incr column
+    }
+    lappend lines "plot [join $bars ", \\\n     "]"
+    return [join $lines \n]\n
+}
+
+# Supply sets in the order that picks their colours, the seven sets
+# whenever the decodes span three supplies.
+proc ::omrosense::extraction::colour_order {groups} {
+    variable decoder_fit
+    set present {}
+    dict for {kind byFit} $groups {
+        if {[dict exists $byFit $decoder_fit]} {
+            lappend present {*}[dict keys [dict get $byFit $decoder_fit]]
+        }
+    }
+    set present [lsort -command compare_sets [lmap label [lsort -unique $present] {split $label +}]]
+    set supplies [lsort -integer -unique [concat {*}$present]]
+    if {[llength $supplies] == 3} {
+        return [supply_sets $supplies]
+    }
+    return $present
+}
+
+# One PNG a kind and quantity for the decoder's fit, returned in order.
+proc ::omrosense::extraction::plot {records folder run} {
+    variable decoder_fit
+    variable fits
+    variable quantities
+    variable palette
+
+    set groups [group $records]
+    set order [colour_order $groups]
+    if {[auto_execok gnuplot] eq ""} {
+        error "gnuplot not found on PATH, so the extraction pictures cannot be drawn"
+    }
+    file mkdir $folder
+    set folder [file normalize $folder]
+
+    set pictures {}
+    dict for {kind byFit} $groups {
+        if {![dict exists $byFit $decoder_fit]} {
+            continue
+        }
+        set bySet [dict get $byFit $decoder_fit]
+        dict for {name info} $quantities {
+            set stem [file join $folder extraction_${kind}_[dict get $info short]]
+            lassign [plot_data $name $bySet] data highest
+            set colours [lmap label [dict keys $bySet] {
+                lindex $palette [expr {[lsearch -exact $order [split $label +]] % [llength $palette]}]
+            }]
+            set title [format "%s error, %s, %s, run %s" [dict get $info label] \
+                [kind_title $kind $bySet] [dict get $fits $decoder_fit title] $run]
+
+            ::omrosense::measure::write_text $stem.dat $data
+            ::omrosense::measure::write_text $stem.gp [plot_script $title [dict get $info unit] \
+                $stem.dat $stem.png $colours $highest]
+
+            file delete -- $stem.png
+            if {[catch {exec gnuplot $stem.gp} message]} {
+                error "gnuplot failed on $stem.gp: $message"
+            }
+            if {![file exists $stem.png] || [file size $stem.png] == 0} {
+                error "gnuplot wrote no picture $stem.png"
+            }
+            lappend pictures $stem.png
+        }
+    }
+    if {[llength $pictures] == 0} {
+        error "no decodes of the [dict get $fits $decoder_fit title] to draw"
+    }
+    return $pictures
+}

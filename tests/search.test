@@ -1,0 +1,453 @@
+# ----------------------------------------------------------------------------
+# search.test        Least-error search and the decode command
+# ----------------------------------------------------------------------------
+
+source [file join [file dirname [file normalize [info script]]] support.tcl]
+
+set ::scratch  [scratch_dir search]
+set ::supplies {1080 1200 1320}
+set ::command  [file join $::project bin omrosense]
+set ::model    [::omrosense::model::read [file join $::project model sg13g2_rings.model]]
+set ::dies_csv [file join $::tests_dir cases search_dies.csv]
+set ::dies     [::omrosense::measure::stage_delays $::dies_csv $::supplies]
+
+# Rows of a die built from the split fit, 9 stages a ring
+proc model_rows {die dvtn_mv dvtp_mv tox {supplies {1080 1200 1320}}} {
+    set rows {}
+    foreach supply $supplies {
+        foreach ring $::omrosense::rings::names {
+            set delay [::omrosense::model::delay_ps $::model split $ring $supply $dvtn_mv $dvtp_mv $tox]
+            lappend rows [dict create die $die supply_mv $supply ring $ring stages 9 \
+                frequency_hz [expr {1e12 / (2 * 9 * $delay)}]]
+        }
+    }
+    return $rows
+}
+
+proc write_dies {name rows} {
+    return [::omrosense::measure::write [file join $::scratch $name.csv] $rows]
+}
+
+# Stage delays of one model-built die, read back from its file
+proc model_delays {die dvtn_mv dvtp_mv tox} {
+    set path [write_dies $die [model_rows $die $dvtn_mv $dvtp_mv $tox]]
+    return [dict get [::omrosense::measure::stage_delays $path $::supplies] $die]
+}
+
+# Point and error of both searches, "same" when they agree to the last bit
+proc agreement {model fit delays} {
+    set keys {dvtn_mv dvtp_mv tox error}
+    set bounded [::omrosense::search::bounded $model $fit $delays]
+    set exhaustive [::omrosense::search::exhaustive $model $fit $delays]
+    set bounded [lmap key $keys {dict get $bounded $key}]
+    set exhaustive [lmap key $keys {dict get $exhaustive $key}]
+    if {$bounded eq $exhaustive} {
+        return same
+    }
+    return [list bounded $bounded exhaustive $exhaustive]
+}
+
+# Exit code, stdout and stderr of one decode command
+proc decode_run {args} {
+    set out [file join $::scratch decode.out]
+    set err [file join $::scratch decode.err]
+    set code [catch {exec [info nameofexecutable] $::command decode {*}$args >$out 2>$err} message options]
+    if {$code} {
+        set status [dict get $options -errorcode]
+        if {[lindex $status 0] ne "CHILDSTATUS"} {
+            return -options $options $message
+        }
+        set code [lindex $status 2]
+    }
+    return [list $code [read_file $out] [read_file $err]]
+}
+
+# First die line of decode output
+proc die_line {text} {
+    return [lindex [split [string trim $text] \n] 1]
+}
+
+# A made-up whole fit at one supply.  Each ring's delay is A5 dVtn^2 + A0
+# with no Tox or dVtp term, and equals the ring's own T at dVtn = +/-40 mV.
+proc tie_model {} {
+    set tables [dict create]
+    foreach ring {base pwide nwide} delay {100.0 50.0 200.0} {
+        set table [dict create]
+        foreach name [::omrosense::model::names] {
+            dict set table $name 0.0
+        }
+        set a5 [expr {$delay / 0.016}]
+        dict set table B50 $a5
+        dict set table B00 [expr {$delay - $a5 * 0.04 * 0.04}]
+        dict set tables whole $ring 1200 all $table
+    }
+    return [dict create header [dict create supplies_mv $::supplies] tables $tables path made_up]
+}
+
+# ----------------------------------------------------------------------------
+# Terms
+# ----------------------------------------------------------------------------
+
+test search-terms-1 {terms run supplies ascending, then rings in model order} -body {
+    ::omrosense::search::terms $::model {
+        1320 {nwide 3.0 base 1.0 pwide 2.0}
+        1080 {pwide 5.0 nwide 6.0 base 4.0}
+    }
+} -result {{1080 base 4.0} {1080 pwide 5.0} {1080 nwide 6.0} {1320 base 1.0} {1320 pwide 2.0} {1320 nwide 3.0}}
+
+test search-terms-2 {a supply the model lacks is refused} -body {
+    ::omrosense::search::terms $::model {1250 {base 1.0 pwide 2.0 nwide 3.0}}
+} -returnCodes error -result {supply 1250 mV is not one of the model's 1080, 1200, 1320 mV}
+
+test search-terms-3 {an unknown ring is refused} -body {
+    ::omrosense::search::terms $::model {1200 {base 1.0 pwide 2.0 nwide 3.0 wide 4.0}}
+} -returnCodes error -result {unknown ring wide at 1200 mV}
+
+test search-terms-4 {a missing ring is refused} -body {
+    ::omrosense::search::terms $::model {1200 {base 1.0 nwide 3.0}}
+} -returnCodes error -result {no pwide ring at 1200 mV}
+
+test search-terms-5 {a zero delay is refused} -body {
+    ::omrosense::search::terms $::model {1200 {base 1.0 pwide 0.0 nwide 3.0}}
+} -returnCodes error -result {pwide ring at 1200 mV: stage delay '0.0' ps is not a positive number}
+
+test search-terms-6 {a negative delay is refused} -body {
+    ::omrosense::search::terms $::model {1200 {base 1.0 pwide 2.0 nwide -3.0}}
+} -returnCodes error -result {nwide ring at 1200 mV: stage delay '-3.0' ps is not a positive number}
+
+test search-terms-7 {delays that are not numbers are refused} -body {
+    lmap delay {abc {} NaN Inf 1e400} {
+        catch {::omrosense::search::terms $::model [list 1200 [list base $delay pwide 2.0 nwide 3.0]]}
+    }
+} -result {1 1 1 1 1}
+
+test search-terms-8 {a die without supplies is refused} -body {
+    ::omrosense::search::terms $::model {}
+} -returnCodes error -result {no supply to decode}
+
+# ----------------------------------------------------------------------------
+# Least error and ties
+# ----------------------------------------------------------------------------
+
+# The lower error sits at the later key, so only the error can decide.
+test search-least-1 {before picks the lower error in both orders} -body {
+    set higher {0.30 3 -5 7}
+    set lower  {0.20 12 40 90}
+    list [::omrosense::search::before $higher $lower] [::omrosense::search::before $lower $higher]
+} -result {0 1}
+
+# Error (n - 3)^2 + |0.5 n - 0.5| + 0.25 is least at n = 3 with 1.25.
+test search-least-2 {scan_3 finds a least point that is not first, and its mirror} -body {
+    set scan [::omrosense::search::scanner 3]
+    list $scan \
+        [$scan {1.0 -6.0 9.0 0.0 0.5 -0.5 0.0 0.0 0.25} -5 5] \
+        [$scan {1.0 6.0 9.0 0.0 -0.5 -0.5 0.0 0.0 0.25} -5 5]
+} -result {::omrosense::search::scan_3 {1.25 3} {1.25 -3}}
+
+test search-tie-1 {equal errors go to the lower dVtn at equal Tox, in both orders} -body {
+    set first  {0.25 10 0 15}
+    set second {0.25 10 4 0}
+    list [::omrosense::search::before $first $second] [::omrosense::search::before $second $first]
+} -result {1 0}
+
+# Every dVtp and Tox ties, and so does -40 with +40 mV, so the first
+# point of the order is the one at the lowest corner.
+test search-tie-2 {a tie across dVtp, Tox and the sign of dVtn goes to the first point} -body {
+    set made_up [tie_model]
+    set delays {1200 {base 100.0 pwide 50.0 nwide 200.0}}
+    lmap method {bounded exhaustive} {
+        set result [::omrosense::search::$method $made_up whole $delays]
+        list [dict get $result dvtn_mv] [dict get $result dvtp_mv] [dict get $result tox] \
+            [dict get $result flags]
+    }
+} -result {{-40 -250 0.90 {extrapolated out_of_range}} {-40 -250 0.90 {extrapolated out_of_range}}}
+
+# ----------------------------------------------------------------------------
+# Flags
+# ----------------------------------------------------------------------------
+
+test search-flags-1 {dVtn +200 mV is fitted, +201 mV extrapolated} -body {
+    list [::omrosense::search::flags 200 0 1.00] [::omrosense::search::flags 201 0 1.00]
+} -result {{} extrapolated}
+
+test search-flags-2 {dVtn -200 mV is fitted, -201 mV extrapolated} -body {
+    list [::omrosense::search::flags -200 0 1.00] [::omrosense::search::flags -201 0 1.00]
+} -result {{} extrapolated}
+
+test search-flags-3 {dVtn +249 mV is in range, +250 mV out of range} -body {
+    list [::omrosense::search::flags 249 0 1.00] [::omrosense::search::flags 250 0 1.00]
+} -result {extrapolated {extrapolated out_of_range}}
+
+test search-flags-4 {dVtn -249 mV is in range, -250 mV out of range} -body {
+    list [::omrosense::search::flags -249 0 1.00] [::omrosense::search::flags -250 0 1.00]
+} -result {extrapolated {extrapolated out_of_range}}
+
+test search-flags-5 {dVtp limits at 200, 201, -249 and -250 mV} -body {
+    lmap dvtp {200 201 -249 -250} {
+        ::omrosense::search::flags 0 $dvtp 1.00
+    }
+} -result {{} extrapolated extrapolated {extrapolated out_of_range}}
+
+test search-flags-6 {Tox 0.95 is fitted, 0.94 extrapolated} -body {
+    list [::omrosense::search::flags 0 0 0.95] [::omrosense::search::flags 0 0 0.94]
+} -result {{} extrapolated}
+
+test search-flags-7 {Tox 1.05 is fitted, 1.06 extrapolated} -body {
+    list [::omrosense::search::flags 0 0 1.05] [::omrosense::search::flags 0 0 1.06]
+} -result {{} extrapolated}
+
+test search-flags-8 {Tox 0.91 is in range, 0.90 out of range} -body {
+    list [::omrosense::search::flags 0 0 0.91] [::omrosense::search::flags 0 0 0.90]
+} -result {extrapolated {extrapolated out_of_range}}
+
+test search-flags-9 {Tox 1.09 is in range, 1.10 out of range} -body {
+    list [::omrosense::search::flags 0 0 1.09] [::omrosense::search::flags 0 0 1.10]
+} -result {extrapolated {extrapolated out_of_range}}
+
+# ----------------------------------------------------------------------------
+# Decode output lines
+# ----------------------------------------------------------------------------
+
+set ::output_header [csv::join [::omrosense::search::columns]]
+
+test search-parse-1 {line and parse round-trip a flagged result} -body {
+    set result [dict create dvtn_mv 201 dvtp_mv -250 tox 1.06 error 0.0123456 \
+        residual_pct 1.23456 supplies {1080 1320} flags {extrapolated out_of_range}]
+    set line [::omrosense::search::line "lot 7, die 3" $result]
+    list $line [::omrosense::search::parse $::output_header\n$line\n]
+} -result {{"lot 7, die 3",201,-250,1.06,1.2346,1080 1320,extrapolated out_of_range} {{die {lot 7, die 3} dvtn_mv 201 dvtp_mv -250 tox 1.06 residual_pct 1.2346 supplies {1080 1320} flags {extrapolated out_of_range}}}}
+
+test search-parse-2 {line and parse round-trip a result without flags} -body {
+    set result [dict create dvtn_mv -3 dvtp_mv 0 tox 0.99 error 0.0 \
+        residual_pct 0.0 supplies 1200 flags {}]
+    ::omrosense::search::parse $::output_header\n[::omrosense::search::line d1 $result]
+} -result {{die d1 dvtn_mv -3 dvtp_mv 0 tox 0.99 residual_pct 0.0000 supplies 1200 flags {}}}
+
+test search-parse-3 {a garbled shift is refused} -body {
+    ::omrosense::search::parse "$::output_header\nd1,12a,0,1.00,0.1000,1200,none"
+} -returnCodes error -result {decode output line 'd1,12a,0,1.00,0.1000,1200,none' is not a decoded point}
+
+test search-parse-4 {a Tox without two decimals is refused} -body {
+    ::omrosense::search::parse "$::output_header\nd1,12,0,1.0,0.1000,1200,none"
+} -returnCodes error -result {decode output line 'd1,12,0,1.0,0.1000,1200,none' is not a decoded point}
+
+test search-parse-5 {a line with a field missing is refused} -body {
+    ::omrosense::search::parse "$::output_header\nd1,12,0,1.00,0.1000,none"
+} -returnCodes error -result {decode output line 'd1,12,0,1.00,0.1000,none' does not hold 7 fields}
+
+test search-parse-6 {an unknown flag is refused} -body {
+    ::omrosense::search::parse "$::output_header\nd1,12,0,1.00,0.1000,1200,extrapolated clamped"
+} -returnCodes error -result {decode output line 'd1,12,0,1.00,0.1000,1200,extrapolated clamped' has an unknown flag 'clamped'}
+
+test search-parse-7 {output without its header is refused} -body {
+    lmap text [list "d1,12,0,1.00,0.1000,1200,none" "" "die,dvtn_mv,dvtp_mv,tox\nd1,12,0,1.00"] {
+        catch {::omrosense::search::parse $text} message
+        set message
+    }
+} -result [lrepeat 3 {decode output does not start with the header 'die,dvtn_mv,dvtp_mv,tox,residual_pct,supplies_mv,flags'}]
+
+# ----------------------------------------------------------------------------
+# Error sum by hand
+# ----------------------------------------------------------------------------
+
+# Stage delays of one die worked by hand from its rows
+proc hand_delays {die} {
+    set out [dict create]
+    foreach text [split [read_file $::dies_csv] \n] {
+        lassign [split $text ,] name supply ring stages frequency
+        if {$name eq $die} {
+            dict set out $supply $ring [expr {1e12 / (2.0 * $stages * $frequency)}]
+        }
+    }
+    return $out
+}
+
+proc hand_sum {delays dvtn_mv dvtp_mv tox} {
+    set sum 0.0
+    dict for {supply byRing} $delays {
+        dict for {ring delay} $byRing {
+            set value [::omrosense::model::delay_ps $::model split $ring $supply $dvtn_mv $dvtp_mv $tox]
+            set sum [expr {$sum + abs($value - $delay) / $delay}]
+        }
+    }
+    return $sum
+}
+
+proc search_error {delays dvtn_mv dvtp_mv tox} {
+    set terms [::omrosense::search::terms $::model $delays]
+    set prepared [::omrosense::search::prepare $::model split $terms]
+    set index [lsearch -exact $::omrosense::search::tox_steps $tox]
+    set region [::omrosense::search::locate split $dvtn_mv $dvtp_mv]
+    return [::omrosense::search::point_error [lindex $prepared $index $region 5] $dvtn_mv $dvtp_mv]
+}
+
+test search-hand-1 {error sum of unseen01 at (-197, -166 mV, Tox 0.96) by hand} -body {
+    set hand [hand_delays unseen01]
+    set sum [hand_sum $hand -197 -166 0.96]
+    set searched [search_error [dict get $::dies unseen01] -197 -166 0.96]
+
+    # pwide and nwide exchanged
+    set swapped $hand
+    foreach supply [dict keys $hand] {
+        dict set swapped $supply pwide [dict get $hand $supply nwide]
+        dict set swapped $supply nwide [dict get $hand $supply pwide]
+    }
+    set moved [search_error $swapped -197 -166 0.96]
+
+    list [llength [::omrosense::search::terms $::model $hand]] \
+        [expr {abs($searched / $sum - 1.0) < 1e-9}] \
+        [expr {abs($moved / $sum - 1.0) > 1e-8}]
+} -result {9 1 1}
+
+# ----------------------------------------------------------------------------
+# Decode command
+# ----------------------------------------------------------------------------
+
+test decode-range-1 {a die at +199 mV decodes to 199 without flags} -body {
+    set path [write_dies n199 [model_rows n199 199 0 1.00]]
+    lassign [decode_run $path] code out
+    list $code [die_line $out]
+} -result {0 {n199,199,0,1.00,0.0000,1080 1200 1320,none}}
+
+test decode-range-2 {a die at +201 mV decodes to 201, extrapolated} -body {
+    set path [write_dies n201 [model_rows n201 201 0 1.00]]
+    lassign [decode_run $path] code out
+    list $code [die_line $out]
+} -result {0 {n201,201,0,1.00,0.0000,1080 1200 1320,extrapolated}}
+
+# The least error inside the span lies off its edge for this die, at
+# (+248, -1 mV, Tox 1.01), so only the wider search shows that it needs
+# more than +250 mV.
+test decode-range-3 {a die that needs +251 mV is out of range, exit 3} -body {
+    set path [write_dies n251 [model_rows n251 251 0 1.00]]
+    lassign [decode_run $path] code out err
+    set decoded [lindex [::omrosense::search::parse $out] 0]
+    list $code [dict get $decoded die] [dict get $decoded dvtn_mv] [dict get $decoded dvtp_mv] \
+        [dict get $decoded tox] [dict get $decoded flags] [lindex [split [string trim $err] \n] end]
+} -result {3 n251 248 -1 1.01 {extrapolated out_of_range} {omrosense decode: out of range, not clamped: n251}}
+
+test decode-range-6 {the wider search finds the die's own point past the span} -body {
+    set result [::omrosense::search::decode $::model [model_delays n251w 251 0 1.00]]
+    dict with result {}
+    list $dvtn_mv $flags [dict get $beyond dvtn_mv] [dict get $beyond dvtp_mv] [dict get $beyond tox]
+} -result {248 {extrapolated out_of_range} 251 0 1.00}
+
+test decode-range-4 {every die is printed before the exit for an out-of-range die} -body {
+    set path [write_dies pair [concat [model_rows n300 300 0 1.00] [model_rows n199 199 0 1.00]]]
+    lassign [decode_run $path] code out
+    list $code [lmap decoded [::omrosense::search::parse $out] {
+        list [dict get $decoded die] [dict get $decoded flags]
+    }]
+} -result {3 {{n300 {extrapolated out_of_range}} {n199 {}}}}
+
+# At +251 mV a Tox step trades against dVtn and the least point lies
+# inside the span, so the exit path is also checked well past the edge.
+test decode-range-5 {a die at +300 mV decodes to 250, out of range, exit 3} -body {
+    set path [write_dies n300 [model_rows n300 300 0 1.00]]
+    lassign [decode_run $path] code out err
+    set decoded [lindex [::omrosense::search::parse $out] 0]
+    list $code [dict get $decoded dvtn_mv] [dict get $decoded flags] \
+        [lindex [split [string trim $err] \n] end]
+} -result {3 250 {extrapolated out_of_range} {omrosense decode: out of range, not clamped: n300}}
+
+set ::supply_die [write_dies supplies [model_rows s1 -120 35 1.02]]
+
+# Decoded point, supplies and whether the residual is below 0.001 %
+proc supply_decode {supplies} {
+    lassign [decode_run $::supply_die --supplies $supplies] code out
+    set decoded [lindex [::omrosense::search::parse $out] 0]
+    return [list $code [dict get $decoded dvtn_mv] [dict get $decoded dvtp_mv] [dict get $decoded tox] \
+        [dict get $decoded supplies] [expr {[dict get $decoded residual_pct] < 0.001}]]
+}
+
+test decode-supplies-1 {one supply} -body {
+    supply_decode 1200
+} -result {0 -120 35 1.02 1200 1}
+
+test decode-supplies-2 {two supplies} -body {
+    supply_decode 1320,1080
+} -result {0 -120 35 1.02 {1080 1320} 1}
+
+test decode-supplies-3 {three supplies} -body {
+    supply_decode 1080,1200,1320
+} -result {0 -120 35 1.02 {1080 1200 1320} 1}
+
+test decode-supplies-4 {a supply the die lacks fails} -body {
+    set path [write_dies two_supplies [model_rows s2 -120 35 1.02 {1080 1200}]]
+    lassign [decode_run $path --supplies 1200,1320] code out err
+    list $code $out [string trim $err]
+} -result {1 {} {omrosense decode: die s2 has no rings at 1320 mV}}
+
+test decode-supplies-5 {a supply that is not the model's fails} -body {
+    lassign [decode_run $::supply_die --supplies 1200,1250] code out err
+    list $code $out [string trim $err]
+} -result {1 {} {omrosense decode: supply '1250' is not one of the model's 1080, 1200, 1320 mV}}
+
+test decode-supplies-6 {a garbled supply fails} -body {
+    lassign [decode_run $::supply_die --supplies 1.2] code out err
+    list $code $out [string trim $err]
+} -result {1 {} {omrosense decode: supply '1.2' is not one of the model's 1080, 1200, 1320 mV}}
+
+test decode-refuse-1 {a die lacking a ring at a listed supply names the file and line} -body {
+    set rows [lrange [model_rows r1 0 0 1.00 {1080 1200}] 0 end-1]
+    set path [write_dies lacking $rows]
+    lassign [decode_run $path] code out err
+    list $code $out [string map [list $path FILE] [string trim $err]]
+} -result {1 {} {omrosense decode: FILE line 5: die r1 at 1200 mV has no nwide ring}}
+
+test decode-refuse-2 {an unknown fit exits 2} -body {
+    lassign [decode_run $::supply_die --fit both] code out err
+    list $code $out [string match usage:* $err]
+} -result {2 {} 1}
+
+test decode-refuse-3 {a missing file fails} -body {
+    set path [file join $::scratch absent.csv]
+    lassign [decode_run $path] code out err
+    list $code $out [string map [list $path FILE] [string trim $err]]
+} -result {1 {} {omrosense decode: FILE: file not found}}
+
+test decode-refuse-4 {an unknown option exits 2} -body {
+    lassign [decode_run $::supply_die --tox 1.00] code out err
+    list $code $out [string match usage:* $err]
+} -result {2 {} 1}
+
+# ----------------------------------------------------------------------------
+# Bounded against exhaustive
+# ----------------------------------------------------------------------------
+
+test search-fixed-1 {both searches agree on n-150_p-50_t1.00} -body {
+    agreement $::model split [dict get $::dies n-150_p-50_t1.00]
+} -result same
+
+test search-fixed-2 {both searches agree on n200_p-200_t1.05} -body {
+    agreement $::model split [dict get $::dies n200_p-200_t1.05]
+} -result same
+
+test search-fixed-3 {both searches agree on unseen01} -body {
+    agreement $::model split [dict get $::dies unseen01]
+} -result same
+
+test search-fixed-4 {both searches agree on unseen16} -body {
+    agreement $::model split [dict get $::dies unseen16]
+} -result same
+
+test search-fixed-5 {both searches agree on unseen29} -body {
+    agreement $::model split [dict get $::dies unseen29]
+} -result same
+
+# Both dies lie within 2 mV of a region edge, where the split model steps.
+test search-edge-1 {a model die at (-77, +74 mV) is found by both searches} -body {
+    set delays [model_delays edge1 -77 74 1.00]
+    set result [::omrosense::search::bounded $::model split $delays]
+    list [dict get $result dvtn_mv] [dict get $result dvtp_mv] [dict get $result tox] \
+        [agreement $::model split $delays]
+} -result {-77 74 1.00 same}
+
+test search-edge-2 {a model die at (+76, -73 mV) is found by both searches} -body {
+    set delays [model_delays edge2 76 -73 1.00]
+    set result [::omrosense::search::bounded $::model split $delays]
+    list [dict get $result dvtn_mv] [dict get $result dvtp_mv] [dict get $result tox] \
+        [agreement $::model split $delays]
+} -result {76 -73 1.00 same}
+
+cleanupTests
