@@ -880,7 +880,7 @@ the relative error q = T_model / T − 1 of that term. The search visits
 cells of the shift plane coarse to fine, starting from one cell for each
 region and Tox step, and halves each axis of a cell at every level. A
 cell's lower bound is the larger of two bounds on the error inside it,
-both exact for a quadratic:
+both rigorous for a quadratic:
 
 - term by term, |q(c)| less the Euclidean norm of q's gradient at the
   centre c times the half-diagonal h, less half the largest magnitude of
