@@ -247,11 +247,11 @@ test search-parse-7 {output without its header is refused} -body {
 } -result [lrepeat 3 {decode output does not start with the header 'die,dvtn_mv,dvtp_mv,tox,residual_pct,supplies_mv,flags'}]
 
 # ----------------------------------------------------------------------------
-# Error sum by hand
+# Error sum through a second path
 # ----------------------------------------------------------------------------
 
-# Stage delays of one die worked by hand from its rows
-proc hand_delays {die} {
+# Stage delays of one die from its rows, without the reader
+proc direct_delays {die} {
     set out [dict create]
     foreach text [split [read_file $::dies_csv] \n] {
         lassign [split $text ,] name supply ring stages frequency
@@ -262,7 +262,8 @@ proc hand_delays {die} {
     return $out
 }
 
-proc hand_sum {delays dvtn_mv dvtp_mv tox} {
+# Summed relative error through the playback code, not the search's
+proc direct_sum {delays dvtn_mv dvtp_mv tox} {
     set sum 0.0
     dict for {supply byRing} $delays {
         dict for {ring delay} $byRing {
@@ -281,22 +282,22 @@ proc search_error {delays dvtn_mv dvtp_mv tox} {
     return [::omrosense::search::point_error [lindex $prepared $index $region 5] $dvtn_mv $dvtp_mv]
 }
 
-test search-hand-1 {error sum of unseen01 at (-197, -166 mV, Tox 0.96) by hand} -body {
-    set hand [hand_delays unseen01]
-    set sum [hand_sum $hand -197 -166 0.96]
+test search-hand-1 {error sum of unseen01 at (-197, -166 mV, Tox 0.96) through a second path} -body {
+    set direct [direct_delays unseen01]
+    set sum [direct_sum $direct -197 -166 0.96]
     set searched [search_error [dict get $::dies unseen01] -197 -166 0.96]
 
     # pwide and nwide exchanged
-    set swapped $hand
-    foreach supply [dict keys $hand] {
-        dict set swapped $supply pwide [dict get $hand $supply nwide]
-        dict set swapped $supply nwide [dict get $hand $supply pwide]
+    set swapped $direct
+    foreach supply [dict keys $direct] {
+        dict set swapped $supply pwide [dict get $direct $supply nwide]
+        dict set swapped $supply nwide [dict get $direct $supply pwide]
     }
     set moved [search_error $swapped -197 -166 0.96]
 
-    list [llength [::omrosense::search::terms $::model $hand]] \
+    list [llength [::omrosense::search::terms $::model $direct]] \
         [expr {abs($searched / $sum - 1.0) < 1e-9}] \
-        [expr {abs($moved / $sum - 1.0) > 1e-8}]
+        [expr {$moved > 10.0 * $sum}]
 } -result {9 1 1}
 
 # ----------------------------------------------------------------------------
