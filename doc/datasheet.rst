@@ -891,8 +891,7 @@ both rigorous for a quadratic:
   Its gradient cancels along the error valley, where the first bound is
   weak.
 
-The error at each cell's centre is evaluated too, and after the first
-level a pattern search from the best centre lowers the best error early.
+The error at each cell's centre is evaluated too, as a candidate point.
 A cell is split again while its bound is at most the best error found so
 far, and a cell of at most 3 points a side is scanned point by point.
 Because ties are decided by the stated order whatever order the cells are
@@ -961,7 +960,7 @@ tests/cases/split_points.csv from ``bin/omrosense points 20261222 split
 split``, are drawn off the grid with ΔVtn − ΔVtp = +100 mV for four of them
 and −100 mV for the other four, so that a pwide and nwide ring exchanged
 shows. The table below gives the worst errors of run
-20261220T123328Z-bda5674c (reports/extract.md).
+20261220T145345Z-bda5674c (reports/extract.md).
 
 ===========================  =======  ==========================  ========
 figure                       limit    split fit                   whole
@@ -994,7 +993,7 @@ and all three, and writes the error histograms as tables in
 reports/extraction.md and as gnuplot pictures into build/histograms/. The
 grid points are labelled fitted points, because the model was fitted on
 them. The table below gives the worst errors at the unseen points, split
-fit, from run 20261220T123343Z-e3de845f (reports/extraction.md).
+fit, from run 20261220T145357Z-e3de845f (reports/extraction.md).
 
 ================  =========  =========  =======
 supplies (mV)     ΔVtn (mV)  ΔVtp (mV)  Tox (%)
@@ -1018,10 +1017,10 @@ At the fitted points the three supplies give 10 mV, 15 mV and 2.11 %.
 
 Decode time was measured on this machine as whole processes, five runs
 after a warm-up, and the medians are quoted. The 40 unseen dies in one
-file decode in 5.31 s, 0.133 s a three-supply die, within the 0.2 s
-target. The die unseen01 alone took 0.257 s with the bounded search and
-13.4 s with the exhaustive scan, a ratio of 0.0187 taken run by run. Both
+file decode in 5.46 s, 0.136 s a three-supply die, within the 0.2 s
+target. The die unseen01 alone took 0.210 s with the bounded search and
+11.1 s with the exhaustive scan, a ratio of 0.0182 taken run by run. Both
 single-die figures include starting tclsh and reading the model. A
-one-supply decode of the same die took 0.294 s. The histograms' 1,981
+one-supply decode of the same die took 0.246 s. The histograms' 1,981
 decodes take about a minute on six processes.
 

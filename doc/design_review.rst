@@ -278,8 +278,8 @@ The findings are listed below.
      - minor
      - The search bounds its cells coarse to fine.
      - Decode time measured against the exhaustive scan on the same die.
-     - Built. 0.133 s a three-supply die over the 40 unseen dies, and
-       0.0187 of the exhaustive scan's time on one die (whole processes,
+     - Built. 0.136 s a three-supply die over the 40 unseen dies, and
+       0.0182 of the exhaustive scan's time on one die (whole processes,
        medians of five runs, datasheet section 9.5).
    * - F23
      - Two points of equal error, such as (4, 0) and (0, 15) mV, are met in

@@ -278,7 +278,8 @@ proc search_error {delays dvtn_mv dvtp_mv tox} {
     set terms [::omrosense::search::terms $::model $delays]
     set prepared [::omrosense::search::prepare $::model split $terms]
     set index [lsearch -exact $::omrosense::search::tox_steps $tox]
-    set region [::omrosense::search::locate split $dvtn_mv $dvtp_mv]
+    set region [lsearch -exact [lmap rectangle [::omrosense::search::rectangles split] {lindex $rectangle 0}] \
+        [::omrosense::fit::region $dvtn_mv $dvtp_mv]]
     return [::omrosense::search::point_error [lindex $prepared $index $region 5] $dvtn_mv $dvtp_mv]
 }
 

@@ -327,49 +327,6 @@ proc ::omrosense::search::count {fit grid} {
     return [expr {$total * [llength [dict get $grid tox_steps]]}]
 }
 
-# Region number of a point in the order of rectangles.
-proc ::omrosense::search::locate {fit n p} {
-    if {$fit eq "whole"} {
-        return 0
-    }
-    set sides $::omrosense::fit::sides
-    return [expr {3 * [lsearch -exact $sides [::omrosense::fit::side $n]]
-        + [lsearch -exact $sides [::omrosense::fit::side $p]]}]
-}
-
-# Pattern search from a start point, in steps of 32 mV down to 1 mV and
-# one Tox step.  It only lowers the best error early, so that the bounds
-# prune more.  The bounded search stays exact whatever it returns.
-proc ::omrosense::search::descend {prepared fit scan best span_mv} {
-    lassign $best error index n p
-    set last [expr {[llength $prepared] - 1}]
-    foreach step {32 16 8 4 2 1} {
-        while 1 {
-            set moved 0
-            foreach {dt dn dp} [list 0 $step 0 0 -$step 0 0 0 $step 0 0 -$step \
-                    0 $step $step 0 $step -$step 0 -$step $step 0 -$step -$step 1 0 0 -1 0 0] {
-                set ti [expr {$index + $dt}]
-                set nn [expr {$n + $dn}]
-                set pp [expr {$p + $dp}]
-                if {$ti < 0 || $ti > $last || abs($nn) > $span_mv || abs($pp) > $span_mv} {
-                    continue
-                }
-                set coefficients [lindex $prepared $ti [locate $fit $nn $pp] 5]
-                set value [lindex [$scan [row $coefficients $pp] $nn $nn] 0]
-                if {[before [list $value $ti $nn $pp] $best]} {
-                    set best [list $value $ti $nn $pp]
-                    set moved 1
-                }
-            }
-            if {!$moved} {
-                break
-            }
-            lassign $best error index n p
-        }
-    }
-    return $best
-}
-
 # The bounded search.  Cells are visited coarse to fine, a level at a time.
 # The centre of every cell is evaluated, and a cell is split while its
 # lower bound is at most the best error found so far.  A cell of at most
@@ -400,7 +357,6 @@ proc ::omrosense::search::bounded {model fit delays {grid ""}} {
     }
 
     set best {Inf -1 0 0}
-    set descended 0
     set bounded 0
     set scanned 0
     while {[llength $cells]} {
@@ -424,10 +380,6 @@ proc ::omrosense::search::bounded {model fit delays {grid ""}} {
             lappend kept [list [expr {$bound - $margin}] $cell]
         }
 
-        if {!$descended} {
-            set best [descend $prepared $fit $scan $best [dict get $grid span_mv]]
-            set descended 1
-        }
         set cells {}
         set limit [lindex $best 0]
         foreach entry $kept {
