@@ -12,36 +12,22 @@ namespace eval ::omrosense::calibrate {
 # Arithmetic
 # ----------------------------------------------------------------------------
 
-# A finite decimal number, or an error naming what it was meant to be.
-# Tcl's own test would let through hex, padding, NaN and Inf.
-proc ::omrosense::calibrate::number {text what} {
-    set pattern {^[+-]?(?:[0-9]+(?:\.[0-9]*)?|\.[0-9]+)(?:[eE][+-]?[0-9]+)?$}
-    if {![regexp $pattern $text]} {
-        error "$what '$text' is not a number"
-    }
-    set value [scan $text %g]
-    if {!($value > -Inf && $value < Inf)} {
-        error "$what '$text' is not a finite number"
-    }
-    return $value
-}
-
 proc ::omrosense::calibrate::measure {result name label} {
     if {![dict exists $result $name]} {
         error "$label: measure $name missing"
     }
-    return [number [dict get $result $name] "$label: measure $name"]
+    return [::omrosense::measure::number [dict get $result $name] "$label: measure $name"]
 }
 
 proc ::omrosense::calibrate::shift_mv {threshold_v nominal_v} {
-    set threshold [number $threshold_v "threshold"]
-    set nominal   [number $nominal_v "nominal threshold"]
+    set threshold [::omrosense::measure::number $threshold_v "threshold"]
+    set nominal   [::omrosense::measure::number $nominal_v "nominal threshold"]
     return [expr {($threshold - $nominal) * 1000.0}]
 }
 
 proc ::omrosense::calibrate::shift_error_mv {measured_mv requested_mv} {
-    set measured  [number $measured_mv "measured shift"]
-    set requested [number $requested_mv "requested shift"]
+    set measured  [::omrosense::measure::number $measured_mv "measured shift"]
+    set requested [::omrosense::measure::number $requested_mv "requested shift"]
     return [expr {abs($measured - $requested)}]
 }
 
@@ -52,7 +38,7 @@ proc ::omrosense::calibrate::worst {values} {
     }
     set result -Inf
     foreach text $values {
-        set value [number $text "error"]
+        set value [::omrosense::measure::number $text "error"]
         if {$value > $result} {
             set result $value
         }
@@ -62,9 +48,9 @@ proc ::omrosense::calibrate::worst {values} {
 
 # Power of the oxide ratio that the capacitance follows, C ~ Tox^-exponent.
 proc ::omrosense::calibrate::exponent {nominal_f thick_f ratio} {
-    set nominal [number $nominal_f "capacitance at Tox 1.00"]
-    set thick   [number $thick_f "capacitance at Tox $ratio"]
-    set ratio   [number $ratio "Tox ratio"]
+    set nominal [::omrosense::measure::number $nominal_f "capacitance at Tox 1.00"]
+    set thick   [::omrosense::measure::number $thick_f "capacitance at Tox $ratio"]
+    set ratio   [::omrosense::measure::number $ratio "Tox ratio"]
     if {$nominal <= 0 || $thick <= 0} {
         error "capacitances $nominal_f F and $thick_f F must be positive"
     }
@@ -93,7 +79,7 @@ proc ::omrosense::calibrate::summarize {thresholds capacitances} {
                 error "no $type threshold at $shift mV"
             }
             dict set result threshold_v $type $shift \
-                [number [dict get $thresholds $type $shift] "$type threshold at $shift mV"]
+                [::omrosense::measure::number [dict get $thresholds $type $shift] "$type threshold at $shift mV"]
         }
         set nominal [dict get $result threshold_v $type 0]
         foreach shift $shifts_mv {
@@ -112,7 +98,7 @@ proc ::omrosense::calibrate::summarize {thresholds capacitances} {
                 error "no $type capacitance at Tox $tox"
             }
             dict set result capacitance_f $type $tox \
-                [number [dict get $capacitances $type $tox] "$type capacitance at Tox $tox"]
+                [::omrosense::measure::number [dict get $capacitances $type $tox] "$type capacitance at Tox $tox"]
         }
         lassign $toxes nominal_tox thick_tox
         dict set result tox_cap_exponent $type [exponent \

@@ -40,6 +40,20 @@ proc ::omrosense::measure::positive_number {text} {
     return [expr {$value > 0 && $value < Inf}]
 }
 
+# A finite decimal number, or an error naming what it was meant to be.
+# Tcl's own test would let through hex, padding, NaN and Inf.
+proc ::omrosense::measure::number {text what} {
+    set pattern {^[+-]?(?:[0-9]+(?:\.[0-9]*)?|\.[0-9]+)(?:[eE][+-]?[0-9]+)?$}
+    if {![regexp $pattern $text]} {
+        error "$what '$text' is not a number"
+    }
+    set value [scan $text %g]
+    if {!($value > -Inf && $value < Inf)} {
+        error "$what '$text' is not a finite number"
+    }
+    return $value
+}
+
 proc ::omrosense::measure::fail {path line message} {
     return -code error -errorcode [list OMROSENSE MEASURE $path $line] \
         "$path line $line: $message"

@@ -1,21 +1,11 @@
 # ----------------------------------------------------------------------------
-# extraction.tcl   Extraction errors, histograms and pictures
+# histograms.tcl   Supply-set decodes, histograms and pictures
 # ----------------------------------------------------------------------------
 
-namespace eval ::omrosense::extraction {
-    # the specification's extraction limits
-    variable limits {dvtn_mv 20 dvtp_mv 20 tox_pct 3}
-
+namespace eval ::omrosense::histograms {
     # upper bin edges of the absolute error, the last bin is open
     variable shift_edges_mv {2 5 10 20 50}
     variable tox_edges_pct  {0.5 1 2 3 5}
-
-    # Letters outside ASCII are written as escapes, so the text does not
-    # depend on the encoding that source reads this file with.
-    variable quantities [list \
-        dvtn_mv [list label "\u0394Vtn" unit mV short dvtn] \
-        dvtp_mv [list label "\u0394Vtp" unit mV short dvtp] \
-        tox_pct [list label Tox         unit %  short tox]]
 
     variable kinds {
         unseen {unseen points}
@@ -40,10 +30,88 @@ namespace eval ::omrosense::extraction {
 }
 
 # ----------------------------------------------------------------------------
+# Supply-set decodes
+# ----------------------------------------------------------------------------
+
+# Decodes the unseen points and the fitted grid points (build/study from
+# bin/omrosense study) with each of the seven supply sets, and the unseen
+# points with the whole-range fit at all three supplies.
+proc ::omrosense::histograms::run {root build} {
+    set point_files $::omrosense::extract::point_files
+    set folder [file join $build histograms]
+    set study [file join $build study]
+    foreach name {points.csv frequencies.csv} {
+        if {![file exists [file join $study $name]]} {
+            error "[file join $study $name] not found: run bin/omrosense study first"
+        }
+    }
+
+    set unseen_path [file join $::omrosense::root [dict get $point_files unseen]]
+    ::omrosense::study::measure $root [file join $folder unseen] \
+        [::omrosense::study::point_list $unseen_path]
+    set points [dict create \
+        unseen [::omrosense::study::read_points $unseen_path] \
+        fitted [::omrosense::study::read_points [file join $study points.csv]]]
+    set files [dict create \
+        unseen [file join $folder unseen frequencies.csv] \
+        fitted [file join $study frequencies.csv]]
+
+    set supplies [::omrosense::kit::supplies $root]
+    set jobs {}
+    foreach kind {fitted unseen} {
+        foreach set [supply_sets $supplies] {
+            lappend jobs [list [list $kind split $set] [dict get $files $kind] split $set]
+        }
+    }
+    lappend jobs [list [list unseen whole $supplies] [dict get $files unseen] whole $supplies]
+
+    set records {}
+    dict for {key decoded} [::omrosense::extract::decode_jobs $jobs $folder] {
+        lassign $key kind fit -
+        lappend records {*}[::omrosense::extract::records $kind $fit $decoded [dict get $points $kind]]
+    }
+    set run [::omrosense::pool::run_name]
+    set pictures [plot $records $folder $run]
+    set built [::omrosense::model::read [file join $build model sg13g2_rings.model]]
+    return [dict create records $records pictures $pictures run $run supplies $supplies \
+        study_digest [dict get $built header input_digest]]
+}
+
+# Worst error of each quantity for each kind and set, split fit.
+proc ::omrosense::histograms::figures {result} {
+    set pairs {}
+    foreach kind {unseen fitted} {
+        foreach set [supply_sets [dict get $result supplies]] {
+            set chosen [lmap record [::omrosense::extract::select [dict get $result records] $kind split] {
+                expr {[dict get $record supplies] eq $set ? $record : [continue]}
+            }]
+            set label [join $set _]
+            lappend pairs \
+                ${kind}_${label}_vtn_worst_mv  [format %.0f [dict get [::omrosense::extract::worst_value $chosen dvtn_mv] value]] \
+                ${kind}_${label}_vtp_worst_mv  [format %.0f [dict get [::omrosense::extract::worst_value $chosen dvtp_mv] value]] \
+                ${kind}_${label}_tox_worst_pct [format %.3f [dict get [::omrosense::extract::worst_value $chosen tox_pct] value]]
+        }
+    }
+    return $pairs
+}
+
+proc ::omrosense::histograms::sections {result} {
+    set lines [list [format "The fitted points are the grid dies of build/study/frequencies.csv, written by `bin/omrosense study` from decks of input digest %s. The unseen points were run again in this run, from the cache where their decks had run before." \
+        [dict get $result study_digest]] "" \
+        [tables [dict get $result records] [dict get $result run]] "" \
+        "## Pictures" "" \
+        "The pictures were drawn by gnuplot into build/ and are not committed:" ""]
+    foreach path [dict get $result pictures] {
+        lappend lines "- [file join {*}[lrange [file split $path] end-2 end]]"
+    }
+    return [join $lines \n]
+}
+
+# ----------------------------------------------------------------------------
 # Supply sets
 # ----------------------------------------------------------------------------
 
-proc ::omrosense::extraction::supply_sets {supplies} {
+proc ::omrosense::histograms::supply_sets {supplies} {
     lassign [lsort -integer [::omrosense::measure::supply_list $supplies]] low nominal high
     return [list \
         [list $low] [list $nominal] [list $high] \
@@ -51,12 +119,12 @@ proc ::omrosense::extraction::supply_sets {supplies} {
         [list $low $nominal $high]]
 }
 
-proc ::omrosense::extraction::set_label {supplies} {
+proc ::omrosense::histograms::set_label {supplies} {
     return [join $supplies +]
 }
 
 # Singles first, then pairs, then the three, each group in ascending order.
-proc ::omrosense::extraction::compare_sets {first second} {
+proc ::omrosense::histograms::compare_sets {first second} {
     set order [expr {[llength $first] - [llength $second]}]
     if {$order != 0} {
         return $order
@@ -73,7 +141,7 @@ proc ::omrosense::extraction::compare_sets {first second} {
 # Records
 # ----------------------------------------------------------------------------
 
-proc ::omrosense::extraction::check {record} {
+proc ::omrosense::histograms::check {record} {
     variable record_keys
     variable kinds
     variable fits
@@ -107,67 +175,30 @@ proc ::omrosense::extraction::check {record} {
             error "decode record of die '$die': flag '$flag' is not one of [join $flags {, }]"
         }
     }
-    errors $record
+    ::omrosense::extract::errors $record
     return $record
 }
 
-# A field as a number, or an error naming the die and key.
-proc ::omrosense::extraction::field {record key} {
-    set die [expr {[dict exists $record die] ? [dict get $record die] : "?"}]
-    if {![dict exists $record $key]} {
-        error "decode record of die '$die' has no $key"
-    }
-    return [::omrosense::calibrate::number [dict get $record $key] "die '$die': $key"]
-}
-
-# Errors are rounded to six decimals, so that a decoded Tox of 1.03
-# against 1.00 reads exactly 3 % and falls on the edge, not just past it.
-proc ::omrosense::extraction::errors {record} {
-    set true_tox [field $record true_tox]
-    if {$true_tox <= 0} {
-        error "die '[dict get $record die]': true_tox '[dict get $record true_tox]' is not positive"
-    }
-    set dvtn [expr {[field $record dvtn_mv] - [field $record true_dvtn_mv]}]
-    set dvtp [expr {[field $record dvtp_mv] - [field $record true_dvtp_mv]}]
-    set tox  [expr {([field $record tox] - $true_tox) / $true_tox * 100.0}]
-    return [dict create \
-        dvtn_mv [rounded $dvtn] \
-        dvtp_mv [rounded $dvtp] \
-        tox_pct [rounded $tox]]
-}
-
-proc ::omrosense::extraction::rounded {value} {
-    return [expr {round($value * 1e6) / 1e6}]
-}
-
-proc ::omrosense::extraction::quantity {name} {
-    variable quantities
-    if {![dict exists $quantities $name]} {
-        error "quantity '$name' is not one of [join [dict keys $quantities] {, }]"
-    }
-    return [dict get $quantities $name]
-}
-
 # ----------------------------------------------------------------------------
-# Histogram, worst and limits
+# Histograms
 # ----------------------------------------------------------------------------
 
-proc ::omrosense::extraction::edges {name} {
+proc ::omrosense::histograms::edges {name} {
     variable shift_edges_mv
     variable tox_edges_pct
-    quantity $name
+    ::omrosense::extract::quantity $name
     return [expr {$name eq "tox_pct" ? $tox_edges_pct : $shift_edges_mv}]
 }
 
 # Counts of the absolute values, bin i holding edge(i-1) < |e| <= edge(i),
 # with one open bin above the last edge.
-proc ::omrosense::extraction::histogram {values edges} {
+proc ::omrosense::histograms::histogram {values edges} {
     if {[llength $edges] == 0} {
         error "no bin edges"
     }
     set previous 0.0
     foreach text $edges {
-        set edge [::omrosense::calibrate::number $text "bin edge"]
+        set edge [::omrosense::measure::number $text "bin edge"]
         if {$edge <= $previous} {
             error "bin edges '$edges' are not positive and ascending"
         }
@@ -176,7 +207,7 @@ proc ::omrosense::extraction::histogram {values edges} {
 
     set counts [lrepeat [expr {[llength $edges] + 1}] 0]
     foreach text $values {
-        set value [expr {abs([::omrosense::calibrate::number $text "error"])}]
+        set value [expr {abs([::omrosense::measure::number $text "error"])}]
         set bin 0
         foreach edge $edges {
             if {$value <= $edge} {
@@ -189,37 +220,13 @@ proc ::omrosense::extraction::histogram {values edges} {
     return $counts
 }
 
-# The record of largest absolute error, the first of equal ones kept.
-proc ::omrosense::extraction::worst {records name} {
-    quantity $name
-    if {[llength $records] == 0} {
-        error "no decode records to pick the worst $name from"
-    }
-    set found ""
-    foreach record $records {
-        set value [expr {abs([dict get [errors $record] $name])}]
-        if {$found eq "" || $value > [dict get $found value]} {
-            set found [dict create value $value record $record]
-        }
-    }
-    return $found
-}
-
-# A value equal to its limit passes.
-proc ::omrosense::extraction::verdict {name value} {
-    variable limits
-    quantity $name
-    set value [::omrosense::calibrate::number $value "worst $name"]
-    return [expr {abs($value) <= [dict get $limits $name] ? "pass" : "miss"}]
-}
-
 # ----------------------------------------------------------------------------
 # Grouping
 # ----------------------------------------------------------------------------
 
 # Checked records as a dict kind -> fit -> set label -> records, kinds and
 # fits in report order and sets in supply_sets order.
-proc ::omrosense::extraction::group {records} {
+proc ::omrosense::histograms::group {records} {
     variable kinds
     variable fits
     if {[llength $records] == 0} {
@@ -249,7 +256,7 @@ proc ::omrosense::extraction::group {records} {
     return $out
 }
 
-proc ::omrosense::extraction::die_count {bySet} {
+proc ::omrosense::histograms::die_count {bySet} {
     set dies {}
     dict for {label records} $bySet {
         foreach record $records {
@@ -260,12 +267,12 @@ proc ::omrosense::extraction::die_count {bySet} {
 }
 
 # "40 unseen points", from the dies decoded
-proc ::omrosense::extraction::kind_title {kind bySet} {
+proc ::omrosense::histograms::kind_title {kind bySet} {
     variable kinds
     return "[die_count $bySet] [dict get $kinds $kind]"
 }
 
-proc ::omrosense::extraction::bin_labels {edges} {
+proc ::omrosense::histograms::bin_labels {edges} {
     set labels {}
     set low 0
     foreach edge $edges {
@@ -276,7 +283,7 @@ proc ::omrosense::extraction::bin_labels {edges} {
     return $labels
 }
 
-proc ::omrosense::extraction::shown {name value} {
+proc ::omrosense::histograms::shown {name value} {
     return [format [expr {$name eq "tox_pct" ? "%.2f" : "%.1f"}] $value]
 }
 
@@ -284,8 +291,8 @@ proc ::omrosense::extraction::shown {name value} {
 # Report sections
 # ----------------------------------------------------------------------------
 
-proc ::omrosense::extraction::histogram_table {name bySet} {
-    set info [quantity $name]
+proc ::omrosense::histograms::histogram_table {name bySet} {
+    set info [::omrosense::extract::quantity $name]
     set unit [dict get $info unit]
     set edges [edges $name]
     set labels [bin_labels $edges]
@@ -293,17 +300,17 @@ proc ::omrosense::extraction::histogram_table {name bySet} {
     set lines [list "| supplies (mV) | [join $labels { | }] | worst ($unit) | die |" \
         "|---|[string repeat ---| [expr {[llength $labels] + 2}]]"]
     dict for {label records} $bySet {
-        set values [lmap record $records {dict get [errors $record] $name}]
-        set found [worst $records $name]
+        set values [lmap record $records {dict get [::omrosense::extract::errors $record] $name}]
+        set found [::omrosense::extract::worst $records $name]
         lappend lines "| $label | [join [histogram $values $edges] { | }] | [shown $name [dict get $found value]] | [dict get $found record die] |"
     }
     return $lines
 }
 
-proc ::omrosense::extraction::kind_lines {kind bySet} {
+proc ::omrosense::histograms::kind_lines {kind bySet} {
     variable decoder_fit
     variable fits
-    variable quantities
+    set quantities $::omrosense::extract::quantities
 
     set title [kind_title $kind $bySet]
     set lines [list "## Extraction error at the $title" ""]
@@ -329,17 +336,17 @@ proc ::omrosense::extraction::kind_lines {kind bySet} {
 }
 
 # Names joined as "a", "a and b" or "a, b and c"
-proc ::omrosense::extraction::spoken {names} {
+proc ::omrosense::histograms::spoken {names} {
     if {[llength $names] < 2} {
         return [join $names]
     }
     return "[join [lrange $names 0 end-1] {, }] and [lindex $names end]"
 }
 
-proc ::omrosense::extraction::limit_lines {groups} {
+proc ::omrosense::histograms::limit_lines {groups} {
     variable fits
-    variable limits
-    variable quantities
+    set limits $::omrosense::extract::limits
+    set quantities $::omrosense::extract::quantities
 
     set lines [list "## Extraction limits" ""]
     set judged [dict create]
@@ -367,9 +374,9 @@ proc ::omrosense::extraction::limit_lines {groups} {
     dict for {fit records} $judged {
         dict set misses $fit {}
         dict for {name info} $quantities {
-            set found [worst $records $name]
+            set found [::omrosense::extract::worst $records $name]
             set value [dict get $found value]
-            set result [verdict $name $value]
+            set result [::omrosense::extract::verdict $name $value]
             set unit [dict get $info unit]
             lappend lines [format "| %s | %s (%s) | %s | %s | %s | %s |" \
                 [dict get $fits $fit column] [dict get $info label] $unit \
@@ -406,7 +413,7 @@ proc ::omrosense::extraction::limit_lines {groups} {
     return $lines
 }
 
-proc ::omrosense::extraction::flag_lines {groups} {
+proc ::omrosense::histograms::flag_lines {groups} {
     variable kinds
     variable fits
     set lines [list "## Flagged decodes" "" \
@@ -434,7 +441,7 @@ proc ::omrosense::extraction::flag_lines {groups} {
     return $lines
 }
 
-proc ::omrosense::extraction::sections {records run} {
+proc ::omrosense::histograms::tables {records run} {
     variable decoder_fit
     set groups [group $records]
 
@@ -454,16 +461,16 @@ proc ::omrosense::extraction::sections {records run} {
 # Pictures
 # ----------------------------------------------------------------------------
 
-proc ::omrosense::extraction::gnuplot_string {text} {
+proc ::omrosense::histograms::gnuplot_string {text} {
     return '[string map {' ''} $text]'
 }
 
-proc ::omrosense::extraction::plot_data {name bySet} {
+proc ::omrosense::histograms::plot_data {name bySet} {
     set edges [edges $name]
     set columns [list bin {*}[lmap label [dict keys $bySet] {string cat \" $label \"}]]
     set rows [lmap label [bin_labels $edges] {list \"$label\"}]
     dict for {label records} $bySet {
-        set counts [histogram [lmap record $records {dict get [errors $record] $name}] $edges]
+        set counts [histogram [lmap record $records {dict get [::omrosense::extract::errors $record] $name}] $edges]
         for {set bin 0} {$bin < [llength $rows]} {incr bin} {
             lset rows $bin end+1 [lindex $counts $bin]
         }
@@ -476,7 +483,7 @@ proc ::omrosense::extraction::plot_data {name bySet} {
     return [list [join $lines \n]\n $highest]
 }
 
-proc ::omrosense::extraction::plot_script {title unit data png colours highest} {
+proc ::omrosense::histograms::plot_script {title unit data png colours highest} {
     set lines [list \
         "set encoding utf8" \
         "set terminal png size 900,500 noenhanced" \
@@ -510,7 +517,7 @@ proc ::omrosense::extraction::plot_script {title unit data png colours highest} 
 
 # Supply sets in the order that picks their colours, the seven sets
 # whenever the decodes span three supplies.
-proc ::omrosense::extraction::colour_order {groups} {
+proc ::omrosense::histograms::colour_order {groups} {
     variable decoder_fit
     set present {}
     dict for {kind byFit} $groups {
@@ -527,10 +534,10 @@ proc ::omrosense::extraction::colour_order {groups} {
 }
 
 # One PNG a kind and quantity for the decoder's fit, returned in order.
-proc ::omrosense::extraction::plot {records folder run} {
+proc ::omrosense::histograms::plot {records folder run} {
     variable decoder_fit
     variable fits
-    variable quantities
+    set quantities $::omrosense::extract::quantities
     variable palette
 
     set groups [group $records]

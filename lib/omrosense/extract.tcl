@@ -1,8 +1,8 @@
 # ----------------------------------------------------------------------------
-# inversion.tcl    Extraction bench and supply-set decodes
+# extract.tcl      Extraction bench and extraction errors
 # ----------------------------------------------------------------------------
 
-namespace eval ::omrosense::inversion {
+namespace eval ::omrosense::extract {
     variable point_files {
         unseen tests/cases/unseen_points.csv
         split  tests/cases/split_points.csv
@@ -11,6 +11,16 @@ namespace eval ::omrosense::inversion {
     # Decode processes at once for the histograms.  Decoding is plain Tcl
     # and each die is independent, so the sets run side by side.
     variable workers 6
+
+    # the specification's extraction limits
+    variable limits {dvtn_mv 20 dvtp_mv 20 tox_pct 3}
+
+    # Letters outside ASCII are written as escapes, so the text does not
+    # depend on the encoding that source reads this file with.
+    variable quantities [list \
+        dvtn_mv [list label "\u0394Vtn" unit mV short dvtn] \
+        dvtp_mv [list label "\u0394Vtp" unit mV short dvtp] \
+        tox_pct [list label Tox         unit %  short tox]]
 }
 
 # ----------------------------------------------------------------------------
@@ -18,7 +28,7 @@ namespace eval ::omrosense::inversion {
 # ----------------------------------------------------------------------------
 
 # Starts bin/omrosense decode on a measurement file as a child process.
-proc ::omrosense::inversion::start {path fit supplies log} {
+proc ::omrosense::extract::start {path fit supplies log} {
     set command [list [info nameofexecutable] [file join $::omrosense::root bin omrosense] \
         decode $path --fit $fit]
     if {[llength $supplies]} {
@@ -30,7 +40,7 @@ proc ::omrosense::inversion::start {path fit supplies log} {
 # Reads a child to its end.  Exit 3 means a die decoded out of range,
 # which the benches report as a value and go on; any other failure is an
 # error.
-proc ::omrosense::inversion::finish {channel path log} {
+proc ::omrosense::extract::finish {channel path log} {
     set text [read $channel]
     if {[catch {close $channel} message options]} {
         set code [dict get $options -errorcode]
@@ -50,7 +60,7 @@ proc ::omrosense::inversion::finish {channel path log} {
 
 # Runs jobs {key path fit supplies} with at most workers children at once.
 # Returns a dict key -> decoded lines.
-proc ::omrosense::inversion::decode_jobs {jobs folder} {
+proc ::omrosense::extract::decode_jobs {jobs folder} {
     variable workers
     file mkdir $folder
     set out [dict create]
@@ -70,9 +80,9 @@ proc ::omrosense::inversion::decode_jobs {jobs folder} {
     return $out
 }
 
-# Decode records for the extraction module: the decoded lines of one job
+# Decode records: the decoded lines of one job
 # joined with the simulated points.
-proc ::omrosense::inversion::records {kind fit decoded points} {
+proc ::omrosense::extract::records {kind fit decoded points} {
     set out {}
     foreach line $decoded {
         set die [dict get $line die]
@@ -101,7 +111,7 @@ proc ::omrosense::inversion::records {kind fit decoded points} {
 # Runs the unseen and split points (cached runs when the validation bench
 # ran them already), writes their measurement files and decodes them with
 # both fits at all three supplies.
-proc ::omrosense::inversion::extract {root build} {
+proc ::omrosense::extract::run {root build} {
     variable point_files
     set folder [file join $build extract]
     set jobs {}
@@ -122,17 +132,17 @@ proc ::omrosense::inversion::extract {root build} {
     return [dict create records $records]
 }
 
-proc ::omrosense::inversion::select {records kind fit} {
+proc ::omrosense::extract::select {records kind fit} {
     return [lmap record $records {
         expr {[dict get $record kind] eq $kind && [dict get $record fit] eq $fit ? $record : [continue]}
     }]
 }
 
 # Worst error of a quantity, or of either shift for the split points.
-proc ::omrosense::inversion::worst_value {records quantities} {
+proc ::omrosense::extract::worst_value {records quantities} {
     set worst ""
     foreach quantity $quantities {
-        set found [::omrosense::extraction::worst $records $quantity]
+        set found [worst $records $quantity]
         if {$worst eq "" || [dict get $found value] > [dict get $worst value]} {
             set worst [dict merge $found [dict create quantity $quantity]]
         }
@@ -140,7 +150,7 @@ proc ::omrosense::inversion::worst_value {records quantities} {
     return $worst
 }
 
-proc ::omrosense::inversion::figures {result} {
+proc ::omrosense::extract::figures {result} {
     set records [dict get $result records]
     set pairs {}
     foreach fit {split whole} {
@@ -167,7 +177,7 @@ proc ::omrosense::inversion::figures {result} {
     return $pairs
 }
 
-proc ::omrosense::inversion::sections {result} {
+proc ::omrosense::extract::sections {result} {
     set records [dict get $result records]
     set lines [list "## Decoded points" "" \
         "The table below gives every die of the unseen and split point files, decoded by `bin/omrosense decode` at all three supplies with each fit, against the point that was simulated. Errors are decoded minus true, Tox in percent of the true ratio." "" \
@@ -183,7 +193,7 @@ proc ::omrosense::inversion::sections {result} {
             set cells [list $die [format "%d, %d, %.3f" [dict get $record true_dvtn_mv] \
                 [dict get $record true_dvtp_mv] [dict get $record true_tox]]]
             foreach entry [list $record [dict get $whole $die]] {
-                set errors [::omrosense::extraction::errors $entry]
+                set errors [errors $entry]
                 set flags [dict get $entry flags]
                 lappend cells [format "%d, %d, %.2f%s" [dict get $entry dvtn_mv] [dict get $entry dvtp_mv] \
                     [dict get $entry tox] [expr {[llength $flags] ? " ([join $flags {, }])" : ""}]] \
@@ -197,79 +207,66 @@ proc ::omrosense::inversion::sections {result} {
 }
 
 # ----------------------------------------------------------------------------
-# Supply-set histograms
+# Extraction errors
 # ----------------------------------------------------------------------------
 
-# Decodes the unseen points and the fitted grid points (build/study from
-# bin/omrosense study) with each of the seven supply sets, and the unseen
-# points with the whole-range fit at all three supplies.
-proc ::omrosense::inversion::histograms {root build} {
-    variable point_files
-    set folder [file join $build histograms]
-    set study [file join $build study]
-    foreach name {points.csv frequencies.csv} {
-        if {![file exists [file join $study $name]]} {
-            error "[file join $study $name] not found: run bin/omrosense study first"
-        }
+# A field as a number, or an error naming the die and key.
+proc ::omrosense::extract::field {record key} {
+    set die [expr {[dict exists $record die] ? [dict get $record die] : "?"}]
+    if {![dict exists $record $key]} {
+        error "decode record of die '$die' has no $key"
     }
-
-    set unseen_path [file join $::omrosense::root [dict get $point_files unseen]]
-    ::omrosense::study::measure $root [file join $folder unseen] \
-        [::omrosense::study::point_list $unseen_path]
-    set points [dict create \
-        unseen [::omrosense::study::read_points $unseen_path] \
-        fitted [::omrosense::study::read_points [file join $study points.csv]]]
-    set files [dict create \
-        unseen [file join $folder unseen frequencies.csv] \
-        fitted [file join $study frequencies.csv]]
-
-    set supplies [::omrosense::kit::supplies $root]
-    set jobs {}
-    foreach kind {fitted unseen} {
-        foreach set [::omrosense::extraction::supply_sets $supplies] {
-            lappend jobs [list [list $kind split $set] [dict get $files $kind] split $set]
-        }
-    }
-    lappend jobs [list [list unseen whole $supplies] [dict get $files unseen] whole $supplies]
-
-    set records {}
-    dict for {key decoded} [decode_jobs $jobs $folder] {
-        lassign $key kind fit -
-        lappend records {*}[records $kind $fit $decoded [dict get $points $kind]]
-    }
-    set run [::omrosense::pool::run_name]
-    set pictures [::omrosense::extraction::plot $records $folder $run]
-    set built [::omrosense::model::read [file join $build model sg13g2_rings.model]]
-    return [dict create records $records pictures $pictures run $run supplies $supplies \
-        study_digest [dict get $built header input_digest]]
+    return [::omrosense::measure::number [dict get $record $key] "die '$die': $key"]
 }
 
-# Worst error of each quantity for each kind and set, split fit.
-proc ::omrosense::inversion::histogram_figures {result} {
-    set pairs {}
-    foreach kind {unseen fitted} {
-        foreach set [::omrosense::extraction::supply_sets [dict get $result supplies]] {
-            set chosen [lmap record [select [dict get $result records] $kind split] {
-                expr {[dict get $record supplies] eq $set ? $record : [continue]}
-            }]
-            set label [join $set _]
-            lappend pairs \
-                ${kind}_${label}_vtn_worst_mv  [format %.0f [dict get [worst_value $chosen dvtn_mv] value]] \
-                ${kind}_${label}_vtp_worst_mv  [format %.0f [dict get [worst_value $chosen dvtp_mv] value]] \
-                ${kind}_${label}_tox_worst_pct [format %.3f [dict get [worst_value $chosen tox_pct] value]]
-        }
+# Errors are rounded to six decimals, so that a decoded Tox of 1.03
+# against 1.00 reads exactly 3 % and falls on the edge, not just past it.
+proc ::omrosense::extract::errors {record} {
+    set true_tox [field $record true_tox]
+    if {$true_tox <= 0} {
+        error "die '[dict get $record die]': true_tox '[dict get $record true_tox]' is not positive"
     }
-    return $pairs
+    set dvtn [expr {[field $record dvtn_mv] - [field $record true_dvtn_mv]}]
+    set dvtp [expr {[field $record dvtp_mv] - [field $record true_dvtp_mv]}]
+    set tox  [expr {([field $record tox] - $true_tox) / $true_tox * 100.0}]
+    return [dict create \
+        dvtn_mv [rounded $dvtn] \
+        dvtp_mv [rounded $dvtp] \
+        tox_pct [rounded $tox]]
 }
 
-proc ::omrosense::inversion::histogram_sections {result} {
-    set lines [list [format "The fitted points are the grid dies of build/study/frequencies.csv, written by `bin/omrosense study` from decks of input digest %s. The unseen points were run again in this run, from the cache where their decks had run before." \
-        [dict get $result study_digest]] "" \
-        [::omrosense::extraction::sections [dict get $result records] [dict get $result run]] "" \
-        "## Pictures" "" \
-        "The pictures were drawn by gnuplot into build/ and are not committed:" ""]
-    foreach path [dict get $result pictures] {
-        lappend lines "- [file join {*}[lrange [file split $path] end-2 end]]"
+proc ::omrosense::extract::rounded {value} {
+    return [expr {round($value * 1e6) / 1e6}]
+}
+
+proc ::omrosense::extract::quantity {name} {
+    variable quantities
+    if {![dict exists $quantities $name]} {
+        error "quantity '$name' is not one of [join [dict keys $quantities] {, }]"
     }
-    return [join $lines \n]
+    return [dict get $quantities $name]
+}
+
+# The record of largest absolute error, the first of equal ones kept.
+proc ::omrosense::extract::worst {records name} {
+    quantity $name
+    if {[llength $records] == 0} {
+        error "no decode records to pick the worst $name from"
+    }
+    set found ""
+    foreach record $records {
+        set value [expr {abs([dict get [errors $record] $name])}]
+        if {$found eq "" || $value > [dict get $found value]} {
+            set found [dict create value $value record $record]
+        }
+    }
+    return $found
+}
+
+# A value equal to its limit passes.
+proc ::omrosense::extract::verdict {name value} {
+    variable limits
+    quantity $name
+    set value [::omrosense::measure::number $value "worst $name"]
+    return [expr {abs($value) <= [dict get $limits $name] ? "pass" : "miss"}]
 }

@@ -1,0 +1,240 @@
+# ----------------------------------------------------------------------------
+# extract.test     Extraction bench, errors and decode jobs
+# ----------------------------------------------------------------------------
+
+source [file join [file dirname [file normalize [info script]]] support.tcl]
+
+set ::scratch [scratch_dir extract]
+
+# A decode at the true point (10, -20 mV, Tox 1.00), changed by the caller
+proc decode {args} {
+    set record [dict create \
+        kind unseen die u01 fit split supplies {1080 1200 1320} \
+        true_dvtn_mv 10 true_dvtp_mv -20 true_tox 1.00 \
+        dvtn_mv 10 dvtp_mv -20 tox 1.00 residual_pct 0.12 flags {}]
+    foreach {key value} $args {
+        dict set record $key $value
+    }
+    return $record
+}
+
+# Error of one decode off the true point by the given amounts
+proc off {die dvtn dvtp tox args} {
+    return [decode die $die dvtn_mv [expr {10 + $dvtn}] dvtp_mv [expr {-20 + $dvtp}] tox $tox {*}$args]
+}
+
+# Decoded line as search::parse returns it
+proc line {die dvtn dvtp tox {flags {}}} {
+    return [dict create die $die dvtn_mv $dvtn dvtp_mv $dvtp tox $tox \
+        residual_pct 0.3 supplies {1080 1200 1320} flags $flags]
+}
+
+proc point {dvtn dvtp tox} {
+    return [dict create dvtn_mv $dvtn dvtp_mv $dvtp tox $tox]
+}
+
+# Records of two unseen dies and two split dies for both fits
+proc records_of {unseen_split split_split unseen_whole split_whole} {
+    set points_unseen [dict create u01 [point 10 -20 1.000] u02 [point -150 120 0.980]]
+    set points_split  [dict create s01 [point 60 -40 1.010] s02 [point -90 10 0.960]]
+    set out {}
+    foreach {kind fit decoded points} [list \
+            unseen split $unseen_split $points_unseen split split $split_split $points_split \
+            unseen whole $unseen_whole $points_unseen split whole $split_whole $points_split] {
+        lappend out {*}[::omrosense::extract::records $kind $fit $decoded $points]
+    }
+    return $out
+}
+
+# ----------------------------------------------------------------------------
+# Records
+# ----------------------------------------------------------------------------
+
+test extract-records-1 {a decoded line joins its simulated point} -body {
+    set record [lindex [::omrosense::extract::records unseen split \
+        [list [line u01 13 -22 0.99]] [dict create u01 [point 10 -20 1.000]]] 0]
+    lmap key {kind die fit true_dvtn_mv dvtn_mv true_tox tox} {dict get $record $key}
+} -result {unseen u01 split 10 13 1.000 0.99}
+
+test extract-records-2 {a decoded die without a point is refused} -body {
+    ::omrosense::extract::records unseen split [list [line u09 0 0 1.00]] \
+        [dict create u01 [point 10 -20 1.000]]
+} -returnCodes error -result {decoded die 'u09' has no process point}
+
+test extract-records-3 {a die left undecoded is refused} -body {
+    ::omrosense::extract::records unseen split [list [line u01 0 0 1.00]] \
+        [dict create u01 [point 10 -20 1.000] u02 [point 0 0 1.000]]
+} -returnCodes error -result {unseen: 1 dies decoded of 2}
+
+# ----------------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------------
+
+# u01 is off by (+3, -2 mV, -1 %) and u02 by (-7, +4 mV, +2.04 %); s01 by
+# (-5, +9 mV) and s02 by (+1, -1 mV).  The whole-range fit is off by more.
+proc figures_of {} {
+    set records [records_of \
+        [list [line u01 13 -22 0.99] [line u02 -157 124 1.00]] \
+        [list [line s01 55 -31 1.01] [line s02 -89 9 0.96 extrapolated]] \
+        [list [line u01 40 -20 1.00] [line u02 -150 90 1.10 {extrapolated out_of_range}]] \
+        [list [line s01 60 -40 1.01] [line s02 -60 10 0.96]]]
+    return [::omrosense::extract::figures [dict create records $records]]
+}
+
+test extract-figures-1 {worst errors of the split fit and the whole-range fit} -body {
+    set figures [figures_of]
+    lmap name {vtn_worst_mv vtp_worst_mv tox_worst_pct split_worst_mv
+        whole_range_vtn_worst_mv whole_range_vtp_worst_mv whole_range_tox_worst_pct
+        whole_range_split_worst_mv} {dict get $figures $name}
+} -result {7 4 2.041 9 30 30 12.245 30}
+
+test extract-figures-2 {flag counts are of the split fit only} -body {
+    set figures [figures_of]
+    lmap name {extrapolated_dies out_of_range_dies decoded_dies split_dies} {dict get $figures $name}
+} -result {1 0 2 2}
+
+test extract-worst-1 {the larger shift error wins in both orders} -body {
+    set records [records_of \
+        [list [line u01 10 -20 1.00] [line u02 -150 120 0.98]] \
+        [list [line s01 52 -37 1.01] [line s02 -90 16 0.96]] \
+        [list [line u01 10 -20 1.00] [line u02 -150 120 0.98]] \
+        [list [line s01 60 -40 1.01] [line s02 -90 10 0.96]]]
+    set split [::omrosense::extract::select $records split split]
+    set forward [::omrosense::extract::worst_value $split {dvtn_mv dvtp_mv}]
+    set backward [::omrosense::extract::worst_value [lreverse $split] {dvtp_mv dvtn_mv}]
+    list [dict get $forward value] [dict get $forward quantity] \
+        [dict get $backward value] [dict get $backward quantity]
+} -result {8.0 dvtn_mv 8.0 dvtn_mv}
+
+test extract-worst-2 {a larger dVtp error beats a dVtn error} -body {
+    set records [records_of \
+        [list [line u01 10 -20 1.00] [line u02 -150 120 0.98]] \
+        [list [line s01 52 -40 1.01] [line s02 -90 19 0.96]] \
+        [list [line u01 10 -20 1.00] [line u02 -150 120 0.98]] \
+        [list [line s01 60 -40 1.01] [line s02 -90 10 0.96]]]
+    set split [::omrosense::extract::select $records split split]
+    set worst [::omrosense::extract::worst_value $split {dvtn_mv dvtp_mv}]
+    list [dict get $worst value] [dict get $worst quantity] [dict get $worst record die]
+} -result {9.0 dvtp_mv s02}
+
+# ----------------------------------------------------------------------------
+# Decode jobs
+# ----------------------------------------------------------------------------
+
+# A stand-in for bin/omrosense decode, which exits with the code it is
+# given after printing a decode header and one line.
+proc stub_job {name code} {
+    set path [file join $::scratch $name.tcl]
+    write_file $path [string map [list @CODE@ $code] {
+        puts "die,dvtn_mv,dvtp_mv,tox,residual_pct,supplies_mv,flags"
+        puts "u01,250,0,1.00,0.5000,1080 1200 1320,extrapolated out_of_range"
+        puts stderr "stub: exit @CODE@"
+        exit @CODE@
+    }]
+    return [open |[list [info nameofexecutable] $path 2> [file join $::scratch $name.err]] r]
+}
+
+test extract-finish-1 {exit 3 is a decoded die out of range, read as a value} -body {
+    set decoded [::omrosense::extract::finish [stub_job out 3] stub [file join $::scratch out.err]]
+    dict get [lindex $decoded 0] flags
+} -result {extrapolated out_of_range}
+
+test extract-finish-2 {any other failure of the child is an error} -body {
+    ::omrosense::extract::finish [stub_job broken 1] stub [file join $::scratch broken.err]
+} -returnCodes error -match glob -result {decode of stub failed: *stub: exit 1}
+
+test extract-finish-3 {a clean exit reads the lines} -body {
+    llength [::omrosense::extract::finish [stub_job clean 0] stub [file join $::scratch clean.err]]
+} -result 1
+
+# ----------------------------------------------------------------------------
+# Errors
+# ----------------------------------------------------------------------------
+
+test extract-errors-1 {decoded below the true point gives negative errors} -body {
+    ::omrosense::extract::errors [decode dvtn_mv 3 dvtp_mv -24 tox 0.98]
+} -result {dvtn_mv -7.0 dvtp_mv -4.0 tox_pct -2.0}
+
+test extract-errors-2 {decoded above the true point gives positive errors} -body {
+    ::omrosense::extract::errors [decode dvtn_mv 16 dvtp_mv -11 tox 1.03]
+} -result {dvtn_mv 6.0 dvtp_mv 9.0 tox_pct 3.0}
+
+# (1.01 - 0.961) / 0.961 = 5.0988 %, and (0.94 - 0.961) / 0.961 = -2.1852 %
+test extract-errors-3 {Tox error is relative to the true Tox} -body {
+    list [dict get [::omrosense::extract::errors [decode true_tox 0.961 tox 1.01]] tox_pct] \
+        [dict get [::omrosense::extract::errors [decode true_tox 0.961 tox 0.94]] tox_pct]
+} -result {5.098855 -2.185224}
+
+test extract-errors-4 {a missing key is refused} -body {
+    ::omrosense::extract::errors [dict remove [decode] true_dvtp_mv]
+} -returnCodes error -result {decode record of die 'u01' has no true_dvtp_mv}
+
+test extract-errors-5 {a garbled value is refused} -body {
+    lmap value {1.0x 0x10 {} NaN} {
+        catch {::omrosense::extract::errors [decode dvtn_mv $value]} message
+        set message
+    }
+} -result {{die 'u01': dvtn_mv '1.0x' is not a number} {die 'u01': dvtn_mv '0x10' is not a number} {die 'u01': dvtn_mv '' is not a number} {die 'u01': dvtn_mv 'NaN' is not a number}}
+
+test extract-errors-6 {a true Tox of zero is refused} -body {
+    ::omrosense::extract::errors [decode true_tox 0]
+} -returnCodes error -result {die 'u01': true_tox '0' is not positive}
+
+# ----------------------------------------------------------------------------
+# Worst and limits
+# ----------------------------------------------------------------------------
+
+test extract-worst-1 {worst shift, larger one last} -body {
+    set found [::omrosense::extract::worst [list [off u01 3 0 1.00] [off u02 -8 0 1.00]] dvtn_mv]
+    list [dict get $found value] [dict get $found record die]
+} -result {8.0 u02}
+
+test extract-worst-2 {worst shift, larger one first} -body {
+    set found [::omrosense::extract::worst [list [off u02 -8 0 1.00] [off u01 3 0 1.00]] dvtn_mv]
+    list [dict get $found value] [dict get $found record die]
+} -result {8.0 u02}
+
+test extract-worst-3 {worst Tox, both orders} -body {
+    lmap order {{1.02 0.96} {0.96 1.02}} {
+        set records [lmap tox $order {off d$tox 0 0 $tox}]
+        set found [::omrosense::extract::worst $records tox_pct]
+        list [dict get $found value] [dict get $found record die]
+    }
+} -result {{4.0 d0.96} {4.0 d0.96}}
+
+test extract-worst-4 {equal errors keep the first} -body {
+    lmap order {{u01 u02} {u02 u01}} {
+        lassign $order first second
+        set records [list [off $first 0 5 1.00] [off $second 0 -5 1.00]]
+        dict get [::omrosense::extract::worst $records dvtp_mv] record die
+    }
+} -result {u01 u02}
+
+test extract-worst-5 {no records are refused} -body {
+    ::omrosense::extract::worst {} dvtn_mv
+} -returnCodes error -result {no decode records to pick the worst dvtn_mv from}
+
+test extract-worst-6 {an unknown quantity is refused} -body {
+    ::omrosense::extract::worst [list [decode]] vtn
+} -returnCodes error -result {quantity 'vtn' is not one of dvtn_mv, dvtp_mv, tox_pct}
+
+test extract-worst-7 {a garbled record is refused} -body {
+    ::omrosense::extract::worst [list [decode] [decode die u02 tox 1,01]] tox_pct
+} -returnCodes error -result {die 'u02': tox '1,01' is not a number}
+
+test extract-limits-1 {the specification's limits} -body {
+    set ::omrosense::extract::limits
+} -result {dvtn_mv 20 dvtp_mv 20 tox_pct 3}
+
+test extract-limits-2 {on each limit passes, just past misses} -body {
+    lmap {name value} {dvtn_mv 20 dvtn_mv 20.001 dvtn_mv -20.001 dvtp_mv 20 dvtp_mv 20.001
+            tox_pct 3 tox_pct 3.001 tox_pct -3.001} {
+        ::omrosense::extract::verdict $name $value
+    }
+} -result {pass miss miss pass miss pass miss miss}
+
+test extract-limits-3 {a garbled value is refused} -body {
+    ::omrosense::extract::verdict tox_pct 3%
+} -returnCodes error -result {worst tox_pct '3%' is not a number}
+
+cleanupTests
