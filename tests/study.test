@@ -259,4 +259,72 @@ test study-reference-6 {a direct delay that is not a number is refused} -body {
     string map [list $path FILE] [catch {::omrosense::study::reference_error $folder {1080 1200 1320}} message]$message
 } -result {1FILE line 2: direct delay 'failed' ps is not a positive number}
 
+# ----------------------------------------------------------------------------
+# Playback at the review draw
+# ----------------------------------------------------------------------------
+
+# Worst playback of one die under one fit against the 5 % limit, with the
+# ring and supply where it lies above
+proc review_worst {result die fit} {
+    set runs {}
+    foreach run [dict get $result runs] {
+        if {[dict get $run die] eq $die} {
+            lappend runs $run
+        }
+    }
+    set worst [dict get [::omrosense::model::playback [dict get $result model] $fit $runs] worst]
+    if {[dict get $worst score_pct] > 5} {
+        return [list above 5 [dict get $worst ring] [dict get $worst supply_mv]]
+    }
+    return [list within 5]
+}
+
+# Base-ring runs at 1200 mV against the flat 100 ps model
+proc review_result {args} {
+    set runs {}
+    foreach {die direct_ps} $args {
+        lappend runs [dict create die $die ring base supply_mv 1200 \
+            dvtn_mv 0 dvtp_mv 0 tox 1.00 direct_ps $direct_ps]
+    }
+    return [dict create model [flat_model] runs $runs]
+}
+
+# 5.2633 / 105.2633 = 5.0001 % and 5.2631 / 105.2631 = 4.9999 %
+test study-review-1 {a score just past 5 is above the limit} -body {
+    list [review_worst [review_result r1 105.2633] r1 whole] \
+        [review_worst [review_result r1 105.2631] r1 whole]
+} -result {{above 5 base 1200} {within 5}}
+
+# 6.4 / 106.4 = 6.02 % at r1 and 1 / 101 = 0.99 % at r2
+test study-review-2 {each die is judged on its own runs, in either order} -body {
+    list [review_worst [review_result r1 106.4 r2 101.0] r2 whole] \
+        [review_worst [review_result r2 101.0 r1 106.4] r2 whole] \
+        [review_worst [review_result r2 101.0 r1 106.4] r1 whole]
+} -result {{within 5} {within 5} {above 5 base 1200}}
+
+test study-review-3 {a die without runs is refused} -body {
+    review_worst [review_result r1 101.0] r2 whole
+} -returnCodes error -result {no direct runs to play back}
+
+# The whole-range fit misses 5 % on the pwide ring at 1080 mV at both
+# points of the review draw.  The case is a listed miss of signoff/pending
+# (rows miss:review_draw_196_167 and miss:review_draw_192_194), so the test
+# expects the miss and does not fail CI while it stands.  Once the
+# whole-range fit meets 5 % there, the test fails and both rows must go.
+# The 36 runs, pilots included, are taken from the pool's cache under
+# build/runs when present.
+test study-review-4 {review draw: whole-range fit above 5 % on pwide at 1080 mV, split within} -constraints ngspice -body {
+    set result [::omrosense::study::validate $::shipped_root \
+        [file join $::project model sg13g2_rings.model] \
+        [file join $::tests_dir cases review_points.csv] [scratch_dir review]]
+    set found {}
+    foreach die {review01 review02} {
+        lappend found $die
+        foreach fit {whole split} {
+            lappend found $fit [review_worst $result $die $fit]
+        }
+    }
+    set found
+} -result {review01 whole {above 5 pwide 1080} split {within 5} review02 whole {above 5 pwide 1080} split {within 5}}
+
 cleanupTests
