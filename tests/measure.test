@@ -250,9 +250,9 @@ test measure-4.6 {two missing columns} -body {
     refusal no_two "die,ring,stages\nd1,base,31\n"
 } -result {FILE line 1: missing columns supply_mv, frequency_hz}
 
-test measure-4.7 {extra column} -body {
+test measure-4.7 {an extra column is ignored, so the rows are checked} -body {
     refusal extra "die,supply_mv,ring,stages,frequency_hz,temperature\nd1,1200,base,31,1e9,25\n"
-} -result {FILE line 1: unknown column 'temperature', the columns are die, supply_mv, ring, stages, frequency_hz}
+} -result {FILE line 2: die d1 at 1200 mV has no pwide ring}
 
 test measure-4.8 {repeated column} -body {
     refusal repeated "die,supply_mv,ring,ring,stages,frequency_hz\n"
@@ -288,19 +288,27 @@ test measure-4.15 {empty frequency} -body {
 
 test measure-4.16 {supply not among the three} -body {
     refusal supply $header[full_die d1 1200 31 {1e8 2e8 3e8}][full_die d1 1250 31 {1e8 2e8 3e8}]
-} -result {FILE line 5: supply 1250 mV is not one of 1080, 1200, 1320 mV}
+} -result {FILE line 5: supply 1250 mV is not one of 1080, 1200, 1320 mV
+FILE line 6: supply 1250 mV is not one of 1080, 1200, 1320 mV
+FILE line 7: supply 1250 mV is not one of 1080, 1200, 1320 mV}
 
 test measure-4.17 {supply in volts} -body {
     refusal volts $header[full_die d1 1.2 31 {1e8 2e8 3e8}]
-} -result {FILE line 2: supply '1.2' mV is not a whole number of millivolts}
+} -result {FILE line 2: supply '1.2' mV is not a whole number of millivolts
+FILE line 3: supply '1.2' mV is not a whole number of millivolts
+FILE line 4: supply '1.2' mV is not a whole number of millivolts}
 
 test measure-4.18 {supply with a fraction of a millivolt} -body {
     refusal fraction $header[full_die d1 1200.0 31 {1e8 2e8 3e8}]
-} -result {FILE line 2: supply '1200.0' mV is not a whole number of millivolts}
+} -result {FILE line 2: supply '1200.0' mV is not a whole number of millivolts
+FILE line 3: supply '1200.0' mV is not a whole number of millivolts
+FILE line 4: supply '1200.0' mV is not a whole number of millivolts}
 
 test measure-4.19 {supply just past the list} -body {
     refusal above $header[full_die d1 1321 31 {1e8 2e8 3e8}]
-} -result {FILE line 2: supply 1321 mV is not one of 1080, 1200, 1320 mV}
+} -result {FILE line 2: supply 1321 mV is not one of 1080, 1200, 1320 mV
+FILE line 3: supply 1321 mV is not one of 1080, 1200, 1320 mV
+FILE line 4: supply 1321 mV is not one of 1080, 1200, 1320 mV}
 
 test measure-4.20 {zero stages} -body {
     refusal zero_stages ${header}d1,1200,base,31,1e8\nd1,1200,pwide,0,1e8\n
@@ -372,7 +380,9 @@ test measure-4.32 {stage delays pass a refusal through} -body {
 
 set plain $header[full_die d1 1080 31 {1e8 2e8 3e8}][full_die d1 1200 31 {1.5e8 2.5e8 3.5e8}]
 
-test measure-5.1 {comment lines before the header, between rows and indented are skipped} -body {
+# Lines 5 and 9 hold complete rows behind a #, which are refused, so that
+# a die name starting with # cannot vanish.
+test measure-5.1 {comment lines are skipped, commented complete rows refused} -body {
     set commented [lines \
         "# lot 7, wafer 3" \
         "#die,supply_mv,ring,stages,frequency_hz" \
@@ -387,9 +397,9 @@ test measure-5.1 {comment lines before the header, between rows and indented are
         d1,1200,pwide,31,2.5e8 \
         d1,1200,nwide,31,3.5e8 \
         "#"]
-    expr {[::omrosense::measure::stage_delays [case commented $commented] $supplies]
-        eq [::omrosense::measure::stage_delays [case plain $plain] $supplies]}
-} -result 1
+    refusal commented $commented
+} -result {FILE line 5: die '# d1' starts with #, so its row would read as a comment; rename the die, or delete the row to leave it out
+FILE line 9: die '#d1' starts with #, so its row would read as a comment; rename the die, or delete the row to leave it out}
 
 test measure-5.2 {comment lines count in the line numbers of later rows} -body {
     refusal counted [lines \
@@ -399,10 +409,10 @@ test measure-5.2 {comment lines count in the line numbers of later rows} -body {
         d1,1200,base,31,0]
 } -result {FILE line 4: frequency '0' Hz is not a positive number}
 
-test measure-5.3 {a row whose die name starts with # is a comment, so its die is not read} -body {
-    set path [case hash_die $plain#d2,1200,base,31,1e8\n#d2,1200,pwide,31,2e8\n]
-    dict keys [::omrosense::measure::read $path $supplies]
-} -result d1
+test measure-5.3 {a row whose die name starts with # is refused, not read as a comment} -body {
+    refusal hash_die $plain#d2,1200,base,31,1e8\n#d2,1200,pwide,31,2e8\n
+} -result {FILE line 8: die '#d2' starts with #, so its row would read as a comment; rename the die, or delete the row to leave it out
+FILE line 9: die '#d2' starts with #, so its row would read as a comment; rename the die, or delete the row to leave it out}
 
 test measure-5.4 {a file of comments only is empty} -body {
     refusal comments_only "# one\n  # two\n\n"
@@ -423,6 +433,312 @@ test measure-5.5 {a die name starting with # is refused on writing or read back}
     }
     dict keys $measured
 } -match regexp -result {^(refused|#7)$}
+
+# ----------------------------------------------------------------------------
+# Standard input
+# ----------------------------------------------------------------------------
+
+set lib   [file join [file dirname [file dirname [file normalize [info script]]]] lib]
+set child [file join $scratch child.tcl]
+set channel [open $child w]
+puts $channel {
+    lappend auto_path [lindex $argv 0]
+    package require omrosense
+    if {[catch {{*}[lrange $argv 1 end]} result options]} {
+        puts [list error $result [dict get $options -errorcode]]
+    } elseif {[info exists ignored]} {
+        puts [list ok $result $ignored]
+    } else {
+        puts [list ok $result]
+    }
+}
+close $channel
+
+# Runs a command in a child tclsh with the text on its standard input
+proc from_stdin {text args} {
+    exec [info nameofexecutable] $::child $::lib {*}$args << $text
+}
+
+set two_dies $header[full_die d1 1080 31 {1e8 2e8 3e8}][full_die d2 1320 9 {4e8 5e8 6e8}]
+
+test measure-6.1 {standard input reads as the same file does} -body {
+    set direct [::omrosense::measure::read [case direct $two_dies] $supplies]
+    lassign [from_stdin $two_dies ::omrosense::measure::read - $supplies] status measured
+    list $status [expr {$measured eq $direct}] [llength [flatten $measured]]
+} -result {ok 1 6}
+
+test measure-6.2 {stage delays of standard input} -body {
+    set direct [::omrosense::measure::stage_delays [case direct $two_dies] $supplies]
+    lassign [from_stdin $two_dies ::omrosense::measure::stage_delays - $supplies] status delays
+    list $status [expr {$delays eq $direct}]
+} -result {ok 1}
+
+test measure-6.3 {every message names standard input} -body {
+    from_stdin [lines \
+        die,supply_mv,ring,stages,frequency_hz \
+        d1,1200,base,31,0 \
+        d1,1200,pwide,31,2e8 \
+        d2,1200,wide,31,1e8] ::omrosense::measure::read - $supplies
+} -result [list error "standard input line 2: frequency '0' Hz is not a positive number\nstandard input line 4: unknown ring 'wide', the rings are base, pwide, nwide" {OMROSENSE MEASURE - 2}]
+
+test measure-6.4 {empty and headless standard input are refused} -body {
+    list [from_stdin "" ::omrosense::measure::read - $supplies] \
+        [from_stdin "die,ring,stages\nd1,base,31\n" ::omrosense::measure::read - $supplies]
+} -result [list \
+    {error {standard input line 1: file is empty} {OMROSENSE MEASURE - 1}} \
+    {error {standard input line 1: missing columns supply_mv, frequency_hz} {OMROSENSE MEASURE - 1}}]
+
+test measure-6.5 {lines of standard input} -body {
+    from_stdin "a\nb\r\n\nc" ::omrosense::measure::read_lines -
+} -result {ok {a b {} c}}
+
+# Redirected from a file, so that the byte-order mark reaches the child as
+# UTF-8 bytes whatever the locale.
+test measure-6.6 {a byte-order mark on standard input is dropped} -body {
+    set path [case marked "\uFEFF$two_dies"]
+    set direct [::omrosense::measure::read [case direct $two_dies] $supplies]
+    lassign [exec [info nameofexecutable] $child $lib ::omrosense::measure::read - $supplies < $path] status measured
+    list $status [expr {$measured eq $direct}]
+} -result {ok 1}
+
+# ----------------------------------------------------------------------------
+# Several bad lines
+# ----------------------------------------------------------------------------
+
+# Rows of count dies, each with a zero base frequency
+proc zero_rows {count} {
+    set text $::header
+    for {set index 1} {$index <= $count} {incr index} {
+        append text "d$index,1200,base,31,0\n"
+    }
+    return $text
+}
+
+test measure-7.1 {every bad line is reported in line order, ring sets among them} -body {
+    refusal several [lines \
+        die,supply_mv,ring,stages,frequency_hz \
+        d1,1200,base,31,1e8 \
+        d1,1200,pwide,31,2e8 \
+        d1,1200,nwide,31,0 \
+        d2,1200,base,31,1e8 \
+        d3,1250,base,31,1e8 \
+        d2,1200,nwide,31,3e8 \
+        d4,1080,Base,31,1e8 \
+        d5,1080,base,31.5,1e8]
+} -result [join {
+    {FILE line 4: frequency '0' Hz is not a positive number}
+    {FILE line 5: die d2 at 1200 mV has no pwide ring}
+    {FILE line 6: supply 1250 mV is not one of 1080, 1200, 1320 mV}
+    {FILE line 8: unknown ring 'Base', the rings are base, pwide, nwide}
+    {FILE line 9: stage count '31.5' is not a positive integer}
+} \n]
+
+test measure-7.2 {the error code names the first line, a ring set or a row} -body {
+    lmap {name text} [list \
+        set_first ${header}d1,1200,base,31,1e8\nd2,1200,base,31,0\n \
+        row_first ${header}d2,1200,base,31,0\nd1,1200,base,31,1e8\n] {
+        set path [case $name $text]
+        catch {::omrosense::measure::read $path $supplies} message options
+        string map [list $path FILE] [list [dict get $options -errorcode] $message]
+    }
+} -result [list \
+    [list {OMROSENSE MEASURE FILE 2} "FILE line 2: die d1 at 1200 mV has no pwide ring\nFILE line 3: frequency '0' Hz is not a positive number"] \
+    [list {OMROSENSE MEASURE FILE 2} "FILE line 2: frequency '0' Hz is not a positive number\nFILE line 3: die d1 at 1200 mV has no pwide ring"]]
+
+test measure-7.3 {23 bad lines show 20 and a count of the rest} -body {
+    set shown [split [refusal many [zero_rows 23]] \n]
+    list [llength $shown] [lindex $shown 0] [lindex $shown 19] [lindex $shown 20]
+} -result {21 {FILE line 2: frequency '0' Hz is not a positive number} {FILE line 21: frequency '0' Hz is not a positive number} {FILE: 3 more errors not shown}}
+
+test measure-7.4 {exactly 20 bad lines show no count} -body {
+    set shown [split [refusal twenty [zero_rows 20]] \n]
+    list [llength $shown] [lindex $shown end]
+} -result {20 {FILE line 21: frequency '0' Hz is not a positive number}}
+
+test measure-7.5 {21 bad lines show 20 and one more} -body {
+    set shown [split [refusal twenty_one [zero_rows 21]] \n]
+    list [llength $shown] [lindex $shown 19] [lindex $shown 20]
+} -result {21 {FILE line 21: frequency '0' Hz is not a positive number} {FILE: 1 more error not shown}}
+
+test measure-7.6 {the error code of a long list names its first line} -body {
+    set path [case many_coded [zero_rows 23]]
+    catch {::omrosense::measure::read $path $supplies} message options
+    string map [list $path FILE] [dict get $options -errorcode]
+} -result {OMROSENSE MEASURE FILE 2}
+
+set two_rings ${header}d1,1200,base,31,1e8\nd1,1200,pwide,31,2e8\n
+
+test measure-7.7 {a refused row leaves its own ring set unchecked} -body {
+    list \
+        [refusal bad_supply ${two_rings}d1,1201,nwide,31,3e8\n] \
+        [refusal bad_fields ${two_rings}d1,1200,nwide,31\n] \
+        [refusal bad_repeat ${two_rings}d1,1200,pwide,31,3e8\n] \
+        [refusal bad_stages ${two_rings}d1,1200,nwide,x,3e8\n]
+} -result [list \
+    {FILE line 4: supply 1201 mV is not one of 1080, 1200, 1320 mV} \
+    {FILE line 4: 4 fields where the header has 5} \
+    {FILE line 4: die d1 at 1200 mV repeats ring pwide of line 3} \
+    {FILE line 4: stage count 'x' is not a positive integer}]
+
+test measure-7.8 {ring sets of other dies and supplies are still checked} -body {
+    list \
+        [refusal other_die ${two_rings}d1,1201,nwide,31,3e8\nd2,1080,base,31,1e8\n] \
+        [refusal other_supply ${two_rings}d1,1080,base,31,1e8\nd1,1200,nwide,x,3e8\n]
+} -result [list \
+    "FILE line 4: supply 1201 mV is not one of 1080, 1200, 1320 mV\nFILE line 5: die d2 at 1080 mV has no pwide ring" \
+    "FILE line 4: die d1 at 1080 mV has no pwide ring\nFILE line 5: stage count 'x' is not a positive integer"]
+
+# ----------------------------------------------------------------------------
+# Rows of a die named #
+# ----------------------------------------------------------------------------
+
+test measure-8.1 {a die named #d2 beside another die is refused, naming its lines} -body {
+    refusal named_hash $header[full_die d1 1200 31 {1e8 2e8 3e8}][full_die #d2 1200 31 {1e8 2e8 3e8}]
+} -result [join {
+    {FILE line 5: die '#d2' starts with #, so its row would read as a comment; rename the die, or delete the row to leave it out}
+    {FILE line 6: die '#d2' starts with #, so its row would read as a comment; rename the die, or delete the row to leave it out}
+    {FILE line 7: die '#d2' starts with #, so its row would read as a comment; rename the die, or delete the row to leave it out}
+} \n]
+
+test measure-8.2 {an indented # row is refused among good rows and bad ones} -body {
+    refusal indented_hash $plain[lines "  #d7,1080,base,31,1e8" d2,1200,base,31,0]
+} -result [join {
+    {FILE line 8: die '#d7' starts with #, so its row would read as a comment; rename the die, or delete the row to leave it out}
+    {FILE line 9: frequency '0' Hz is not a positive number}
+} \n]
+
+test measure-8.3 {a file whose only row is a # row is refused for that row} -body {
+    refusal only_hash ${header}#d7,1200,base,31,1e8\n
+} -result {FILE line 2: die '#d7' starts with #, so its row would read as a comment; rename the die, or delete the row to leave it out}
+
+test measure-8.4 {comment lines after the header are still skipped} -body {
+    set commented [lines \
+        die,supply_mv,ring,stages,frequency_hz \
+        "# probe card 2" \
+        d1,1080,base,31,1e8 \
+        d1,1080,pwide,31,2e8 \
+        "#" \
+        d1,1080,nwide,31,3e8 \
+        "  # lot 7, wafer 3, dies 12 to 20" \
+        d1,1200,base,31,1.5e8 \
+        "#d1,1200 measured twice" \
+        d1,1200,pwide,31,2.5e8 \
+        d1,1200,nwide,31,3.5e8]
+    expr {[::omrosense::measure::stage_delays [case commented_after $commented] $supplies]
+        eq [::omrosense::measure::stage_delays [case plain $plain] $supplies]}
+} -result 1
+
+test measure-8.5 {commented lines that are not complete rows are still skipped} -body {
+    set skipped {
+        #d2,1200,base,31
+        #d2,1200,base,31,1e8,9
+        #d2,1200,wide,31,1e8
+        #d2,1250,base,31,1e8
+        #d2,1.2,base,31,1e8
+        #d2,1200,base,0,1e8
+        #d2,1200,base,31,0
+        #d2,1200,base,31,1GHz
+    }
+    set path [case half_rows $plain[join [string trim $skipped] \n]\n]
+    expr {[::omrosense::measure::read $path $supplies]
+        eq [::omrosense::measure::read [case plain $plain] $supplies]}
+} -result 1
+
+test measure-8.6 {a # row ahead of the header is a comment} -body {
+    set path [case hash_ahead #d7,1200,base,31,1e8\n$plain]
+    dict keys [::omrosense::measure::read $path $supplies]
+} -result d1
+
+test measure-8.7 {a quoted die name starting with # is read as a die} -body {
+    set path [case quoted_hash [lines \
+        die,supply_mv,ring,stages,frequency_hz \
+        {"#d2",1200,base,31,1e8} \
+        {"#d2",1200,pwide,31,2e8} \
+        {"#d2",1200,nwide,31,3e8}]]
+    dict keys [::omrosense::measure::read $path $supplies]
+} -result [list #d2]
+
+test measure-8.8 {a # row led by an extra column names that column} -body {
+    refusal hash_lot [lines \
+        lot,die,supply_mv,ring,stages,frequency_hz \
+        7,d1,1200,base,31,1e8 \
+        #7,d1,1200,pwide,31,2e8 \
+        7,d1,1200,pwide,31,2e8 \
+        7,d1,1200,nwide,31,3e8]
+} -result {FILE line 3: lot '#7' starts with #, so its row would read as a comment; change the value, or delete the row to leave it out}
+
+# ----------------------------------------------------------------------------
+# Extra columns
+# ----------------------------------------------------------------------------
+
+set wide [lines \
+    wafer,die,lot,supply_mv,ring,y,stages,frequency_hz,x \
+    3,d1,7,1080,base,-2,31,1e8,4 \
+    3,d1,7,1080,pwide,-2,31,2e8,4 \
+    3,d1,7,1080,nwide,-2,31,3e8,4 \
+    3,d1,7,1200,base,-2,31,1.5e8,4 \
+    3,d1,7,1200,pwide,-2,31,2.5e8,4 \
+    3,d1,7,1200,nwide,-2,31,3.5e8,4]
+
+test measure-9.1 {extra columns are ignored and named in header order} -body {
+    set extra unset
+    set measured [::omrosense::measure::read [case wide $wide] $supplies extra]
+    set lines_dropped [lmap row [flatten $measured] {lrange $row 0 end-1}]
+    set plain_dropped [lmap row [flatten [::omrosense::measure::read [case plain $plain] $supplies]] {lrange $row 0 end-1}]
+    list [expr {$lines_dropped eq $plain_dropped}] $extra
+} -result {1 {wafer lot y x}}
+
+test measure-9.2 {the variable is set to an empty list when no column is ignored} -body {
+    set extra unset
+    ::omrosense::measure::read [case plain $plain] $supplies extra
+    set extra
+} -result {}
+
+test measure-9.3 {stage delays name the ignored columns} -body {
+    set extra unset
+    set delays [::omrosense::measure::stage_delays [case wide $wide] $supplies extra]
+    list [expr {$delays eq [::omrosense::measure::stage_delays [case plain $plain] $supplies]}] $extra
+} -result {1 {wafer lot y x}}
+
+test measure-9.4 {a repeated extra column is ignored and named once} -body {
+    set extra unset
+    set path [case repeated_extra [lines \
+        lot,die,supply_mv,ring,stages,frequency_hz,lot \
+        7,d1,1200,base,31,1e8,8 \
+        7,d1,1200,pwide,31,2e8,8 \
+        7,d1,1200,nwide,31,3e8,8]]
+    list [dict keys [::omrosense::measure::read $path $supplies extra]] $extra
+} -result {d1 lot}
+
+test measure-9.5 {a repeated known column beside extra ones is refused} -body {
+    refusal repeated_known "lot,die,ring,supply_mv,ring,stages,frequency_hz\n7,d1,base,1200,base,31,1e8\n"
+} -result {FILE line 1: column ring appears more than once}
+
+test measure-9.6 {garbled values in an extra column are ignored} -body {
+    set path [case garbled_extra [lines \
+        die,supply_mv,ring,stages,frequency_hz,x \
+        d1,1200,base,31,1e8, \
+        d1,1200,pwide,31,2e8,#n/a \
+        d1,1200,nwide,31,3e8,0x1e400]]
+    flatten [::omrosense::measure::read $path $supplies]
+} -result [lsort {
+    {d1 1200 base 31 100000000.0 2}
+    {d1 1200 pwide 31 200000000.0 3}
+    {d1 1200 nwide 31 300000000.0 4}
+}]
+
+test measure-9.7 {a row lacking the extra field is refused} -body {
+    refusal lacking_extra "die,supply_mv,ring,stages,frequency_hz,lot\nd1,1200,base,31,1e8\n"
+} -result {FILE line 2: 5 fields where the header has 6}
+
+test measure-9.8 {a column differing only in case is extra, so the known one is missing} -body {
+    refusal die_case "Die,supply_mv,ring,stages,frequency_hz\nd1,1200,base,31,1e8\n"
+} -result {FILE line 1: missing column die}
+
+test measure-9.9 {extra columns on standard input, with nothing printed} -body {
+    lassign [from_stdin $wide ::omrosense::measure::read - $supplies ignored] status measured extra
+    list $status [llength [flatten $measured]] $extra
+} -result {ok 6 {wafer lot y x}}
 
 removeDirectory [file tail $stub] [file dirname $stub]
 cleanupTests

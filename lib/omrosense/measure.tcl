@@ -5,8 +5,9 @@
 package require csv
 
 namespace eval ::omrosense::measure {
-    variable columns {die supply_mv ring stages frequency_hz}
-    variable rings   {base pwide nwide}
+    variable columns     {die supply_mv ring stages frequency_hz}
+    variable rings       {base pwide nwide}
+    variable error_limit 20
 }
 
 # ----------------------------------------------------------------------------
@@ -54,9 +55,39 @@ proc ::omrosense::measure::number {text what} {
     return $value
 }
 
+# A path of - is standard input.
+proc ::omrosense::measure::source_name {path} {
+    if {$path eq "-"} {
+        return "standard input"
+    }
+    return $path
+}
+
 proc ::omrosense::measure::fail {path line message} {
-    return -code error -errorcode [list OMROSENSE MEASURE $path $line] \
-        "$path line $line: $message"
+    tailcall refuse $path [list [list $line $message]]
+}
+
+# One error for a list of {line message}, shown in line order up to the
+# error limit.  The error code names the line of the first one shown.
+proc ::omrosense::measure::refuse {path problems} {
+    variable error_limit
+
+    set name     [source_name $path]
+    set problems [lsort -integer -index 0 $problems]
+    set shown    [lrange $problems 0 [expr {$error_limit - 1}]]
+    set lines    [lmap problem $shown {
+        lassign $problem line message
+        format "%s line %s: %s" $name $line $message
+    }]
+    set more [expr {[llength $problems] - [llength $shown]}]
+    if {$more == 1} {
+        lappend lines "$name: 1 more error not shown"
+    } elseif {$more > 1} {
+        lappend lines "$name: $more more errors not shown"
+    }
+
+    return -code error -errorcode [list OMROSENSE MEASURE $path [lindex $shown 0 0]] \
+        [join $lines \n]
 }
 
 # ----------------------------------------------------------------------------
@@ -91,15 +122,20 @@ proc ::omrosense::measure::supply_list {supplies} {
 }
 
 proc ::omrosense::measure::read_lines {path} {
-    if {![file exists $path]} {
-        error "$path: file not found"
+    if {$path eq "-"} {
+        fconfigure stdin -encoding utf-8
+        set text [::read stdin]
+    } else {
+        if {![file exists $path]} {
+            error "$path: file not found"
+        }
+        if {[catch {open $path r} channel]} {
+            error "$path: cannot be read ($channel)"
+        }
+        fconfigure $channel -encoding utf-8
+        set text [::read $channel]
+        close $channel
     }
-    if {[catch {open $path r} channel]} {
-        error "$path: cannot be read ($channel)"
-    }
-    fconfigure $channel -encoding utf-8
-    set text [::read $channel]
-    close $channel
 
     # Spreadsheet exports can start with a byte-order mark, which would
     # otherwise become part of the first column name.
@@ -114,7 +150,58 @@ proc ::omrosense::measure::comment {text} {
     return [expr {[string index [string trimleft $text] 0] eq "#"}]
 }
 
-proc ::omrosense::measure::read {path supplies} {
+# Fields of one row, checked in column order.  Returns a dict of die,
+# supply_mv, ring, stages and frequency_hz as far as they were read, and
+# problem, the first fault found or empty.
+proc ::omrosense::measure::check_row {header values supplies} {
+    variable rings
+
+    if {[llength $values] != [llength $header]} {
+        return [dict create problem "[llength $values] fields where the header has [llength $header]"]
+    }
+    set fields {}
+    foreach name $header value $values {
+        dict set fields $name $value
+    }
+
+    set die [dict get $fields die]
+    if {$die eq ""} {
+        return [dict create problem "die name is empty"]
+    }
+    set row [dict create die $die]
+
+    set supply [whole_number [dict get $fields supply_mv]]
+    if {$supply eq ""} {
+        return [dict replace $row problem "supply '[dict get $fields supply_mv]' mV is not a whole number of millivolts"]
+    }
+    if {$supply ni $supplies} {
+        return [dict replace $row problem "supply $supply mV is not one of [join $supplies {, }] mV"]
+    }
+    dict set row supply_mv $supply
+
+    set ring [dict get $fields ring]
+    if {$ring ni $rings} {
+        return [dict replace $row problem "unknown ring '$ring', the rings are [join $rings {, }]"]
+    }
+    dict set row ring $ring
+
+    set stages [dict get $fields stages]
+    if {![positive_integer $stages]} {
+        return [dict replace $row problem "stage count '$stages' is not a positive integer"]
+    }
+    dict set row stages [whole_number $stages]
+
+    set written [dict get $fields frequency_hz]
+    if {![positive_number $written]} {
+        return [dict replace $row problem "frequency '$written' Hz is not a positive number"]
+    }
+    set frequency [scan $written %g]
+    dict set row frequency_hz $frequency
+
+    return [dict replace $row problem ""]
+}
+
+proc ::omrosense::measure::read {path supplies {ignored ""}} {
     variable columns
     variable rings
 
@@ -135,11 +222,13 @@ proc ::omrosense::measure::read {path supplies} {
         fail $path 1 "file is empty"
     }
     set header_line $number
+    set extra {}
     foreach name $header {
         if {$name ni $columns} {
-            fail $path $header_line "unknown column '$name', the columns are [join $columns {, }]"
-        }
-        if {[llength [lsearch -all -exact $header $name]] > 1} {
+            if {$name ni $extra} {
+                lappend extra $name
+            }
+        } elseif {[llength [lsearch -all -exact $header $name]] > 1} {
             fail $path $header_line "column $name appears more than once"
         }
     }
@@ -149,78 +238,98 @@ proc ::omrosense::measure::read {path supplies} {
     } elseif {[llength $missing] > 1} {
         fail $path $header_line "missing columns [join $missing {, }]"
     }
+    if {$ignored ne ""} {
+        upvar 1 $ignored names
+        set names $extra
+    }
 
     # Rows
-    set result {}
-    set first  {}
+    set result   {}
+    set first    {}
+    set problems {}
+    set doubted  {}
+    set rows     0
     foreach text [lrange $lines $header_line end] {
         incr number
-        if {[string trim $text] eq "" || [comment $text]} {
+        if {[string trim $text] eq ""} {
             continue
         }
-        set values [lmap value [csv::split $text] {string trim $value}]
-        if {[llength $values] != [llength $header]} {
-            fail $path $number "[llength $values] fields where the header has [llength $header]"
+        set values  [lmap value [csv::split $text] {string trim $value}]
+        set row     [check_row $header $values $supplies]
+        set problem [dict get $row problem]
+
+        # A commented-out row is skipped, but a row of a die named #...
+        # reads the same, so a complete one is refused to avoid losing a die.
+        if {[comment $text]} {
+            if {$problem eq ""} {
+                incr rows
+                set column [lindex $header 0]
+                set value  [lindex $values 0]
+                if {$column eq "die"} {
+                    set remedy "rename the die"
+                } else {
+                    set remedy "change the value"
+                }
+                lappend problems [list $number "$column '$value' starts with #, so its row would read as a comment; $remedy, or delete the row to leave it out"]
+            }
+            continue
         }
-        set fields {}
-        foreach name $header value $values {
-            dict set fields $name $value
+        incr rows
+
+        if {$problem eq ""} {
+            set die    [dict get $row die]
+            set supply [dict get $row supply_mv]
+            set ring   [dict get $row ring]
+            if {[dict exists $result $die $supply $ring]} {
+                set earlier [dict get $result $die $supply $ring line]
+                set problem "die $die at $supply mV repeats ring $ring of line $earlier"
+            }
         }
 
-        set die [dict get $fields die]
-        if {$die eq ""} {
-            fail $path $number "die name is empty"
+        # A refused row keeps its die and supply, as far as they were read,
+        # out of the ring-set check, because it may have held the ring that
+        # would be found missing.
+        if {$problem ne ""} {
+            lappend problems [list $number $problem]
+            set key {}
+            foreach name {die supply_mv} {
+                if {[dict exists $row $name]} {
+                    lappend key [dict get $row $name]
+                }
+            }
+            dict set doubted $key 1
+            continue
         }
 
-        set supply [whole_number [dict get $fields supply_mv]]
-        if {$supply eq ""} {
-            fail $path $number "supply '[dict get $fields supply_mv]' mV is not a whole number of millivolts"
-        }
-        if {$supply ni $supplies} {
-            fail $path $number "supply $supply mV is not one of [join $supplies {, }] mV"
-        }
-
-        set ring [dict get $fields ring]
-        if {$ring ni $rings} {
-            fail $path $number "unknown ring '$ring', the rings are [join $rings {, }]"
-        }
-
-        set stages [dict get $fields stages]
-        if {![positive_integer $stages]} {
-            fail $path $number "stage count '$stages' is not a positive integer"
-        }
-        set stages [whole_number $stages]
-
-        set written [dict get $fields frequency_hz]
-        if {![positive_number $written]} {
-            fail $path $number "frequency '$written' Hz is not a positive number"
-        }
-        set frequency [scan $written %g]
-
-        if {[dict exists $result $die $supply $ring]} {
-            set earlier [dict get $result $die $supply $ring line]
-            fail $path $number "die $die at $supply mV repeats ring $ring of line $earlier"
-        }
-        dict set result $die $supply $ring \
-            [dict create stages $stages frequency_hz $frequency line $number]
+        dict set result $die $supply $ring [dict create \
+            stages [dict get $row stages] frequency_hz [dict get $row frequency_hz] line $number]
         if {![dict exists $first $die $supply]} {
             dict set first $die $supply $number
         }
     }
-    if {![dict size $result]} {
+    if {!$rows} {
         fail $path [expr {$header_line + 1}] "no measurement rows after the header"
     }
 
     # Complete ring sets
     dict for {die bySupply} $result {
         dict for {supply byRing} $bySupply {
+            if {[dict exists $doubted {}] || [dict exists $doubted [list $die]]
+                    || [dict exists $doubted [list $die $supply]]} {
+                continue
+            }
             foreach ring $rings {
                 if {![dict exists $byRing $ring]} {
-                    fail $path [dict get $first $die $supply] \
-                        "die $die at $supply mV has no $ring ring"
+                    lappend problems [list [dict get $first $die $supply] \
+                        "die $die at $supply mV has no $ring ring"]
+                    break
                 }
             }
         }
+    }
+
+    if {[llength $problems]} {
+        refuse $path $problems
     }
     return $result
 }
@@ -294,9 +403,12 @@ proc ::omrosense::measure::write_text {path text} {
 # Stage delays of a file
 # ----------------------------------------------------------------------------
 
-proc ::omrosense::measure::stage_delays {path supplies} {
+# Read in the caller's frame, so that a variable named for the ignored
+# columns is set there.
+proc ::omrosense::measure::stage_delays {path supplies {ignored ""}} {
+    set measured [uplevel 1 [list ::omrosense::measure::read $path $supplies $ignored]]
     set delays {}
-    dict for {die bySupply} [read $path $supplies] {
+    dict for {die bySupply} $measured {
         dict for {supply byRing} $bySupply {
             dict for {ring row} $byRing {
                 dict set delays $die $supply $ring \
