@@ -52,9 +52,35 @@ proc small_set {whole_dvtn} {
     return $records
 }
 
-# A child tclsh with the given PATH that draws one decode into folder, and
-# prints its result or error with the folder shown as FOLDER
-proc plot_in_child {path folder} {
+# Sets each variable of changes, or removes it when its value is empty,
+# and returns what restore_env needs to put them back
+proc change_env {changes} {
+    set saved {}
+    dict for {name value} $changes {
+        dict set saved $name [array get ::env $name]
+        if {$value eq ""} {
+            unset -nocomplain ::env($name)
+        } else {
+            set ::env($name) $value
+        }
+    }
+    return $saved
+}
+
+proc restore_env {saved} {
+    dict for {name pair} $saved {
+        if {[llength $pair] > 0} {
+            set ::env($name) [lindex $pair 1]
+        } else {
+            unset -nocomplain ::env($name)
+        }
+    }
+}
+
+# A child tclsh with the given PATH and locale variables (as change_env
+# takes them) that draws one decode into folder, and prints its result or
+# error with the folder shown as FOLDER
+proc plot_in_child {path folder {locale {}}} {
     set script [file join [scratch_dir child] plot.tcl]
     write_file $script [join [list \
         [list lappend auto_path [file join $::project lib]] \
@@ -66,14 +92,31 @@ proc plot_in_child {path folder} {
         "    exit 1" \
         "}" \
         "puts ok"] \n]\n
-    set saved $::env(PATH)
-    set ::env(PATH) $path
+    set saved [change_env [dict merge $locale [list PATH $path]]]
     try {
         set code [catch {exec [info nameofexecutable] $script 2>@1} output]
     } finally {
-        set ::env(PATH) $saved
+        restore_env $saved
     }
     return [list $code [lindex [split $output \n] 0]]
+}
+
+proc read_bytes {path} {
+    set channel [open $path rb]
+    set bytes [read $channel]
+    close $channel
+    return $bytes
+}
+
+# Child result, then each picture's name and contents, drawn under locale
+proc child_pictures {locale} {
+    set folder [scratch_dir plot]
+    set result [plot_in_child $::env(PATH) $folder $locale]
+    set pictures {}
+    foreach path [lsort [glob -nocomplain -directory $folder *.png]] {
+        lappend pictures [file tail $path] [read_bytes $path]
+    }
+    return [list $result $pictures]
 }
 
 proc png_signature {path} {
@@ -246,10 +289,10 @@ test histograms-sections-10 {flagged decodes counted by kind and fit} -body {
         [off u05 0 0 1.00 flags out_of_range fit whole]
     set text [::omrosense::histograms::tables $records $::run]
     list \
-        [has_line $text "| unseen points | split | 6 | 1 | 1 |"] \
-        [has_line $text "| unseen points | whole range | 4 | 0 | 1 |"] \
-        [has_line $text "| split points | split | 1 | 0 | 0 |"] \
-        [has_line $text "| fitted points | split | 1 | 1 | 0 |"]
+        [has_line $text "| unseen points | split | 6 | 1 | 1 | 0 |"] \
+        [has_line $text "| unseen points | whole range | 4 | 0 | 1 | 0 |"] \
+        [has_line $text "| split points | split | 1 | 0 | 0 | 0 |"] \
+        [has_line $text "| fitted points | split | 1 | 1 | 0 | 0 |"]
 } -result {1 1 1 1}
 
 test histograms-sections-11 {every table is introduced by a sentence} -body {
@@ -275,11 +318,37 @@ test histograms-sections-13 {a bad kind, fit, flag or supply list is refused} -b
         catch {::omrosense::histograms::tables [list [decode {*}$change]] $::run} message
         set message
     }
-} -result {{decode record of die 'u01': kind 'grid' is not one of unseen, split, fitted} {decode record of die 'u01': fit 'half' is not one of split, whole} {decode record of die 'u01': flag 'clamped' is not one of extrapolated, out_of_range} {decode record of die 'u01': supplies '1200 1080' are not one to three ascending millivolt values} {decode record of die 'u01': supplies '' are not one to three ascending millivolt values}}
+} -result {{decode record of die 'u01': kind 'grid' is not one of unseen, split, fitted} {decode record of die 'u01': fit 'half' is not one of split, whole} {decode record of die 'u01': flag 'clamped' is not one of extrapolated, out_of_range, poor_fit, one_supply} {decode record of die 'u01': supplies '1200 1080' are not one to three ascending millivolt values} {decode record of die 'u01': supplies '' are not one to three ascending millivolt values}}
 
 test histograms-sections-14 {a record without a residual is refused} -body {
     ::omrosense::histograms::tables [list [dict remove [decode] residual_pct]] $::run
 } -returnCodes error -result {decode record of die 'u01' has no residual_pct}
+
+test histograms-sections-15 {poor fits counted in their own row, one supply not counted} -body {
+    set records [small_set 5]
+    lappend records [off s02 0 0 1.00 kind split supplies 1080 flags {poor_fit one_supply}] \
+        [off u06 0 0 1.00 fit whole flags {extrapolated poor_fit}] \
+        [off g02 0 0 1.00 kind fitted supplies 1320 flags one_supply]
+    set text [::omrosense::histograms::tables $records $::run]
+    list \
+        [has_line $text "| points | fit | decodes | extrapolated | out of range | poor fit |"] \
+        [has_line $text "| unseen points | split | 5 | 0 | 0 | 0 |"] \
+        [has_line $text "| unseen points | whole range | 4 | 1 | 0 | 1 |"] \
+        [has_line $text "| split points | split | 2 | 0 | 0 | 1 |"] \
+        [has_line $text "| fitted points | split | 2 | 1 | 0 | 0 |"]
+} -result {1 1 1 1 1}
+
+test histograms-sections-16 {the flag sentence names the poor-fit rule} -body {
+    set text [::omrosense::histograms::tables [small_set 5] $::run]
+    has_line $text "A decode beyond \u00b1200 mV in either shift, or at a Tox outside 0.95 to 1.05, is flagged as extrapolated. One on the \u00b1250 mV or Tox edge of the search, or whose die fits better past that edge, is out of range. A decode whose residual is above the decoder's limit is flagged as a poor fit. The table below counts the three flags for each set of points and fit."
+} -result 1
+
+test histograms-sections-17 {poor_fit and one_supply pass the record check, near names do not} -body {
+    lmap flags {poor_fit one_supply {one_supply poor_fit extrapolated} poor-fit one_supplies Poor_fit} {
+        catch {::omrosense::histograms::check [decode flags $flags]} message
+        expr {[string match "decode record*" $message] ? $message : "ok"}
+    }
+} -result {ok ok ok {decode record of die 'u01': flag 'poor-fit' is not one of extrapolated, out_of_range, poor_fit, one_supply} {decode record of die 'u01': flag 'one_supplies' is not one of extrapolated, out_of_range, poor_fit, one_supply} {decode record of die 'u01': flag 'Poor_fit' is not one of extrapolated, out_of_range, poor_fit, one_supply}}
 
 # ----------------------------------------------------------------------------
 # Pictures
@@ -343,5 +412,51 @@ test histograms-plot-8 {a garbled record draws nothing} -body {
     catch {::omrosense::histograms::plot [list [decode dvtp_mv abc]] $folder $::run} message
     list $message [glob -nocomplain -directory $folder *]
 } -result {{die 'u01': dvtp_mv 'abc' is not a number} {}}
+
+# gnuplot warns on stderr under a C character type unless it is run with
+# a UTF-8 one.  The three PNGs of a child must match a C.UTF-8 child's.
+test histograms-plot-9 {LANG=C with LC_ALL and LC_CTYPE unset draws the same pictures} -body {
+    lassign [child_pictures {LANG C.UTF-8 LC_ALL {} LC_CTYPE {}}] - reference
+    lassign [child_pictures {LANG C LC_ALL {} LC_CTYPE {}}] result pictures
+    list $result [dict keys $pictures] [expr {$pictures eq $reference}]
+} -result {{0 ok} {extraction_unseen_dvtn.png extraction_unseen_dvtp.png extraction_unseen_tox.png} 1}
+
+test histograms-plot-10 {LC_ALL=C draws the same pictures} -body {
+    lassign [child_pictures {LANG C.UTF-8 LC_ALL {} LC_CTYPE {}}] - reference
+    lassign [child_pictures {LANG C.UTF-8 LC_ALL C LC_CTYPE {}}] result pictures
+    list $result [dict keys $pictures] [expr {$pictures eq $reference}]
+} -result {{0 ok} {extraction_unseen_dvtn.png extraction_unseen_dvtp.png extraction_unseen_tox.png} 1}
+
+test histograms-plot-11 {the caller's LC_ALL is put back after drawing} -body {
+    set saved [change_env {LC_ALL C}]
+    try {
+        ::omrosense::histograms::plot [list [decode]] [scratch_dir plot] $::run
+        set after [array get ::env LC_ALL]
+    } finally {
+        restore_env $saved
+    }
+    set removed [change_env {LC_ALL {}}]
+    try {
+        ::omrosense::histograms::plot [list [decode]] [scratch_dir plot] $::run
+        lappend after [info exists ::env(LC_ALL)]
+    } finally {
+        restore_env $removed
+    }
+    set after
+} -result {LC_ALL C 0}
+
+test histograms-plot-12 {gnuplot gets LC_ALL=C.UTF-8, and any message it prints fails} -body {
+    set tools [scratch_dir tools]
+    write_file [file join $tools gnuplot] "#!/bin/sh\necho \"LC_ALL=\$LC_ALL\" >&2\nexit 0\n"
+    file attributes [file join $tools gnuplot] -permissions 0755
+    plot_in_child $tools [scratch_dir plot] {LANG C LC_ALL C LC_CTYPE {}}
+} -result {1 {gnuplot failed on FOLDER/extraction_unseen_dvtn.gp: LC_ALL=C.UTF-8}}
+
+test histograms-plot-13 {a gnuplot that exits with an error fails} -body {
+    set tools [scratch_dir tools]
+    write_file [file join $tools gnuplot] "#!/bin/sh\nexit 1\n"
+    file attributes [file join $tools gnuplot] -permissions 0755
+    plot_in_child $tools [scratch_dir plot]
+} -result {1 {gnuplot failed on FOLDER/extraction_unseen_dvtn.gp: child process exited abnormally}}
 
 cleanupTests

@@ -16,7 +16,7 @@ namespace eval ::omrosense::histograms {
         split {column split       title {split fit}}
         whole {column {whole range} title {whole-range fit}}
     }
-    variable flags {extrapolated out_of_range}
+    variable flags $::omrosense::search::flag_names
 
     # fit whose decodes are binned and drawn
     variable decoder_fit split
@@ -416,26 +416,34 @@ proc ::omrosense::histograms::limit_lines {groups} {
 proc ::omrosense::histograms::flag_lines {groups} {
     variable kinds
     variable fits
+
+    # A one_supply column would only repeat the decode count of the
+    # single-supply sets, because every such decode carries the flag.
+    set columns {
+        extrapolated extrapolated
+        out_of_range {out of range}
+        poor_fit     {poor fit}
+    }
+
     set lines [list "## Flagged decodes" "" \
-        "A decode beyond \u00b1200 mV in either shift, or at a Tox outside 0.95 to 1.05, is flagged as extrapolated. One on the \u00b1250 mV or Tox edge of the search, or whose die fits better past that edge, is out of range. The table below counts both for each set of points and fit." "" \
-        "| points | fit | decodes | extrapolated | out of range |" "|---|---|---|---|---|"]
+        "A decode beyond \u00b1200 mV in either shift, or at a Tox outside 0.95 to 1.05, is flagged as extrapolated. One on the \u00b1250 mV or Tox edge of the search, or whose die fits better past that edge, is out of range. A decode whose residual is above the decoder's limit is flagged as a poor fit. The table below counts the three flags for each set of points and fit." "" \
+        "| points | fit | decodes | [join [dict values $columns] { | }] |" \
+        "|---|---|---|[string repeat ---| [dict size $columns]]"]
     dict for {kind byFit} $groups {
         dict for {fit bySet} $byFit {
             set count 0
-            set extrapolated 0
-            set outside 0
+            set counts [dict map {flag title} $columns {list 0}]
             dict for {label records} $bySet {
                 foreach record $records {
                     incr count
-                    if {"extrapolated" in [dict get $record flags]} {
-                        incr extrapolated
-                    }
-                    if {"out_of_range" in [dict get $record flags]} {
-                        incr outside
+                    foreach flag [dict keys $columns] {
+                        if {$flag in [dict get $record flags]} {
+                            dict incr counts $flag
+                        }
                     }
                 }
             }
-            lappend lines "| [dict get $kinds $kind] | [dict get $fits $fit column] | $count | $extrapolated | $outside |"
+            lappend lines "| [dict get $kinds $kind] | [dict get $fits $fit column] | $count | [join [dict values $counts] { | }] |"
         }
     }
     return $lines
@@ -515,6 +523,24 @@ proc ::omrosense::histograms::plot_script {title unit data png colours highest} 
     return [join $lines \n]\n
 }
 
+# gnuplot converts the degree sign at start-up and warns on stderr when
+# the character type cannot hold it (LANG=C), which fails the exec.  It is
+# run with LC_ALL=C.UTF-8 so the caller's locale neither stops nor changes
+# the drawing.
+proc ::omrosense::histograms::run_gnuplot {script} {
+    set saved [array get ::env LC_ALL]
+    set ::env(LC_ALL) C.UTF-8
+    try {
+        exec gnuplot $script
+    } finally {
+        if {[dict size $saved] > 0} {
+            set ::env(LC_ALL) [dict get $saved LC_ALL]
+        } else {
+            unset ::env(LC_ALL)
+        }
+    }
+}
+
 # Supply sets in the order that picks their colours, the seven sets
 # whenever the decodes span three supplies.
 proc ::omrosense::histograms::colour_order {groups} {
@@ -568,7 +594,7 @@ proc ::omrosense::histograms::plot {records folder run} {
                 $stem.dat $stem.png $colours $highest]
 
             file delete -- $stem.png
-            if {[catch {exec gnuplot $stem.gp} message]} {
+            if {[catch {run_gnuplot $stem.gp} message]} {
                 error "gnuplot failed on $stem.gp: $message"
             }
             if {![file exists $stem.png] || [file size $stem.png] == 0} {
