@@ -90,8 +90,41 @@ test extract-figures-1 {worst errors of the split fit and the whole-range fit} -
 
 test extract-figures-2 {flag counts are of the split fit only} -body {
     set figures [figures_of]
-    lmap name {extrapolated_dies out_of_range_dies decoded_dies split_dies} {dict get $figures $name}
-} -result {1 0 2 2}
+    lmap name {extrapolated_dies out_of_range_dies poor_fit_dies decoded_dies split_dies} {dict get $figures $name}
+} -result {1 0 0 2 2}
+
+test extract-figures-3 {poor_fit decodes are counted, the whole-range fit's not} -body {
+    set records [records_of \
+        [list [line u01 13 -22 0.99 poor_fit] [line u02 -157 124 1.00]] \
+        [list [line s01 55 -31 1.01 {extrapolated out_of_range poor_fit}] [line s02 -89 9 0.96]] \
+        [list [line u01 40 -20 1.00 poor_fit] [line u02 -150 90 1.10 poor_fit]] \
+        [list [line s01 60 -40 1.01] [line s02 -60 10 0.96]]]
+    set figures [::omrosense::extract::figures [dict create records $records]]
+    lmap name {extrapolated_dies out_of_range_dies poor_fit_dies} {dict get $figures $name}
+} -result {1 1 2}
+
+# A point file may hold shifts such as -108.3 mV, which the report once
+# printed with %d and failed on after every run had ended.
+test extract-sections-1 {decimal true shifts are printed as written} -body {
+    set points [dict create u01 [point -108.3 20.25 1.000]]
+    set records {}
+    foreach fit {split whole} {
+        lappend records {*}[::omrosense::extract::records unseen $fit \
+            [list [line u01 -110 20 1.00]] $points]
+    }
+    set text [::omrosense::extract::sections [dict create records $records]]
+    lindex [split $text \n] end
+} -result {| u01 | -108.3, 20.25, 1.000 | -110, 20, 1.00 | -2, -0, +0.00 | -110, 20, 1.00 | -2, -0, +0.00 |}
+
+test extract-sections-2 {whole shifts print as before} -body {
+    set points [dict create u01 [point -57 15 0.952]]
+    set records {}
+    foreach fit {split whole} {
+        lappend records {*}[::omrosense::extract::records unseen $fit \
+            [list [line u01 -50 13 0.94 extrapolated]] $points]
+    }
+    lindex [split [::omrosense::extract::sections [dict create records $records]] \n] end
+} -result {| u01 | -57, 15, 0.952 | -50, 13, 0.94 (extrapolated) | +7, -2, -1.26 | -50, 13, 0.94 (extrapolated) | +7, -2, -1.26 |}
 
 test extract-worst-1 {the larger shift error wins in both orders} -body {
     set records [records_of \
@@ -142,6 +175,15 @@ test extract-finish-1 {exit 3 is a decoded die out of range, read as a value} -b
 test extract-finish-2 {any other failure of the child is an error} -body {
     ::omrosense::extract::finish [stub_job broken 1] stub [file join $::scratch broken.err]
 } -returnCodes error -match glob -result {decode of stub failed: *stub: exit 1}
+
+test extract-finish-4 {exit 4 is a die of poor fit, read as a value} -body {
+    set decoded [::omrosense::extract::finish [stub_job poor 4] stub [file join $::scratch poor.err]]
+    dict get [lindex $decoded 0] flags
+} -result {extrapolated out_of_range}
+
+test extract-finish-5 {exit 5 is an error} -body {
+    ::omrosense::extract::finish [stub_job five 5] stub [file join $::scratch five.err]
+} -returnCodes error -match glob -result {decode of stub failed: *stub: exit 5}
 
 test extract-finish-3 {a clean exit reads the lines} -body {
     llength [::omrosense::extract::finish [stub_job clean 0] stub [file join $::scratch clean.err]]

@@ -351,6 +351,54 @@ test histograms-sections-17 {poor_fit and one_supply pass the record check, near
 } -result {ok ok ok {decode record of die 'u01': flag 'poor-fit' is not one of extrapolated, out_of_range, poor_fit, one_supply} {decode record of die 'u01': flag 'one_supplies' is not one of extrapolated, out_of_range, poor_fit, one_supply} {decode record of die 'u01': flag 'Poor_fit' is not one of extrapolated, out_of_range, poor_fit, one_supply}}
 
 # ----------------------------------------------------------------------------
+# Residuals
+# ----------------------------------------------------------------------------
+
+# Three-supply decodes of every kind and fit, with the given residuals for
+# the split fit's unseen dies, and a larger residual at two supplies
+proc residual_set {first second} {
+    set records [list \
+        [decode die u01 residual_pct $first] [decode die u02 residual_pct $second] \
+        [decode die u03 residual_pct 9.5 supplies {1080 1200}] \
+        [decode die u01 fit whole residual_pct 3.25] \
+        [decode die g01 kind fitted residual_pct 0.75] \
+        [decode die g01 kind fitted fit whole residual_pct 4.5]]
+    return [dict create records $records supplies {1080 1200 1320}]
+}
+
+test histograms-residual-1 {the greatest residual wins in both orders} -body {
+    lmap order {{0.25 0.5} {0.5 0.25}} {
+        set found [::omrosense::histograms::worst_residual [lrange [dict get [residual_set {*}$order] records] 0 1]]
+        list [dict get $found value] [dict get $found record die]
+    }
+} -result {{0.5 u02} {0.5 u01}}
+
+test histograms-residual-2 {equal residuals keep the first} -body {
+    dict get [::omrosense::histograms::worst_residual [lrange [dict get [residual_set 0.5 0.5] records] 0 1]] record die
+} -result u01
+
+test histograms-residual-3 {no records and a garbled residual are refused} -body {
+    lmap records [list {} [list [decode residual_pct 0,5]]] {
+        catch {::omrosense::histograms::worst_residual $records} message
+        set message
+    }
+} -result {{no decode records to pick the worst residual from} {die 'u01': residual_pct '0,5' is not a number}}
+
+test histograms-residual-4 {residual figures hold the three-supply worst of each kind and fit} -body {
+    set figures [::omrosense::histograms::residual_figures [residual_set 0.25 0.5]]
+    lmap name {unseen_split_residual_worst_pct unseen_whole_residual_worst_pct
+            fitted_split_residual_worst_pct fitted_whole_residual_worst_pct} {
+        dict get $figures $name
+    }
+} -result {0.5000 3.2500 0.7500 4.5000}
+
+test histograms-residual-5 {the residual table names the die and the limit of each fit} -body {
+    set lines [::omrosense::histograms::residual_lines [residual_set 0.5 0.25]]
+    list [lindex $lines 6] [lindex $lines 9] [string match "*table below*" [lindex $lines 2]]
+} -result [list "| unseen points | split | 0.5000 | u01 | [::omrosense::search::residual_limit split] |" \
+    "| fitted points | whole range | 4.5000 | g01 | [::omrosense::search::residual_limit whole] |" 1]
+
+# ----------------------------------------------------------------------------
 # Pictures
 # ----------------------------------------------------------------------------
 

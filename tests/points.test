@@ -240,8 +240,9 @@ test points-split-11 {an unknown third word is a usage error} -body {
                 points 20261222 split {*}$words 2>@1} output options]} {
             set status [lindex [dict get $options -errorcode] 2]
         }
-        list $status [string match {usage: omrosense*} $output]
+        set lines [split $output \n]
+        list $status [lindex $lines 0] [string match {usage: omrosense*} [lindex $lines 1]]
     }
-} -result {{2 1} {2 1} {2 1}}
+} -result {{2 {omrosense points: third word 'bogus' is not split} 1} {2 {omrosense points: third word 'Split' is not split} 1} {2 {omrosense points: unexpected word 'extra'} 1}}
 
 cleanupTests

@@ -352,6 +352,13 @@ test decode-range-5 {a die at +300 mV decodes to 250, out of range, exit 3} -bod
         [lindex [split [string trim $err] \n] end]
 } -result {3 250 {extrapolated out_of_range} {omrosense decode: out of range, not clamped: n300}}
 
+test decode-range-7 {a die past the span that the wider search fits is not poor_fit} -body {
+    set result [::omrosense::search::decode $::model [model_delays n300w 300 0 1.00]]
+    list [dict get $result flags] \
+        [expr {[dict get $result residual_pct] > [::omrosense::search::residual_limit split]}] \
+        [expr {[dict get $result beyond error] * 100.0 < [::omrosense::search::residual_limit split]}]
+} -result {{extrapolated out_of_range} 1 1}
+
 set ::supply_die [write_dies supplies [model_rows s1 -120 35 1.02]]
 
 # Decoded point, supplies and whether the residual is below 0.001 %
@@ -374,11 +381,37 @@ test decode-supplies-3 {three supplies} -body {
     supply_decode 1080,1200,1320
 } -result {0 -120 35 1.02 {1080 1200 1320} 1}
 
-test decode-supplies-4 {a supply the die lacks fails} -body {
+test decode-supplies-4 {a supply the die lacks fails, naming the file and line} -body {
     set path [write_dies two_supplies [model_rows s2 -120 35 1.02 {1080 1200}]]
     lassign [decode_run $path --supplies 1200,1320] code out err
-    list $code $out [string trim $err]
-} -result {1 {} {omrosense decode: die s2 has no rings at 1320 mV}}
+    list $code $out [string map [list $path FILE] [string trim $err]]
+} -result {1 {} {omrosense decode: FILE line 2: die s2 has no rings at 1320 mV, named by --supplies}}
+
+# The first die is complete, so the old command decoded it and lost it
+# when the second die failed.
+test decode-supplies-7 {every die that lacks a chosen supply is named before any decode} -body {
+    set rows [concat [model_rows s3 -120 35 1.02] [model_rows s4 0 0 1.00 {1080 1200}] \
+        [model_rows s5 40 -60 1.00 {1200}]]
+    set path [write_dies late_lack $rows]
+    lassign [decode_run $path --supplies 1080,1320] code out err
+    list $code $out [split [string map [list $path FILE] [string trim $err]] \n]
+} -result {1 {} {{omrosense decode: FILE line 11: die s4 has no rings at 1320 mV, named by --supplies} {FILE line 17: die s5 has no rings at 1080 or 1320 mV, named by --supplies}}}
+
+test decode-supplies-8 {one supply is flagged as outside the specification's accuracy} -body {
+    set path [write_dies one_supply [model_rows s6 -120 35 1.02 {1200}]]
+    lassign [decode_run $path] code out err
+    lassign [decode_run $::supply_die --supplies 1200] code_chosen out_chosen
+    lassign [decode_run $::supply_die --supplies 1080,1200] code_pair out_pair
+    lmap entry [list [list $code $out] [list $code_chosen $out_chosen] [list $code_pair $out_pair]] {
+        lassign $entry code out
+        list $code [dict get [lindex [::omrosense::search::parse $out] 0] flags]
+    }
+} -result {{0 one_supply} {0 one_supply} {0 {}}}
+
+test decode-supplies-9 {a repeated supply is a usage error naming it} -body {
+    lassign [decode_run $::supply_die --supplies 1080,1080] code out err
+    list $code $out [lindex [split [string trim $err] \n] 0]
+} -result {2 {} {omrosense decode: supply 1080 mV is given twice in --supplies}}
 
 test decode-supplies-5 {a supply that is not the model's fails} -body {
     lassign [decode_run $::supply_die --supplies 1200,1250] code out err
@@ -397,10 +430,11 @@ test decode-refuse-1 {a die lacking a ring at a listed supply names the file and
     list $code $out [string map [list $path FILE] [string trim $err]]
 } -result {1 {} {omrosense decode: FILE line 5: die r1 at 1200 mV has no nwide ring}}
 
-test decode-refuse-2 {an unknown fit exits 2} -body {
+test decode-refuse-2 {an unknown fit exits 2, naming it} -body {
     lassign [decode_run $::supply_die --fit both] code out err
-    list $code $out [string match usage:* $err]
-} -result {2 {} 1}
+    set lines [split $err \n]
+    list $code $out [lindex $lines 0] [string match usage:* [lindex $lines 1]]
+} -result {2 {} {omrosense decode: --fit 'both' is not one of split, whole} 1}
 
 test decode-refuse-3 {a missing file fails} -body {
     set path [file join $::scratch absent.csv]
@@ -408,10 +442,84 @@ test decode-refuse-3 {a missing file fails} -body {
     list $code $out [string map [list $path FILE] [string trim $err]]
 } -result {1 {} {omrosense decode: FILE: file not found}}
 
-test decode-refuse-4 {an unknown option exits 2} -body {
+test decode-refuse-4 {an unknown option exits 2, naming it} -body {
     lassign [decode_run $::supply_die --tox 1.00] code out err
-    list $code $out [string match usage:* $err]
-} -result {2 {} 1}
+    set lines [split $err \n]
+    list $code $out [lindex $lines 0] [string match usage:* [lindex $lines 1]]
+} -result {2 {} {omrosense decode: unknown option '--tox'} 1}
+
+# ----------------------------------------------------------------------------
+# Fit quality
+# ----------------------------------------------------------------------------
+
+set ::limit [::omrosense::search::residual_limit split]
+
+test search-quality-1 {a residual on the limit passes, just past it is poor_fit} -body {
+    lmap residual [list [expr {$::limit - 0.0001}] $::limit [expr {$::limit + 0.0001}]] {
+        ::omrosense::search::quality_flags $residual {1080 1200 1320} split
+    }
+} -result {{} {} poor_fit}
+
+# The whole-range fit leaves a larger residual, so it has a limit of its own.
+test search-quality-2 {each fit is held to its own limit} -body {
+    set whole [::omrosense::search::residual_limit whole]
+    list [expr {$whole > $::limit}] \
+        [::omrosense::search::quality_flags [expr {$::limit + 0.0001}] {1080 1200 1320} whole] \
+        [::omrosense::search::quality_flags $whole {1080 1200 1320} whole] \
+        [::omrosense::search::quality_flags [expr {$whole + 0.0001}] {1080 1200 1320} whole]
+} -result {1 {} {} poor_fit}
+
+test search-quality-3 {one supply is flagged, two and three are not} -body {
+    list [::omrosense::search::quality_flags 0.1 1200 split] \
+        [::omrosense::search::quality_flags 0.1 {1080 1320} split] \
+        [::omrosense::search::quality_flags [expr {$::limit * 2}] 1080 split]
+} -result {one_supply {} {poor_fit one_supply}}
+
+test search-quality-4 {a garbled or negative residual, no supplies and an unknown fit are refused} -body {
+    lmap case {{abc 1200 split} {{} 1200 split} {NaN 1200 split} {-0.1 1200 split} {0.1 {} split} {0.1 1200 half}} {
+        catch {::omrosense::search::quality_flags {*}$case} message
+        set message
+    }
+} -result {{residual 'abc' is not a number} {residual '' is not a number} {residual 'NaN' is not a number} {residual '-0.1' % is negative} {no supplies decoded} {no residual limit for fit 'half'}}
+
+# Rows of a model-built die with one change made to every row it matches
+proc changed_rows {die ring supply key scale} {
+    set rows {}
+    foreach row [model_rows $die -120 35 1.02] {
+        if {($ring eq "*" || [dict get $row ring] eq $ring)
+                && ($supply eq "*" || [dict get $row supply_mv] == $supply)} {
+            dict set row $key [expr {[dict get $row $key] * $scale}]
+            if {$key eq "stages"} {
+                dict set row stages [expr {int([dict get $row stages])}]
+            }
+        }
+        lappend rows $row
+    }
+    return $rows
+}
+
+proc quality_decode {name rows} {
+    lassign [decode_run [write_dies $name $rows]] code out err
+    set decoded [lindex [::omrosense::search::parse $out] 0]
+    return [list $code [dict get $decoded flags] [expr {[dict get $decoded residual_pct] > $::limit}] \
+        [string map [list "above $::limit %" "above LIMIT %"] [lindex [split [string trim $err] \n] end]]]
+}
+
+test decode-fit-1 {a model die decodes without poor_fit} -body {
+    quality_decode clean [model_rows q0 -120 35 1.02]
+} -result {0 {} 0 {}}
+
+test decode-fit-2 {one row with 11 stages for 9 is poor_fit, exit 4} -body {
+    quality_decode stages11 [changed_rows q1 nwide 1200 stages [expr {11 / 9.0}]]
+} -result {4 poor_fit 1 {omrosense decode: poor fit, residual above LIMIT %: q1}}
+
+test decode-fit-3 {frequencies in kHz are poor_fit, exit 4 over out of range} -body {
+    lrange [quality_decode khz [changed_rows q2 * * frequency_hz 0.001]] 0 2
+} -result {4 {extrapolated out_of_range poor_fit} 1}
+
+test decode-fit-4 {frequencies scaled by 1000 are poor_fit} -body {
+    lrange [quality_decode mhz [changed_rows q3 * * frequency_hz 1000]] 0 2
+} -result {4 {extrapolated out_of_range poor_fit} 1}
 
 # ----------------------------------------------------------------------------
 # Bounded against exhaustive

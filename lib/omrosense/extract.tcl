@@ -37,14 +37,15 @@ proc ::omrosense::extract::start {path fit supplies log} {
     return [open |[concat $command [list 2> $log]] r]
 }
 
-# Reads a child to its end.  Exit 3 means a die decoded out of range,
-# which the benches report as a value and go on; any other failure is an
-# error.
+# Reads a child to its end.  Exit 3 (a die out of range) and exit 4 (a
+# die of poor fit) come after every die is printed, so the benches report
+# them as values and go on, and a planted fault fails on a figure.  Any
+# other failure is an error.
 proc ::omrosense::extract::finish {channel path log} {
     set text [read $channel]
     if {[catch {close $channel} message options]} {
         set code [dict get $options -errorcode]
-        if {[lindex $code 0] ne "CHILDSTATUS" || [lindex $code 2] != 3} {
+        if {[lindex $code 0] ne "CHILDSTATUS" || [lindex $code 2] ni {3 4}} {
             set detail ""
             if {[file exists $log]} {
                 set lines [lmap line [::omrosense::measure::read_lines $log] {
@@ -163,7 +164,7 @@ proc ::omrosense::extract::figures {result} {
             ${prefix}tox_worst_pct  [format %.3f [dict get [worst_value $unseen tox_pct] value]] \
             ${prefix}split_worst_mv [format %.0f [dict get [worst_value $split {dvtn_mv dvtp_mv}] value]]
     }
-    foreach flag {extrapolated out_of_range} {
+    foreach flag {extrapolated out_of_range poor_fit} {
         set count 0
         foreach record $records {
             if {[dict get $record fit] eq "split" && $flag in [dict get $record flags]} {
@@ -175,6 +176,11 @@ proc ::omrosense::extract::figures {result} {
     lappend pairs decoded_dies [llength [select $records unseen split]] \
         split_dies [llength [select $records split split]]
     return $pairs
+}
+
+# A point file may hold decimal shifts, which are printed as written.
+proc ::omrosense::extract::shift_text {value} {
+    return [format %.10g [::omrosense::measure::number $value "shift"]]
 }
 
 proc ::omrosense::extract::sections {result} {
@@ -190,8 +196,8 @@ proc ::omrosense::extract::sections {result} {
         }
         foreach record [select $records $kind split] {
             set die [dict get $record die]
-            set cells [list $die [format "%d, %d, %.3f" [dict get $record true_dvtn_mv] \
-                [dict get $record true_dvtp_mv] [dict get $record true_tox]]]
+            set cells [list $die [format "%s, %s, %.3f" [shift_text [dict get $record true_dvtn_mv]] \
+                [shift_text [dict get $record true_dvtp_mv]] [dict get $record true_tox]]]
             foreach entry [list $record [dict get $whole $die]] {
                 set errors [errors $entry]
                 set flags [dict get $entry flags]

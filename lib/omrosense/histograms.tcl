@@ -34,8 +34,8 @@ namespace eval ::omrosense::histograms {
 # ----------------------------------------------------------------------------
 
 # Decodes the unseen points and the fitted grid points (build/study from
-# bin/omrosense study) with each of the seven supply sets, and the unseen
-# points with the whole-range fit at all three supplies.
+# bin/omrosense study) with each of the seven supply sets, and both with
+# the whole-range fit at all three supplies.
 proc ::omrosense::histograms::run {root build} {
     set point_files $::omrosense::extract::point_files
     set folder [file join $build histograms]
@@ -63,7 +63,9 @@ proc ::omrosense::histograms::run {root build} {
             lappend jobs [list [list $kind split $set] [dict get $files $kind] split $set]
         }
     }
-    lappend jobs [list [list unseen whole $supplies] [dict get $files unseen] whole $supplies]
+    foreach kind {fitted unseen} {
+        lappend jobs [list [list $kind whole $supplies] [dict get $files $kind] whole $supplies]
+    }
 
     set records {}
     dict for {key decoded} [::omrosense::extract::decode_jobs $jobs $folder] {
@@ -77,7 +79,31 @@ proc ::omrosense::histograms::run {root build} {
         study_digest [dict get $built header input_digest]]
 }
 
-# Worst error of each quantity for each kind and set, split fit.
+# The record of greatest residual, the first of equal ones kept.
+proc ::omrosense::histograms::worst_residual {records} {
+    if {[llength $records] == 0} {
+        error "no decode records to pick the worst residual from"
+    }
+    set found ""
+    foreach record $records {
+        set value [::omrosense::extract::field $record residual_pct]
+        if {$found eq "" || $value > [dict get $found value]} {
+            set found [dict create value $value record $record]
+        }
+    }
+    return $found
+}
+
+# Decodes of one kind and fit at all three supplies
+proc ::omrosense::histograms::full_set {records kind fit supplies} {
+    return [lmap record [::omrosense::extract::select $records $kind $fit] {
+        expr {[dict get $record supplies] eq $supplies ? $record : [continue]}
+    }]
+}
+
+# Worst error of each quantity for each kind and set, split fit, then the
+# worst three-supply residual of each kind and fit, which sets the
+# decoder's poor_fit limits.
 proc ::omrosense::histograms::figures {result} {
     set pairs {}
     foreach kind {unseen fitted} {
@@ -92,13 +118,43 @@ proc ::omrosense::histograms::figures {result} {
                 ${kind}_${label}_tox_worst_pct [format %.3f [dict get [::omrosense::extract::worst_value $chosen tox_pct] value]]
         }
     }
+    return [concat $pairs [residual_figures $result]]
+}
+
+proc ::omrosense::histograms::residual_figures {result} {
+    set pairs {}
+    foreach kind {unseen fitted} {
+        foreach fit {split whole} {
+            set chosen [full_set [dict get $result records] $kind $fit [dict get $result supplies]]
+            lappend pairs ${kind}_${fit}_residual_worst_pct \
+                [format %.4f [dict get [worst_residual $chosen] value]]
+        }
+    }
     return $pairs
+}
+
+proc ::omrosense::histograms::residual_lines {result} {
+    variable kinds
+    variable fits
+    set lines [list "## Residuals" "" \
+        "The table below gives the greatest residual of the decodes at all three supplies for each set of points and fit, the die where it occurs and the residual limit above which the decoder flags a die as a poor fit." "" \
+        "| points | fit | worst residual (%) | die | poor_fit limit (%) |" "|---|---|---|---|---|"]
+    foreach kind {unseen fitted} {
+        foreach fit {split whole} {
+            set found [worst_residual [full_set [dict get $result records] $kind $fit [dict get $result supplies]]]
+            lappend lines [format "| %s | %s | %.4f | %s | %s |" [dict get $kinds $kind] \
+                [dict get $fits $fit column] [dict get $found value] [dict get $found record die] \
+                [::omrosense::search::residual_limit $fit]]
+        }
+    }
+    return $lines
 }
 
 proc ::omrosense::histograms::sections {result} {
     set lines [list [format "The fitted points are the grid dies of build/study/frequencies.csv, written by `bin/omrosense study` from decks of input digest %s. The unseen points were run again in this run, from the cache where their decks had run before." \
         [dict get $result study_digest]] "" \
         [tables [dict get $result records] [dict get $result run]] "" \
+        {*}[residual_lines $result] "" \
         "## Pictures" "" \
         "The pictures were drawn by gnuplot into build/ and are not committed:" ""]
     foreach path [dict get $result pictures] {

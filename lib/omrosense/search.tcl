@@ -21,6 +21,13 @@ namespace eval ::omrosense::search {
     variable outer_span_mv 300
     variable outer_tox_steps {}
 
+    # Residual above which a decode is flagged poor_fit, percent, for each
+    # fit.  Set from the worst three-supply residual of the fitted and
+    # unseen dies with a margin; datasheet section 9.2 gives the runs.
+    variable residual_limit_pct {split 2.0 whole 20.0}
+
+    variable flag_names {extrapolated out_of_range poor_fit one_supply}
+
     for {set step 90} {$step <= 110} {incr step} {
         lappend tox_steps [format %.2f [expr {$step / 100.0}]]
     }
@@ -446,57 +453,118 @@ proc ::omrosense::search::result {best terms grid counts} {
 # Dies of a measurement file
 # ----------------------------------------------------------------------------
 
-# The decoded point is the least of the search span.  An extrapolated
+# The decoded point is the least of the search span.  Every extrapolated
 # result is searched again over the wider grid, and when a point past the
 # span has less error the die is out of range, though its printed point
-# lies inside.
+# lies inside.  A residual above the limit both inside and at the wider
+# search's point marks input that the model cannot explain, such as a
+# wrong stage count or unit.  A die that the wider search fits is a
+# process excursion, out of range but not of poor fit.
 proc ::omrosense::search::decode {model delays {fit split} {method bounded}} {
     if {$method ni {bounded exhaustive}} {
         error "unknown search method '$method': expected bounded or exhaustive"
     }
     set result [$method $model $fit $delays]
     set flags [dict get $result flags]
-    if {"extrapolated" in $flags && "out_of_range" ni $flags} {
+    if {"extrapolated" in $flags} {
         set wider [$method $model $fit $delays [grid outer]]
-        if {[dict get $wider error] < [dict get $result error]} {
+        if {"out_of_range" ni $flags && [dict get $wider error] < [dict get $result error]} {
             dict lappend result flags out_of_range
         }
         dict set result beyond [dict create dvtn_mv [dict get $wider dvtn_mv] \
             dvtp_mv [dict get $wider dvtp_mv] tox [dict get $wider tox] error [dict get $wider error]]
     }
+    set residual [dict get $result residual_pct]
+    if {[dict exists $result beyond]} {
+        set residual [expr {min($residual, [dict get $result beyond error] * 100.0)}]
+    }
+    dict lappend result flags {*}[quality_flags $residual [dict get $result supplies] $fit]
     return $result
 }
 
-# Stage delays of one die at the chosen supplies only.  A chosen supply that
-# the die lacks is an error, never a smaller set.
-proc ::omrosense::search::restrict {die delays supplies} {
-    if {[llength $supplies] == 0} {
-        return $delays
+proc ::omrosense::search::residual_limit {fit} {
+    variable residual_limit_pct
+    if {![dict exists $residual_limit_pct $fit]} {
+        error "no residual limit for fit '$fit'"
     }
-    set out [dict create]
-    foreach supply $supplies {
-        if {![dict exists $delays $supply]} {
-            error "die $die has no rings at $supply mV"
-        }
-        dict set out $supply [dict get $delays $supply]
+    return [dict get $residual_limit_pct $fit]
+}
+
+# A residual equal to the limit passes.
+proc ::omrosense::search::quality_flags {residual_pct supplies fit} {
+    set limit [residual_limit $fit]
+    set residual [::omrosense::measure::number $residual_pct "residual"]
+    if {$residual < 0} {
+        error "residual '$residual_pct' % is negative"
+    }
+    if {[llength $supplies] == 0} {
+        error "no supplies decoded"
+    }
+    set out {}
+    if {$residual > $limit} {
+        lappend out poor_fit
+    }
+    if {[llength $supplies] == 1} {
+        lappend out one_supply
     }
     return $out
 }
 
-# Decodes every die of a measurement file in file order.  Returns a list of
-# {die result}.  Progress, when given, is called with the count done and
-# the count of dies.
-proc ::omrosense::search::decode_file {model path {fit split} {supplies {}} {progress {}} {method bounded}} {
-    set all [::omrosense::measure::stage_delays $path [dict get $model header supplies_mv]]
+# Dies of a measurement file as {die delays} in file order, at the chosen
+# supplies.  The whole file is checked before any die is decoded, and a die
+# that lacks a chosen supply is reported at its first line.
+proc ::omrosense::search::load_file {model path supplies {ignored ""}} {
+    if {$ignored ne ""} {
+        upvar 1 $ignored names
+    }
+    set rows [::omrosense::measure::read $path [dict get $model header supplies_mv] names]
+    set shown [expr {$path eq "-" ? "standard input" : $path}]
+
+    set messages {}
+    set found 0
+    set first_line ""
     set out {}
-    set done 0
-    foreach die [dict keys $all] {
-        set delays [restrict $die [dict get $all $die] $supplies]
-        lappend out [list $die [decode $model $delays $fit $method]]
-        incr done
-        if {$progress ne ""} {
-            {*}$progress $done [dict size $all]
+    dict for {die bySupply} $rows {
+        set lines {}
+        dict for {supply byRing} $bySupply {
+            dict for {ring row} $byRing {
+                lappend lines [dict get $row line]
+            }
         }
+        set line [::tcl::mathfunc::min {*}$lines]
+        set lacking [lmap supply $supplies {
+            expr {[dict exists $bySupply $supply] ? [continue] : $supply}
+        }]
+        if {[llength $lacking]} {
+            incr found
+            if {$first_line eq ""} {
+                set first_line $line
+            }
+            if {[llength $messages] < $::omrosense::measure::error_limit} {
+                lappend messages "$shown line $line: die $die has no rings at\
+                    [join $lacking { or }] mV, named by --supplies"
+            }
+            continue
+        }
+
+        set delays [dict create]
+        dict for {supply byRing} $bySupply {
+            if {[llength $supplies] && $supply ni $supplies} {
+                continue
+            }
+            dict for {ring row} $byRing {
+                dict set delays $supply $ring [::omrosense::measure::stage_delay_ps \
+                    [dict get $row stages] [dict get $row frequency_hz]]
+            }
+        }
+        lappend out [list $die $delays]
+    }
+    if {$found > [llength $messages]} {
+        lappend messages "$shown: [expr {$found - [llength $messages]}] more errors not shown"
+    }
+    if {[llength $messages]} {
+        return -code error -errorcode [list OMROSENSE MEASURE $path $first_line] \
+            [join $messages \n]
     }
     return $out
 }
@@ -536,7 +604,7 @@ proc ::omrosense::search::parse {text} {
         }
         set flags [expr {$flags eq "none" ? {} : $flags}]
         foreach flag $flags {
-            if {$flag ni {extrapolated out_of_range}} {
+            if {$flag ni $::omrosense::search::flag_names} {
                 error "decode output line '$line' has an unknown flag '$flag'"
             }
         }
