@@ -45,6 +45,23 @@ test rings-step-3 {a step just past T/40 fails} -body {
     ::omrosense::rings::check_step 2.501 100.0
 } -returnCodes error -result {time step 2.501 ps exceeds T/40 of the measured 100.0 ps}
 
+# The seeded pwide ring at (+174, -179 mV, Tox 1.004), 1080 mV, seed 7016
+# read tphl 1428.396 ps and tplh -641.898 ps from one stage, while its
+# period of 8924.44 ps gives 495.80 ps a stage.
+test rings-step-5 {a seeded ring is held to its period, a plain ring to its direct delay} -body {
+    set point [dict create ring pwide stages 9 supply_mv 1080]
+    list [::omrosense::rings::step_reference [dict replace $point seed 7016] 8924.44 393.249] \
+        [::omrosense::rings::step_reference $point 8924.44 393.249]
+} -result {495.80222222222227 393.249}
+
+test rings-step-6 {the seeded ring's step passes on its period, the plain one fails} -body {
+    set point [dict create ring pwide stages 9 supply_mv 1080]
+    list [catch {::omrosense::rings::check_step 10.8 \
+            [::omrosense::rings::step_reference [dict replace $point seed 7016] 8924.44 393.249]}] \
+        [catch {::omrosense::rings::check_step 10.8 \
+            [::omrosense::rings::step_reference $point 8924.44 393.249]}]
+} -result {0 1}
+
 test rings-step-4 {a pilot delay that is not positive is refused} -body {
     ::omrosense::rings::main_step_ps 0
 } -returnCodes error -result {expected stage delay '0' ps is not positive}

@@ -235,6 +235,17 @@ proc ::omrosense::rings::main_step_ps {expected_ps} {
     return [expr {floor($expected_ps / $steps_per_delay * 100.0) / 100.0}]
 }
 
+# The delay that the time step is held to.  The stages of a seeded ring
+# differ by mismatch, and at a skewed corner one stage's crossings can
+# pair edges of different transitions, so a seeded ring is held to its own
+# mean stage delay from the period.
+proc ::omrosense::rings::step_reference {point period_ps direct_ps} {
+    if {[dict exists $point seed]} {
+        return [expr {$period_ps / (2.0 * [dict get $point stages])}]
+    }
+    return $direct_ps
+}
+
 proc ::omrosense::rings::check_step {step_ps delay_ps} {
     variable rule_per_delay
     if {$step_ps * $rule_per_delay > $delay_ps} {
@@ -302,7 +313,7 @@ proc ::omrosense::rings::measure {root points {sizes ""} {kind full}} {
         set tphl   [expr {[dict get $result tphl] * 1e12}]
         set tplh   [expr {[dict get $result tplh] * 1e12}]
         set direct [expr {($tphl + $tplh) / 2.0}]
-        check_step $step $direct
+        check_step $step [step_reference $point $period $direct]
         set row [dict merge $point [dict create \
             period_ps    $period \
             frequency_hz [expr {1e12 / $period}] \
