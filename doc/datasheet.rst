@@ -920,13 +920,18 @@ is not part of CI, because the exhaustive scan takes about 13 s a die.
 
 ``bin/omrosense decode FILE`` reads a measurement file, CSV with the
 columns die, supply_mv, ring (base, pwide or nwide), stages and
-frequency_hz, one row a ring and supply. The reader refuses a missing or
-unknown column, an unknown ring, a supply other than the three, a stage
-count or frequency that is not a positive number, a repeated ring and a die
-that lacks a ring at a supply it lists, and names the file and line. A
-line whose first non-blank character is # is a comment, so a die name must
-not start with #. The command prints one CSV line a die with the columns
-below. Without a file it decodes the example die
+frequency_hz, one row a ring and supply, and ``-`` reads it from standard
+input. Other columns are ignored and named in one line on stderr. The
+reader refuses a missing or repeated column, an unknown ring, a supply
+other than the three, a stage count or frequency that is not a positive
+number, a repeated ring and a die that lacks a ring at a supply it lists.
+It checks the whole file and reports every bad line with the file and
+line, the first 20 in full. A line whose first non-blank character is # is
+a comment, but a commented line that reads as a complete row is refused,
+because it is a die whose name starts with # as much as a row left out.
+Every option and the whole file are checked before the first die is
+decoded, and each die's line is printed as soon as it is decoded, with the
+columns below. Without a file the command decodes the example die
 tests/cases/example_die.csv, the frequencies of split point split03
 (+105, +5 mV, Tox 0.991) from the extraction bench, which decodes to
 (+103, +4 mV, Tox 1.00).
@@ -940,14 +945,71 @@ dvtp_mv        decoded ΔVtp (mV)
 tox            decoded Tox ratio
 residual_pct   least summed relative error, in percent
 supplies_mv    supplies used, separated by spaces
-flags          none, extrapolated, or extrapolated out_of_range
+flags          none, or the flags below that apply, in this order
 =============  =====================================================
 
-``--supplies`` restricts the decode to a subset of the supplies, and a
-listed supply that a die lacks is an error. ``--fit whole`` decodes with
-the whole-range fit. A die out of range is printed like any other and the
-command then exits with status 3, and a result is never clamped. A file
-that the reader refuses exits with status 1 and names the file and line.
+The flags are given in the table below.
+
+=============  =====================================================
+flag           condition
+=============  =====================================================
+extrapolated   a shift beyond ±200 mV or a Tox outside 0.95 to 1.05
+out_of_range   on the edge of the search, or a lesser error past it
+poor_fit       residual above the fit's limit at the decoded point
+               and, for an extrapolated die, at the least point of
+               the wider search
+one_supply     decoded from one supply
+=============  =====================================================
+
+A poor fit marks input that the model cannot explain at any point, such
+as a row with a wrong stage count or frequencies in kHz. A die that lies
+past the span is fitted by the wider search, so it is out of range but
+not of poor fit. One supply alone misses every extraction limit (section
+9.4), so its decodes carry one_supply.
+
+The residual limit of each fit is twice the worst three-supply residual
+of three sets of dies, rounded up to a whole percent. The fitted and
+unseen points carry no mismatch, while a real die does, so the third set
+is the 20 dies of tests/cases/mismatch_dies.csv. Each of their rings is one
+Monte Carlo sample of the kit's mismatch (mos_tt_mismatch) at one of 20
+seeded process points, with its own seed at all three supplies (generator
+run 20261220T195654Z-97ecde20). They are the benches' 9-stage rings, whose spread is
+about twice that of the 35-stage silicon ring (section 7.5), so they are
+a harsher case than a silicon die. The table below gives the
+worst residuals of histograms run 20261220T200127Z-e3de845f (reports/extraction.md) and
+the limits.
+
+=========================  ============  ============
+dies                       split (%)     whole (%)
+=========================  ============  ============
+fitted points, 243         1.0391        9.2014
+unseen points, 40          0.8848        4.6441
+mismatch dies, 20          7.5962        10.0460
+limit                      16            21
+=========================  ============  ============
+
+The mismatch dies reach residuals several times those of the simulated
+points. A limit of twice the simulated points' worst, 2.08 % for the
+split fit, would flag 13 of the 20. A die built from the split fit at
+(−120, +35 mV, Tox 1.02) with one nwide row at 1200 mV written with 11
+stages for 9 decodes with a residual of 22.2 % (24.8 % with the
+whole-range fit), and the same die in kHz with 897 %, so both are
+flagged.
+
+``--supplies`` restricts the decode to a subset of the supplies, a listed
+supply that a die lacks is an error, and a supply listed twice is a usage
+error. ``--fit whole`` decodes with the whole-range fit. A result is never
+clamped. The exit statuses are given below.
+
+======  =========================================================
+status  meaning
+======  =========================================================
+0       every die decoded, none out of range or of poor fit
+1       the file, the model or a supply refused, nothing decoded
+2       usage error, with the bad word named
+3       every die printed, at least one out of range
+4       every die printed, at least one of poor fit
+======  =========================================================
 
 9.3 Extraction at the unseen and split points
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -993,7 +1055,8 @@ and all three, and writes the error histograms as tables in
 reports/extraction.md and as gnuplot pictures into build/histograms/. The
 grid points are labelled fitted points, because the model was fitted on
 them. The table below gives the worst errors at the unseen points, split
-fit, from run 20261220T145357Z-e3de845f (reports/extraction.md).
+fit, from run 20261220T145357Z-e3de845f. Run 20261220T200127Z-e3de845f
+(reports/extraction.md) gave the same figures.
 
 ================  =========  =========  =======
 supplies (mV)     ΔVtn (mV)  ΔVtp (mV)  Tox (%)

@@ -8,23 +8,6 @@ set ::scratch [scratch_dir command]
 set ::command [file join $::project bin omrosense]
 set ::model   [::omrosense::model::read [file join $::project model sg13g2_rings.model]]
 
-# Rows of a die built from the split fit, 9 stages a ring
-proc model_rows {die dvtn_mv dvtp_mv tox {supplies {1080 1200 1320}}} {
-    set rows {}
-    foreach supply $supplies {
-        foreach ring $::omrosense::rings::names {
-            set delay [::omrosense::model::delay_ps $::model split $ring $supply $dvtn_mv $dvtp_mv $tox]
-            lappend rows [dict create die $die supply_mv $supply ring $ring stages 9 \
-                frequency_hz [expr {1e12 / (2 * 9 * $delay)}]]
-        }
-    }
-    return $rows
-}
-
-proc write_dies {name rows} {
-    return [::omrosense::measure::write [file join $::scratch $name.csv] $rows]
-}
-
 # One field of one row changed
 proc change_row {rows index field value} {
     set row [lindex $rows $index]

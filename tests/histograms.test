@@ -363,7 +363,10 @@ proc residual_set {first second} {
         [decode die u01 fit whole residual_pct 3.25] \
         [decode die g01 kind fitted residual_pct 0.75] \
         [decode die g01 kind fitted fit whole residual_pct 4.5]]
-    return [dict create records $records supplies {1080 1200 1320}]
+    set mismatch [dict create \
+        split [list [dict create die mm01 residual_pct 6.25] [dict create die mm02 residual_pct 7.5]] \
+        whole [list [dict create die mm01 residual_pct 9.75] [dict create die mm02 residual_pct 2.0]]]
+    return [dict create records $records supplies {1080 1200 1320} mismatch $mismatch]
 }
 
 test histograms-residual-1 {the greatest residual wins in both orders} -body {
@@ -387,16 +390,18 @@ test histograms-residual-3 {no records and a garbled residual are refused} -body
 test histograms-residual-4 {residual figures hold the three-supply worst of each kind and fit} -body {
     set figures [::omrosense::histograms::residual_figures [residual_set 0.25 0.5]]
     lmap name {unseen_split_residual_worst_pct unseen_whole_residual_worst_pct
-            fitted_split_residual_worst_pct fitted_whole_residual_worst_pct} {
+            fitted_split_residual_worst_pct fitted_whole_residual_worst_pct
+            mismatch_split_residual_worst_pct mismatch_whole_residual_worst_pct} {
         dict get $figures $name
     }
-} -result {0.5000 3.2500 0.7500 4.5000}
+} -result {0.5000 3.2500 0.7500 4.5000 7.5000 9.7500}
 
 test histograms-residual-5 {the residual table names the die and the limit of each fit} -body {
     set lines [::omrosense::histograms::residual_lines [residual_set 0.5 0.25]]
-    list [lindex $lines 6] [lindex $lines 9] [string match "*table below*" [lindex $lines 2]]
+    list [lindex $lines 6] [lindex $lines 9] [lindex $lines 11] [string match "*table below*" [lindex $lines 2]]
 } -result [list "| unseen points | split | 0.5000 | u01 | [::omrosense::search::residual_limit split] |" \
-    "| fitted points | whole range | 4.5000 | g01 | [::omrosense::search::residual_limit whole] |" 1]
+    "| fitted points | whole range | 4.5000 | g01 | [::omrosense::search::residual_limit whole] |" \
+    "| dies with kit mismatch | whole range | 9.7500 | mm01 | [::omrosense::search::residual_limit whole] |" 1]
 
 # ----------------------------------------------------------------------------
 # Pictures

@@ -11,23 +11,6 @@ set ::model    [::omrosense::model::read [file join $::project model sg13g2_ring
 set ::dies_csv [file join $::tests_dir cases search_dies.csv]
 set ::dies     [::omrosense::measure::stage_delays $::dies_csv $::supplies]
 
-# Rows of a die built from the split fit, 9 stages a ring
-proc model_rows {die dvtn_mv dvtp_mv tox {supplies {1080 1200 1320}}} {
-    set rows {}
-    foreach supply $supplies {
-        foreach ring $::omrosense::rings::names {
-            set delay [::omrosense::model::delay_ps $::model split $ring $supply $dvtn_mv $dvtp_mv $tox]
-            lappend rows [dict create die $die supply_mv $supply ring $ring stages 9 \
-                frequency_hz [expr {1e12 / (2 * 9 * $delay)}]]
-        }
-    }
-    return $rows
-}
-
-proc write_dies {name rows} {
-    return [::omrosense::measure::write [file join $::scratch $name.csv] $rows]
-}
-
 # Stage delays of one model-built die, read back from its file
 proc model_delays {die dvtn_mv dvtp_mv tox} {
     set path [write_dies $die [model_rows $die $dvtn_mv $dvtp_mv $tox]]
@@ -520,6 +503,17 @@ test decode-fit-3 {frequencies in kHz are poor_fit, exit 4 over out of range} -b
 test decode-fit-4 {frequencies scaled by 1000 are poor_fit} -body {
     lrange [quality_decode mhz [changed_rows q3 * * frequency_hz 1000]] 0 2
 } -result {4 {extrapolated out_of_range poor_fit} 1}
+
+# The rings of these dies carry the kit's mismatch at 9 stages, about
+# twice the spread of the 35-stage silicon ring, so a real die that the
+# limit would flag shows here first.
+test decode-fit-5 {dies with kit mismatch are not poor_fit} -body {
+    lassign [decode_run [file join $::tests_dir cases mismatch_dies.csv]] code out
+    set decoded [::omrosense::search::parse $out]
+    list [llength $decoded] [lmap entry $decoded {
+        expr {"poor_fit" in [dict get $entry flags] ? [dict get $entry die] : [continue]}
+    }]
+} -result {20 {}}
 
 # ----------------------------------------------------------------------------
 # Bounded against exhaustive

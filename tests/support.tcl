@@ -53,6 +53,27 @@ proc read_file {path} {
     return $text
 }
 
+# Rows of a die built from the committed model's split fit, 9 stages a ring
+proc model_rows {die dvtn_mv dvtp_mv tox {supplies {1080 1200 1320}}} {
+    if {![info exists ::model]} {
+        set ::model [::omrosense::model::read [file join $::project model sg13g2_rings.model]]
+    }
+    set rows {}
+    foreach supply $supplies {
+        foreach ring $::omrosense::rings::names {
+            set delay [::omrosense::model::delay_ps $::model split $ring $supply $dvtn_mv $dvtp_mv $tox]
+            lappend rows [dict create die $die supply_mv $supply ring $ring stages 9 \
+                frequency_hz [expr {1e12 / (2 * 9 * $delay)}]]
+        }
+    }
+    return $rows
+}
+
+# A measurement file of rows in the test file's scratch folder
+proc write_dies {name rows} {
+    return [::omrosense::measure::write [file join $::scratch $name.csv] $rows]
+}
+
 # A scratch kit: the Liberty headers (text ahead of the first cell) and the
 # ngspice folder of the shipped kit, copied so that one file can be damaged.
 proc scratch_kit {{name ihp-sg13g2}} {

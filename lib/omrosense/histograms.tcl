@@ -35,7 +35,8 @@ namespace eval ::omrosense::histograms {
 
 # Decodes the unseen points and the fitted grid points (build/study from
 # bin/omrosense study) with each of the seven supply sets, and both with
-# the whole-range fit at all three supplies.
+# the whole-range fit at all three supplies.  The dies with kit mismatch
+# are decoded with both fits for their residuals alone.
 proc ::omrosense::histograms::run {root build} {
     set point_files $::omrosense::extract::point_files
     set folder [file join $build histograms]
@@ -66,17 +67,26 @@ proc ::omrosense::histograms::run {root build} {
     foreach kind {fitted unseen} {
         lappend jobs [list [list $kind whole $supplies] [dict get $files $kind] whole $supplies]
     }
+    set mismatch_path [file join $::omrosense::root tests cases mismatch_dies.csv]
+    foreach fit {split whole} {
+        lappend jobs [list [list mismatch $fit $supplies] $mismatch_path $fit $supplies]
+    }
 
     set records {}
+    set mismatch {}
     dict for {key decoded} [::omrosense::extract::decode_jobs $jobs $folder] {
         lassign $key kind fit -
+        if {$kind eq "mismatch"} {
+            dict set mismatch $fit $decoded
+            continue
+        }
         lappend records {*}[::omrosense::extract::records $kind $fit $decoded [dict get $points $kind]]
     }
     set run [::omrosense::pool::run_name]
     set pictures [plot $records $folder $run]
     set built [::omrosense::model::read [file join $build model sg13g2_rings.model]]
     return [dict create records $records pictures $pictures run $run supplies $supplies \
-        study_digest [dict get $built header input_digest]]
+        study_digest [dict get $built header input_digest] mismatch $mismatch]
 }
 
 # The record of greatest residual, the first of equal ones kept.
@@ -121,13 +131,21 @@ proc ::omrosense::histograms::figures {result} {
     return [concat $pairs [residual_figures $result]]
 }
 
+# Three-supply decodes of one kind and fit, the dies with kit mismatch
+# among them
+proc ::omrosense::histograms::residual_set {result kind fit} {
+    if {$kind eq "mismatch"} {
+        return [dict get $result mismatch $fit]
+    }
+    return [full_set [dict get $result records] $kind $fit [dict get $result supplies]]
+}
+
 proc ::omrosense::histograms::residual_figures {result} {
     set pairs {}
-    foreach kind {unseen fitted} {
+    foreach kind {unseen fitted mismatch} {
         foreach fit {split whole} {
-            set chosen [full_set [dict get $result records] $kind $fit [dict get $result supplies]]
             lappend pairs ${kind}_${fit}_residual_worst_pct \
-                [format %.4f [dict get [worst_residual $chosen] value]]
+                [format %.4f [dict get [worst_residual [residual_set $result $kind $fit]] value]]
         }
     }
     return $pairs
@@ -136,13 +154,14 @@ proc ::omrosense::histograms::residual_figures {result} {
 proc ::omrosense::histograms::residual_lines {result} {
     variable kinds
     variable fits
+    set titles [dict merge $kinds {mismatch {dies with kit mismatch}}]
     set lines [list "## Residuals" "" \
-        "The table below gives the greatest residual of the decodes at all three supplies for each set of points and fit, the die where it occurs and the residual limit above which the decoder flags a die as a poor fit." "" \
+        "The table below gives the greatest residual of the decodes at all three supplies for each set of points and fit, the die where it occurs and the residual limit above which the decoder flags a die as a poor fit. The dies with kit mismatch are those of tests/cases/mismatch_dies.csv, whose 9-stage rings spread about twice as much as the 35-stage silicon ring." "" \
         "| points | fit | worst residual (%) | die | poor_fit limit (%) |" "|---|---|---|---|---|"]
-    foreach kind {unseen fitted} {
+    foreach kind {unseen fitted mismatch} {
         foreach fit {split whole} {
-            set found [worst_residual [full_set [dict get $result records] $kind $fit [dict get $result supplies]]]
-            lappend lines [format "| %s | %s | %.4f | %s | %s |" [dict get $kinds $kind] \
+            set found [worst_residual [residual_set $result $kind $fit]]
+            lappend lines [format "| %s | %s | %.4f | %s | %s |" [dict get $titles $kind] \
                 [dict get $fits $fit column] [dict get $found value] [dict get $found record die] \
                 [::omrosense::search::residual_limit $fit]]
         }

@@ -22,9 +22,11 @@ namespace eval ::omrosense::search {
     variable outer_tox_steps {}
 
     # Residual above which a decode is flagged poor_fit, percent, for each
-    # fit.  Set from the worst three-supply residual of the fitted and
-    # unseen dies with a margin; datasheet section 9.2 gives the runs.
-    variable residual_limit_pct {split 2.0 whole 20.0}
+    # fit: twice the worst three-supply residual of the fitted, unseen and
+    # mismatch dies, rounded up to a whole percent.  Real dies carry
+    # mismatch, which the simulated points lack.  Datasheet section 9.2
+    # gives the runs.
+    variable residual_limit_pct {split 16 whole 21}
 
     variable flag_names {extrapolated out_of_range poor_fit one_supply}
 

@@ -25,18 +25,62 @@ committed model and prints its process point.
 
     bin/omrosense decode
 
-A measurement file of your own is decoded with `bin/omrosense decode FILE`.
-It is CSV with the columns die, supply_mv, ring (base, pwide or nwide),
-stages and frequency_hz, one row a ring and supply, and every ring must be
-present at each supply a die lists. Lines starting with # are comments.
-The command prints one CSV line a die with dvtn_mv, dvtp_mv, tox, the
-residual (summed relative error of the nine stage delays, in percent), the
-supplies used and the flags. A result beyond ±200 mV or at a Tox outside
-0.95 to 1.05 is flagged `extrapolated`. A result on the edge of the search
-(±250 mV, Tox 0.90 or 1.10) is flagged `out_of_range`, and so is one whose
-die fits better past the edge (searched over ±300 mV and Tox 0.85 to 1.15).
-The command then exits with status 3 after printing every die. The rings must be read
-at 25 °C.
+## Decoding a die
+
+`bin/omrosense decode FILE` decodes a measurement file of your own, and
+`bin/omrosense decode -` reads one from standard input. Options may come
+before or after the file.
+
+A measurement file is CSV with a header line and one row a ring and supply.
+The five columns below are required, in any order.
+
+| column | contents |
+|---|---|
+| die | die name, which must not start with # |
+| supply_mv | supply in whole millivolts: 1080, 1200 or 1320 |
+| ring | base, pwide or nwide |
+| stages | stage count of the ring that was measured |
+| frequency_hz | ring frequency in Hz |
+
+Each frequency is turned into a stage delay T = 1 / (2 n F) with the stage
+count of its own row, so a file carries the n of the ring that was
+measured. Silicon rings have 35 stages, and the example die carries 9,
+because its frequencies come from the 9-stage rings that the benches
+simulate. Both decode alike. Only the three supplies of the kit's Liberty
+corners are accepted, and every die must have all three rings at each
+supply it lists. Other columns, such as lot, wafer, x and y, are ignored,
+and one line on stderr names them. Lines starting with # are comments, but a
+commented line that holds a complete measurement row is refused, so that a
+die named #7 cannot vanish. The whole file and every option are checked
+before the first die is decoded, and every bad line is reported (the first
+20 in full) with the file and line. The rings must be read at 25 °C.
+
+The command prints one CSV line a die as soon as the die is decoded, with
+the columns die, dvtn_mv, dvtp_mv, tox, residual_pct, supplies_mv and flags.
+The residual is the least summed relative error of the stage delays,
+|T_model − T| / T over every ring and supply used, in percent. The flags
+are listed below.
+
+| flag | meaning |
+|---|---|
+| extrapolated | a shift beyond ±200 mV or a Tox outside 0.95 to 1.05, past the fit grid |
+| out_of_range | on the edge of the search (±250 mV, Tox 0.90 or 1.10), or the die fits better past it (searched over ±300 mV and Tox 0.85 to 1.15); the point is never clamped |
+| poor_fit | a residual above the fit's limit (datasheet section 9.2) at the decoded point and, for an extrapolated die, past the span too; the file most likely holds a wrong stage count, a wrong unit or a swapped ring |
+| one_supply | decoded from one supply, whose point is outside the specification's accuracy (20 mV, 3 %) |
+
+`--supplies 1080,1320` decodes with those supplies only, and a die that
+lacks one of them is an error. `--fit whole` decodes with the report's
+whole-range fit, `--method exhaustive` with the 1 mV scan of every point
+(about 15 s a die), and `--model PATH` with another model file. The exit
+statuses are given below.
+
+| status | meaning |
+|---|---|
+| 0 | every die decoded, none out of range or of poor fit |
+| 1 | the file, the model or a supply was refused, and nothing was decoded |
+| 2 | a usage error, named on stderr |
+| 3 | every die printed, and at least one is out of range |
+| 4 | every die printed, and at least one is of poor fit (taking precedence over 3) |
 
 The tests run with
 
@@ -47,7 +91,10 @@ fast search with the exhaustive scan on seven dies and take a few minutes.
 
 ## Commands
 
-The commands below print figures as "name = value" lines.
+The commands below print figures as "name = value" lines. Every command but
+`decode` and `points` reads the kit from `$PDK_ROOT/ihp-sg13g2`, and
+`--kit NAME` reads `$PDK_ROOT/NAME` instead. `bin/omrosense --help` prints
+the usage.
 
 | command | prints |
 |---|---|
@@ -57,9 +104,9 @@ The commands below print figures as "name = value" lines.
 | `bin/omrosense sizing` | the sizing screen of 30 candidates, the three kept, the provisional choice, its mismatch spread and the silicon stage count |
 | `bin/omrosense study` | runs the 243-point fit grid, fits both forms and writes build/model/sg13g2_rings.model; prints the worst residual of each fit at the fitted points |
 | `bin/omrosense validate` | direct runs at the 40 unseen points of tests/cases/unseen_points.csv against the committed model: `playback_worst_pct` (split fit) and `playback_whole_range_pct` (whole-range fit) |
-| `bin/omrosense decode [FILE]` | the least-error process point of every die; `--supplies 1080,1320` decodes with those supplies only, `--fit whole` with the report's whole-range fit, `--method exhaustive` with the 1 mV scan of every point (about 15 s a die) |
+| `bin/omrosense decode [FILE]` | the process point of every die (section above) |
 | `bin/omrosense extract` | the unseen points and the 8 split points of tests/cases/split_points.csv decoded by `decode` at three supplies: `vtn_worst_mv`, `vtp_worst_mv`, `tox_worst_pct`, `split_worst_mv`, and the same for the whole-range fit |
-| `bin/omrosense histograms` | decodes the unseen points and the fitted grid points of build/study/ with each of the seven supply sets, writes reports/extraction.md and draws PNG histograms with gnuplot into build/histograms/ |
+| `bin/omrosense histograms` | decodes the unseen points and the fitted grid points of build/study/ with each of the seven supply sets and with the whole-range fit, prints the worst errors and the worst three-supply residual of each fit, writes reports/extraction.md and draws PNG histograms with gnuplot into build/histograms/ |
 | `bin/omrosense points SEED PREFIX [split]` | 40 seeded off-grid process points as CSV, eight of them in the corner cells of the grid, or with `split` 8 points whose shifts differ by ±100 mV |
 
 `study` makes 2,430 ngspice runs (2,187 ring runs and 243 pilots) and takes
