@@ -1022,7 +1022,9 @@ tests/cases/split_points.csv from ``bin/omrosense points 20261222 split
 split``, are drawn off the grid with ΔVtn − ΔVtp = +100 mV for four of them
 and −100 mV for the other four, so that a pwide and nwide ring exchanged
 shows. The table below gives the worst errors of run
-20261220T145345Z-bda5674c (reports/extract.md).
+20261220T145345Z-bda5674c. Run 20261220T200603Z-bda5674c
+(reports/extract.md) gave the same figures and flagged no die as a poor
+fit.
 
 ===========================  =======  ==========================  ========
 figure                       limit    split fit                   whole
