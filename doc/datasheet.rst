@@ -1089,3 +1089,12 @@ single-die figures include starting tclsh and reading the model. A
 one-supply decode of the same die took 0.246 s. The histograms' 1,981
 decodes take about a minute on six processes.
 
+The decode command prints each die as it is decoded, and its time grows
+with the count of dies. A file of 1,000 dies, the 40 unseen dies written
+25 times under other names, decoded in 277 s in one run, against a median
+of 9.49 s for the 40 dies over five runs, 0.277 s against 0.237 s a die.
+The machine ran slower on that day than for the figures above. The
+command before the decoder's input checks took 1.03 times as long on the
+same 40 dies in three interleaved pairs of runs, so the checks and the
+line-by-line output cost no measurable time.
+
