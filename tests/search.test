@@ -380,6 +380,19 @@ test decode-supplies-7 {every die that lacks a chosen supply is named before any
     list $code $out [split [string map [list $path FILE] [string trim $err]] \n]
 } -result {1 {} {{omrosense decode: FILE line 11: die s4 has no rings at 1320 mV, named by --supplies} {FILE line 17: die s5 has no rings at 1080 or 1320 mV, named by --supplies}}}
 
+# The count line comes from the reader's own refusal, so it reads alike
+# for bad rows and for dies that lack a chosen supply.
+test decode-supplies-10 {21 dies lacking a chosen supply show 20 and one more} -body {
+    set rows {}
+    for {set i 1} {$i <= 21} {incr i} {
+        lappend rows {*}[model_rows m$i 0 0 1.00 {1080 1200}]
+    }
+    set path [write_dies many_lacking $rows]
+    lassign [decode_run $path --supplies 1320] code out err
+    set lines [split [string trim $err] \n]
+    list $code [llength $lines] [string map [list $path FILE] [lindex $lines end]]
+} -result {1 21 {FILE: 1 more error not shown}}
+
 test decode-supplies-8 {one supply is flagged as outside the specification's accuracy} -body {
     set path [write_dies one_supply [model_rows s6 -120 35 1.02 {1200}]]
     lassign [decode_run $path] code out err

@@ -520,11 +520,8 @@ proc ::omrosense::search::load_file {model path supplies {ignored ""}} {
         upvar 1 $ignored names
     }
     set rows [::omrosense::measure::read $path [dict get $model header supplies_mv] names]
-    set shown [expr {$path eq "-" ? "standard input" : $path}]
 
-    set messages {}
-    set found 0
-    set first_line ""
+    set problems {}
     set out {}
     dict for {die bySupply} $rows {
         set lines {}
@@ -538,14 +535,8 @@ proc ::omrosense::search::load_file {model path supplies {ignored ""}} {
             expr {[dict exists $bySupply $supply] ? [continue] : $supply}
         }]
         if {[llength $lacking]} {
-            incr found
-            if {$first_line eq ""} {
-                set first_line $line
-            }
-            if {[llength $messages] < $::omrosense::measure::error_limit} {
-                lappend messages "$shown line $line: die $die has no rings at\
-                    [join $lacking { or }] mV, named by --supplies"
-            }
+            lappend problems [list $line "die $die has no rings at\
+                [join $lacking { or }] mV, named by --supplies"]
             continue
         }
 
@@ -561,12 +552,8 @@ proc ::omrosense::search::load_file {model path supplies {ignored ""}} {
         }
         lappend out [list $die $delays]
     }
-    if {$found > [llength $messages]} {
-        lappend messages "$shown: [expr {$found - [llength $messages]}] more errors not shown"
-    }
-    if {[llength $messages]} {
-        return -code error -errorcode [list OMROSENSE MEASURE $path $first_line] \
-            [join $messages \n]
+    if {[llength $problems]} {
+        ::omrosense::measure::refuse $path $problems
     }
     return $out
 }
