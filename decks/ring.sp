@@ -5,7 +5,7 @@
 
 * process point
 @PROCESS@
-.options num_threads=1 autostop@SEED@
+.options num_threads=1 autostop@OPTIONS@
 .temp 25
 
 @STAGE@
@@ -15,7 +15,7 @@ vdd vdd 0 @VDD@
 @INSTANCES@
 @START@
 
-* window between the second and third rising crossings of n1
+* window between the first and second falling crossings of n1
 .tran @STEP@ @STOP@ 0 @STEP@
 @MEASURES@
 .end

@@ -175,44 +175,55 @@ stages       worst T against 31 stages (%)
 9            0.008 (nwide, 1320 mV)
 ===========  ==============================
 
-A ring deck starts from alternating node voltages with one defect, set with
-``.ic`` and without ``uic``, so the ring oscillates within its first period.
-The period is measured between the second and third rising crossings of
-VDD/2 at one node. In the same window the deck measures the direct stage
-delay, the mean of the rising and falling 50 % propagation delays from one
-stage's input to its output. The direct stage delay is the reference for
-playback. The bench writes the frequency to a measurement file, as a tester
-would, and reads it back through the decoder's reader and T = 1 / (2 n F).
-That T must equal the direct stage delay within the limit given below. A
-ring locked in a harmonic mode would triple F but not the direct delay, so
-it fails this check.
+A ring deck starts from alternating node voltages with one defect at n1,
+set with ``.ic`` and without ``uic``, so the ring oscillates within its
+first period. Node n1 first falls when the start's edge has gone once round
+the ring, and that lap settles the edges. The period is measured between
+the first and second falling crossings of VDD/2 at n1, so a 9-stage run
+ends after about 27 stage delays, where the earlier window between the
+second and third rising crossings took 36. In the same window the deck
+measures the direct stage delay of stage x1, the mean of its falling delay
+(from the second rising crossing of n1 to the second falling crossing of
+n2) and its rising delay (from the first falling crossing of n1 to the
+first rising crossing of n2), both taken at 50 %. The direct stage delay is
+the reference for playback. The bench writes the frequency to a measurement
+file, as a tester would, and reads it back through the decoder's reader and
+T = 1 / (2 n F). That T must equal the direct stage delay within the limit
+given below. A ring locked in a harmonic mode would triple F but not the
+direct delay, so it fails this check.
 
 The time step follows the expected stage delay. A 5-stage pilot run at a
-fixed 4 ps step measures the period, and the main run uses the pilot's stage
-delay divided by 44. A short ring reads fast, so the step errs small. A slow
-edge can stall at VDD/2 while the next stage switches and cross it twice,
-which would cut the measured period to a fraction. The pilot therefore
-times the gaps between its rising crossings 2 to 5. When all three lie
-within 5 % of the first, the first is the period, and otherwise the
-longest, which a doubled crossing can only shorten. The
-fit grid shares one pilot among the nine points of a 3 × 3 block of shifts,
-run at the block's fastest corner (section 8.1). After the main run the step
-must not exceed the measured direct delay divided by 40, or the bench
-fails. The transient uses
-``.options autostop`` with a stop time of 40 expected periods, so a run is
-bounded by a count of periods, never by seconds. A measure still missing at
-the stop time fails the run.
+fixed 16 ps step measures the period, and the main run uses the pilot's
+stage delay divided by 44, rounded down to 0.01 ps. A short ring reads
+fast, so the step errs small, and the divisor leaves 10 % for the pilot's
+own error. A pilot whose stage delay is shorter than five of its steps
+(80 ps) is run again at a tenth of that delay, rounded down to 0.01 ps, so
+a light ring gets a fine pilot. A slow edge can stall at VDD/2 while the
+next stage switches and cross it twice, which would cut the measured period
+to a fraction. The pilot therefore times the gaps between its rising
+crossings 2 to 5. When all three lie within 5 % of the first, the first is
+the period, and otherwise the longest, which a doubled crossing can only
+shorten. The fit grid shares one pilot among the nine points of a 3 × 3
+block of shifts, run at the block's fastest corner (section 8.1). After the
+main run the step times 40 must not exceed the measured direct delay (the
+T/40 rule), or the bench fails. The main deck sets
+``.options reltol=1e-4``, a tenth of ngspice's default of 1e-3, and the
+pilot keeps the default tolerances. At that step and tolerance a main run
+reads T within 0.02 % of a converged reference (section 4.1). The
+transient uses ``.options autostop`` with a stop time of 40 expected
+periods, so a run is bounded by a count of periods, never by seconds. A
+measure still missing at the stop time fails the run.
 
 The stage delays below come from the rings bench at nominal process
-(ΔVtn = ΔVtp = 0, Tox 1.00), run 20261220T060754Z-5976f1ee of
-``bin/omrosense rings``.
+(ΔVtn = ΔVtp = 0, Tox 1.00), run 20261221T030233Z-46d23e1f of
+``bin/omrosense rings`` (reports/rings.md).
 
 ==================================  ===========  ===========  ===========
 figure                              1080 mV      1200 mV      1320 mV
 ==================================  ===========  ===========  ===========
-T0, base (ps)                       491.267      392.912      329.817
-T1, pwide (ps)                      378.992      287.882      230.618
-T2, nwide (ps)                      259.092      198.435      159.801
+T0, base (ps)                       491.284      392.923      329.831
+T1, pwide (ps)                      379.082      287.929      230.628
+T2, nwide (ps)                      259.089      198.434      159.801
 ==================================  ===========  ===========  ===========
 
 The checks of the same run are given below with their limits.
@@ -220,14 +231,139 @@ The checks of the same run are given below with their limits.
 ==================================================  =======  ===========
 figure                                              limit    value
 ==================================================  =======  ===========
-T from F against direct stage delay, worst (%)      0.1      0.0198
-T at n = 35 against T at n = 9, worst (%)           0.1      0.0946
-ngspice time of one 9-stage run, mean (s)           none     2.737
+T from F against direct stage delay, worst (%)      0.1      0.0240
+T at n = 35 against T at n = 9, worst (%)           0.1      0.0945
+ngspice time of one 9-stage run, mean (s)           none     1.773
 ==================================================  =======  ===========
 
 The full-length check passes with little margin at these sizes. Nine
 stages are the least odd count within its limit, and the sizing screen
 found 0.0947 % against 31 stages at the same points (section 7.4).
+
+4.1 Time step study
+~~~~~~~~~~~~~~~~~~~
+
+``bin/omrosense steps`` compares the main deck with a converged reference.
+It is a study and not part of CI. It runs the main deck exactly as the fit
+grid runs it, each point with its block's pilot, at the grid's fastest
+corner (ΔVtn = ΔVtp = −200 mV, Tox 0.95) and slowest corner (+200, +200 mV,
+Tox 1.05), at 1080 and 1320 mV, for all three rings, 12 runs in all. The
+reference deck runs the same ring at the main run's step times 44/400,
+which is T/400 of the pilot's stage delay, with
+``.options reltol=1e-6 vntol=1e-9 abstol=1e-15``, and it measures the period
+between the fourth and fifth rising crossings of n1 and the direct delay at
+the fourth crossings. The same reference at T/800 agrees with it to the six
+decimals printed (0.000000 %). The command fails when T = 1 / (2 n F) of a
+main run lies more than 0.02 % from the reference, a fifth of the
+stage_formula limit. The gap of the direct delay is printed but not held to
+that limit, because it times one stage where T averages over the period.
+
+The table below gives the figures of run 20261221T022711Z-7c519226 of
+``bin/omrosense steps`` (reports/steps.md) for the present deck. Beside
+them are those of the previous deck's grid runs at the same 12 points
+(study run 20261220T083456Z-637655b8), compared with the same references by
+a one-off script outside the project's commands.
+
+===================================================  =====  =======  ========
+figure                                               limit  present  previous
+===================================================  =====  =======  ========
+T against the reference, worst (%)                   0.02   0.0041   0.0459
+direct stage delay against the reference, worst (%)  none   0.0081   0.0469
+ngspice time of one main run, mean (s)               none   1.962
+ngspice time of one pilot run, mean (s)              none   0.969
+===================================================  =====  =======  ========
+
+The previous deck missed 0.02 % and the present one meets it. The worst T
+of both decks is the nwide ring at the fastest corner at 1320 mV. The
+present deck's worst direct delay is the base ring at the fastest corner at
+1080 mV, and the previous deck's the nwide ring at the same corner and
+supply. A pilot's time includes its fine run where it has one, and the
+machine was shared with other runs during that run.
+
+The present deck was reached in two rounds. The first round chose the
+window and a first divisor of 30 by a probe outside the project's
+commands. It ran decks written by the project's deck writer for the same 12
+runs, with their measures edited by a scratch script. Each deck was run
+once as its own ``ngspice -b`` process, outside the job pool, six
+processes at a time. Its step was the run's own direct delay over the
+divisor, not a pilot's, so its figures are not those of the benches. Its
+reference was the deck above at T/400 of the run's own direct delay. The
+table below gives the first round's
+results for each window of n1 or n7 and each divisor, at the default
+tolerances, as the worst gap of T and of the direct delay of stage x1 over
+the 12 runs and the mean count of time points a run.
+
+==============================  =======  =======  ==========  ===========
+window (first round)            divisor  T (%)    direct (%)  time points
+==============================  =======  =======  ==========  ===========
+n1 rising 2 to 3 (previous)     44       0.0165   0.0165      1618
+n1 rising 2 to 3                30       0.0093   0.0114      1106
+n1 falling 1 to 2               44       0.0165   0.0180      1222
+n1 falling 1 to 2 (first pick)  30       0.0100   0.0152      836
+n1 falling 1 to 2               22       0.0153   0.0203      616
+n1 falling 1 to 2               15       0.0406   0.0577      423
+n7 rising 1 to 2                44       0.0136   0.0180      1090
+n7 rising 1 to 2                30       0.0200   0.0152      746
+==============================  =======  =======  ==========  ===========
+
+The falling window needs about a quarter fewer time points than the rising
+one at the same divisor, and at 30 it stays within 0.02 %. At 22 the direct
+delay passes 0.02 %. The window at n7 ends sooner, but its T at 30 reaches
+0.0200 %. The default ngspice tolerances, not the step alone, set the floor
+near 0.01 to 0.02 %. With them the reference window itself, at T/400, read
+0.0214 % off the converged reference, and 0.0063 % at T/800. A reltol of
+1e-4 at 30 gave 0.0100 % and 0.0166 % for 1.2 times the run time, and the
+first pick kept the default tolerances. Timed lap by lap at T/400 with the
+default tolerances, the first lap of n1 from the start read up to 0.87 % off
+(fastest corner, pwide, 1080 mV), and every later lap agreed within 0.002 %.
+
+The first round also ran the pilot at fixed steps of 4 to 20 ps. At 16 ps
+its stage delay lay at most 0.30 % from that of the 4 ps pilot (fastest
+corner, nwide, 1320 mV, 87.6 ps), well within the 10 % that the divisor
+leaves, and a pilot took 1.1 s on average in place of 3.2 s on the shared
+machine.
+
+The first pick, T/30 (the pilot's stage delay divided by 33) at the default
+tolerances, met 0.02 % in the step study, run 20261221T015042Z-a2d5b5c7
+with T at 0.0159 % and the direct delay at 0.0234 %. The fit grid at that
+step was refused by the study's own reference check, which holds
+T = 1 / (2 n F) to the direct delay within 0.1 %. Its worst run was
+0.1480 % off at (−50, +100 mV, Tox 1.05), nwide ring, 1200 mV, and 8 runs
+lay above 0.05 % and 170 above 0.02 %. The previous deck's grid had 1 run above
+0.05 % (0.0642 %, the same run) and 47 above 0.02 %. That study stopped at
+the check, so it has no run name. T/40 at the default tolerances with the
+new window then missed 0.02 % in step study run 20261221T020728Z-30037b87,
+with T at 0.0459 % (fastest corner, nwide, 1320 mV) and the direct delay at
+0.0453 %.
+
+In the second round a scratch script on the project's library ran the main
+deck with reltol=1e-4 at T/20, T/30 and T/40 (the pilot's stage delay
+divided by 22, 33 and 44). It ran the 12 corner runs against the step
+study's references, and the 65 runs of the refused grid whose gap between
+T and the direct delay had passed 0.03 %. The table below gives, for those
+65 runs, the worst gap between T and the direct delay and the count above
+0.05 %. The last row is step study run 20261221T020728Z-30037b87 with its
+own 12 runs. The machine was shared with other runs throughout.
+
+================  ==========  ==========  ==========  ============  ========
+step and reltol   corners,    corners,    65 runs,    65 runs,      main run
+                  T (%)       direct (%)  worst (%)   above 0.05 %  mean (s)
+================  ==========  ==========  ==========  ============  ========
+T/20, 1e-4        0.0165      0.0334      0.1311      20            1.24
+T/30, 1e-4        0.0071      0.0281      0.1450      8             1.64
+T/40, 1e-4        0.0041      0.0081      0.0495      0             1.96
+T/40, 1e-3        0.0459      0.0453      not run     not run       1.93
+================  ==========  ==========  ==========  ============  ========
+
+T/40 with reltol=1e-4 was the only variant that kept both the corners
+within 0.02 % and every one of the 65 runs within 0.05 %, at about the cost
+of the default tolerances at T/40, and it is the present deck. Its step
+study is the present column of the first table above. The present main deck
+and the previous one were also timed as whole processes on the nominal base
+ring at 1200 mV, in one session of seven pairs while a study run shared the
+machine. The median ratio of the pairs was 0.710 for the present main deck
+against the previous one, and 0.360 for the 16 ps pilot against the 4 ps
+pilot, so a run with its own pilot costs about half of what it did.
 
 -----------------------------------------------------------------------------
 5 Calibration
@@ -354,8 +490,8 @@ rows (ring and supply) and three columns, in % of T per mV of ΔVtn and
 ΔVtp and per 1 % of Tox. The seven runs around a base share one time
 step, taken from the pilot of the point one step below the base in all
 three variables, so that the step's own error stays out of the
-differences and the T/40 rule holds at every point. The screen runs the
-9-stage ring for every candidate.
+differences and the step rule of section 4 holds at every point. The
+screen runs the 9-stage ring for every candidate.
 
 The parameter error is the worst error of ΔVtn, ΔVtp and Tox when every
 one of the nine delays may be off by 0.5 % in either sense, taken through
@@ -419,6 +555,8 @@ correlation reaches no further than the nine stages simulated.
 
 The figures in this section come from run 20261220T051954Z-15dd272d of
 ``bin/omrosense sizing``, whose short report is reports/sizing.md. The
+screen ran with the previous ring deck, whose main step was the stage delay
+of a 4 ps pilot divided by 44 and was held to T/40 (section 4). The
 table below gives every candidate with its worst parameter error for
 0.5 % of delay error, its score, the mean ngspice time of one main run, the
 shortest T of its runs (marked * below 40 ps) and its gate area.
@@ -628,10 +766,14 @@ threshold plane, and the decoder uses it (section 8.6).
 ~~~~~~~~~~~~
 
 ``bin/omrosense study`` runs the three 9-stage rings at the three supplies
-at every point of the grid below, 243 points and 2,187 ring runs, and fits
-both forms. Each grid point is written as one die of a measurement file,
-and the fit reads its stage delays through the decoder's reader and
-T = 1 / (2 n F), as it would read a tester's file.
+at every point of the grid below, 243 points, 2,187 ring runs and 243
+pilots. Each grid point is written as one die of a measurement file, and
+the study reads its stage delays back through the decoder's reader and
+T = 1 / (2 n F), as it would read a tester's file. It refuses the grid when
+a run breaks the stage_formula limit (section 8.5), writes the delays to
+the grid table build/model/sg13g2_rings.grid (section 8.3) and fits both
+forms from that table alone. The study is not part of CI, and its table is
+committed as model/sg13g2_rings.grid.
 
 =========  =====================================
 variable   grid values
@@ -647,8 +789,43 @@ block's fastest corner, its most negative ΔVtn and ΔVtp. A positive shift
 slows every ring, so that pilot's stage delay is the least of the block
 and its step keeps every point within T/40. The step is finer than a
 pilot of its own would give at the slow points of a block. That costs
-less than a pilot a point, because a pilot at a fixed 4 ps step costs more
-the slower the ring. The grid takes 243 pilots and 2,187 main runs.
+less than a pilot a point, because a pilot at a fixed 16 ps step costs
+more the slower the ring. The grid takes 243 pilots and 2,187 main runs.
+
+Three commands work on the grid, as the table below gives.
+
+=========================  ===============  =====  ===========================
+command                    ngspice runs     in CI  result
+=========================  ===============  =====  ===========================
+``bin/omrosense study``    2,187 and 243    no     the grid table and the
+                           pilots                  model written from it
+``bin/omrosense fit``      none             yes    the model written from the
+                                                   committed grid table
+``bin/omrosense grid``     243 and 243      yes    grid.sample_error_pct
+                           pilots
+=========================  ===============  =====  ===========================
+
+``bin/omrosense fit`` writes build/model/sg13g2_rings.model from the
+committed table, and sign-off holds that file equal to the committed model
+word for word. The grid bench runs the centre point of every pilot block,
+the shifts −150, 0 and +150 mV on each axis at each Tox, 27 points. Each
+runs with its block's pilot, so every run is the deck that the study ran,
+and the grid_sample row holds each of its 243 stage delays to the table
+within 0.01 % (figure grid.sample_error_pct). A change of the decks that
+moves a delay by more than that fails the row. A table whose header gives
+other sizes, stage counts, kit or supplies than the decks that run now is
+refused by ``fit``, by the grid bench and by the histograms (section 9.4).
+Either way the study must be run again and the table and the model
+committed afresh.
+
+The committed table was written by study run 20261221T022801Z-4cd903d4
+(reports/study.md). It made 2,430 ngspice runs, the 2,187 ring runs and
+their 243 pilots, in 1,783 s on two processes while other runs shared the
+machine. ``bin/omrosense fit`` writes the committed model from that table
+(run table-48293e7e, reports/fit.md). The grid bench, run
+20261221T030453Z-0dbb71ca (reports/grid.md), gave 0.000000 % for
+grid.sample_error_pct over its 243 runs at 27 points, and its worst gap
+between T = 1/(2nF) and the direct stage delay was 0.0423 %.
 
 8.2 Fit
 ~~~~~~~
@@ -680,22 +857,56 @@ A region therefore holds 16, 20 or 25 grid points at each Tox level. The
 model is discontinuous at the region edges. The search of the decoder cuts
 its cells there, so no cell straddles an edge.
 
-8.3 Model file
-~~~~~~~~~~~~~~
+8.3 Grid table and model file
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The model is the plain-text file model/sg13g2_rings.model, written by
-``bin/omrosense study`` into build/model/ and committed as generated. Its
-header holds the keys below, then one table for each fit, ring, supply and
-region (the whole range counts as the region "all"), 90 tables in all,
-each with the 18 coefficients at seven significant digits and their units.
-The file ends with the line "end model".
+The grid table is the plain-text file model/sg13g2_rings.grid, written by
+``bin/omrosense study`` into build/model/ and committed as generated. Lines
+that start with # are comments, and blank lines are skipped. Its header
+holds the keys below, one a line, then a column line and one line for each
+of the 243 grid points. The file ends with the line "end grid".
 
 ==================  ===================================================
 key                 meaning
 ==================  ===================================================
-generator           the command that wrote the file
-input_digest        first eight hex digits of the hash over the study's
-                    deck hashes
+generator           the command that wrote the file, bin/omrosense study
+run                 the name of the study run that wrote it
+kit                 the PDK the rings were simulated in
+silicon_stages      n of the silicon ring
+simulated_stages    n of the simulated ring
+wn_um, wp_um, l_um  base driver sizes (µm)
+m, k                width multiplier of the wide rings and load multiplier
+supplies_mv         the three supplies (mV)
+==================  ===================================================
+
+The column line names die, dvtn_mv, dvtp_mv and tox, and then one column
+for each supply and ring, named as ring and supply (base_1080, pwide_1080,
+nwide_1080, base_1200 and so on). A grid line gives the die name (for
+example ``n-200_p-200_t0.95``), the two shifts in mV, the Tox ratio and the
+stage delay T in ps of each ring at each supply, with six decimals. The
+reader refuses an empty file, an unknown, repeated or missing header key,
+a column line other than the one its supplies give, a grid point that is
+missing or given twice, a die name that does not match its shifts and Tox,
+a shift or Tox that is not a grid value, a delay that is not a positive
+number, a line with the wrong count of fields, and a file without
+"end grid" or with text after it, and names the line.
+
+The model is the plain-text file model/sg13g2_rings.model, written from the
+grid table alone into build/model/ by ``bin/omrosense fit``, and in the same
+way by the study, and committed as generated. Its header holds the keys
+below, then one table for each fit, ring, supply and region (the whole
+range counts as the region "all"), 90 tables in all, each with the 18
+coefficients at seven significant digits and their units. The file ends
+with the line "end model". The kit, stage counts, sizes and supplies are
+copied from the grid table. The committed model's input_digest is
+48293e7e, the digest of the committed table.
+
+==================  ===================================================
+key                 meaning
+==================  ===================================================
+generator           the command that wrote the file, bin/omrosense fit
+input_digest        first eight hex digits of the SHA-256 of the grid
+                    table's text
 kit                 the PDK the rings were simulated in
 silicon_stages      n of the silicon ring, used to convert frequencies
 simulated_stages    n of the simulated ring
@@ -706,12 +917,12 @@ region_edges_mv     edges of the split regions (mV)
 fits                the fits held, whole and split
 ==================  ===================================================
 
-The file holds no time stamp, so a rebuild from the same decks gives the
-same file, and sign-off holds the file just built equal to the committed
-one word by word. The reader refuses a file with a garbled or unknown
-line, a missing or repeated table, coefficient or header key, a value
-that is not a number in the fixed format, a coefficient whose unit is
-missing or wrong, or text after "end model", and names the line.
+The model holds no time stamp, so the same table always gives the same
+file, and sign-off holds the file that ``fit`` writes equal to the
+committed one word by word. The reader refuses a file with a garbled or
+unknown line, a missing or repeated table, coefficient or header key, a
+value that is not a number in the fixed format, a coefficient whose unit
+is missing or wrong, or text after "end model", and names the line.
 
 8.4 Unseen points
 ~~~~~~~~~~~~~~~~~
@@ -727,101 +938,135 @@ interval at both ends. The other 32 are drawn uniformly over ±200 mV ×
 Shifts are rounded to whole mV and Tox to 0.001, and a point on a grid
 value of any axis is drawn again, so none lies on one.
 
-``bin/omrosense validate`` runs the three rings at the three supplies at
-each point, 360 ring runs with a pilot each, and plays the committed model
-back against the direct stage delay of every run. The error bound at a run
-is 5 % of the direct delay or 2 ps, whichever is larger. The score of a run
-is its error in percent where 5 % applies, and its error in ps times
-5 / 2 ps where 2 ps applies, so the limit is 5 either way. The bench prints
-the worst score of the split fit as ``playback_worst_pct`` and that of the
-whole-range fit as ``playback_whole_range_pct``, and counts the runs at
-which the 2 ps bound applied. It also prints ``reference_error_pct``, the
-worst gap between T = 1/(2nF) and the direct stage delay of its runs.
+``bin/omrosense unseen`` runs the three rings at the three supplies at
+each point, 360 ring runs with a pilot each, and writes them to
+tests/cases/unseen_runs.csv, committed as generated, with the columns
+below. It is a study and not part of CI, and it refuses its runs on the
+stage_formula limit as the fit grid does. The committed file comes from
+run 20261221T022718Z-4bf829ce (reports/unseen.md), whose worst gap between
+T = 1/(2nF) and the direct stage delay was 0.0416 %.
+
+============  ===================================================
+column        meaning
+============  ===================================================
+die           point of tests/cases/unseen_points.csv
+supply_mv     core supply (mV)
+ring          base, pwide or nwide
+stages        simulated stage count
+frequency_hz  ring frequency (Hz)
+direct_ps     direct stage delay (ps)
+============  ===================================================
+
+The reader refuses a die that is not an unseen point, a supply other than
+the three, an unknown ring, a stage count other than the simulated one, a
+frequency or delay that is not a positive number, a run given twice and a
+ring missing at any point and supply.
+
+``bin/omrosense validate`` reads the committed runs and plays the committed
+model back against the direct stage delay of every run. On every pass the
+four points unseen01, unseen11, unseen21 and unseen31, every tenth of the
+file, are run afresh, each ring with its own pilot, 36 ring runs, and their
+runs stand in place of their committed rows. The unseen_sample row holds
+their frequency and direct delay to the committed runs within 0.01 %
+(figure model.unseen_sample_error_pct). The extraction bench and the
+histograms take the unseen points' runs in the same way (section 9).
+
+The error bound at a run is 5 % of the direct delay or 2 ps, whichever is
+larger. The score of a run is its error in percent where 5 % applies, and
+its error in ps times 5 / 2 ps where 2 ps applies, so the limit is 5 either
+way. The bench prints the worst score of the split fit as
+``playback_worst_pct`` and that of the whole-range fit as
+``playback_whole_range_pct``, and counts the runs at which the 2 ps bound
+applied. It also prints ``reference_error_pct``, the worst gap between
+T = 1/(2nF) and the direct stage delay of its runs.
 
 The sign-off plants the doubled_length fault, which draws the driver nMOS
 of the shared stage at L = 0.26 µm, and spec:playback must fail on its
-figure. On a patched copy (run 20261220T082129Z-237a7cca) the bench gave
-94.27 % for the split fit and 94.38 % for the whole-range fit. The worst
-run there, unseen10 on the nwide ring at 1080 mV, paired crossings of
-different edges (7168.6 ps against 377.4 ps from its period), which the
-reference row catches. Over the other eight rings and supplies the split
-fit's worst is 17.11 %, the pwide ring at 1320 mV at unseen03.
+figure. Under the fault only the four sample points are run afresh, and
+the other 36 keep their committed runs. On a patched copy (run
+20261221T023429Z-e2b359be) the bench gave 16.4680 % for the split fit and
+16.2995 % for the whole-range fit, against the limit of 5, and an
+unseen_sample figure of 19.665127 % against 0.01 %. Its reference figure
+was 0.0416 %, within its limit.
 
 8.5 Residuals
 ~~~~~~~~~~~~~
 
-The committed model and the figures below come from run
-20261220T083456Z-637655b8 of ``bin/omrosense study`` (reports/study.md)
-and run 20261220T083550Z-e3de845f of ``bin/omrosense validate``
-(reports/validate.md). Both read every ngspice result from the cache. The
-grid's main runs were made by run 20261220T074214Z-62ae3f3a (2,187 runs and
-243 pilots of an earlier pilot rule, 1,213 s on two processes), and its
-present pilots, with 99 main runs whose step they moved, by run
-20261220T082849Z-637655b8. The unseen points' main runs were made by run
-20261220T080220Z-6457e72f (720 runs, 263 s) and their present pilots by
-run 20261220T083148Z-e3de845f. The table below gives the worst relative error of
-each fit for each ring and supply, at the 243 fitted points against T from
-the ring frequency, and at the 40 unseen points against the direct stage
-delay. The 2 ps bound applied at none of the 360 unseen runs, because the
-shortest delay of the grid is well above 40 ps.
+The committed model and the figures below come from study run
+20261221T022801Z-4cd903d4 (reports/study.md), whose table the model is
+fitted on, and from run 20261221T025756Z-4f39225b of
+``bin/omrosense validate`` (reports/validate.md), which plays the model
+back against the unseen runs of section 8.4. The table below gives the
+worst relative error of each fit for each ring and supply, at the 243
+fitted points against T from the ring frequency, and at the 40 unseen
+points against the direct stage delay. The 2 ps bound applied at none of
+the 360 unseen runs, because the shortest delay of the grid is well above
+40 ps.
 
 =====  ===========  ===========  ===========  ===========  ===========
 ring   supply (mV)  fitted,      fitted,      unseen,      unseen,
                     whole (%)    split (%)    whole (%)    split (%)
 =====  ===========  ===========  ===========  ===========  ===========
-base   1080         4.1864       0.4404       2.5649       0.3894
-base   1200         2.3415       0.2449       1.3990       0.2013
-base   1320         1.3768       0.1442       0.8121       0.1284
-pwide  1080         6.8886       0.7019       4.7617       0.4743
-pwide  1200         3.2549       0.4409       2.5366       0.3167
-pwide  1320         2.3106       0.2864       1.6905       0.2468
-nwide  1080         5.0347       0.6825       3.6269       0.5363
-nwide  1200         3.6841       0.4955       2.0646       0.3666
-nwide  1320         3.4756       0.2844       2.0088       0.2545
+base   1080         4.1916       0.4407       2.5618       0.3965
+base   1200         2.3381       0.2443       1.3996       0.2047
+base   1320         1.3711       0.1417       0.8057       0.1131
+pwide  1080         6.8701       0.6930       4.7369       0.4813
+pwide  1200         3.2729       0.4344       2.5230       0.3018
+pwide  1320         2.3230       0.2798       1.6780       0.2301
+nwide  1080         5.0321       0.6595       3.6320       0.5199
+nwide  1200         3.6863       0.4964       2.0845       0.3513
+nwide  1320         3.5002       0.2850       2.0477       0.2342
 =====  ===========  ===========  ===========  ===========  ===========
 
 The playback figures and their limits are given below. The reference row
 compares T = 1/(2nF) of every unseen run with its own direct stage delay
 at the stage_formula limit, so a direct delay taken from a miscounted
-crossing cannot pass as a playback reference. The study refuses its grid
-on the same rule, and the grid's worst is 0.0642 % at
-(−50, +100 mV, Tox 1.05), nwide ring, 1200 mV.
+crossing cannot pass as a playback reference. Its worst run is the nwide
+ring at 1320 mV at unseen35 (−57, +15 mV, Tox 0.952). The study refuses its
+grid on the same rule, and the grid's worst is 0.0495 %.
 
 =====================  ==============================  =====  ========
 row                    figure                          limit  value
 =====================  ==============================  =====  ========
-playback               model.playback_worst_pct        5      0.5363
-playback_report_form   model.playback_whole_range_pct  5      4.7617
-playback_reference     model.reference_error_pct       0.1    0.0331
+playback               model.playback_worst_pct        5      0.5199
+playback_report_form   model.playback_whole_range_pct  5      4.7369
+playback_reference     model.reference_error_pct       0.1    0.0416
+unseen_sample          model.unseen_sample_error_pct   0.01   0.000000
 =====================  ==============================  =====  ========
 
 The split fit's worst unseen run is the nwide ring at 1080 mV at unseen18
-(−192, +92 mV, Tox 1.001), 233.910 ps against 235.171 ps. The whole-range
+(−192, +92 mV, Tox 1.001), 233.946 ps against 235.168 ps. The whole-range
 fit's worst is the pwide ring at 1080 mV at unseen16 (+193, +107 mV,
-Tox 1.013), 780.774 ps against 819.811 ps.
+Tox 1.013), 781.015 ps against 819.851 ps.
 
-The whole-range fit passes its row with little margin, and only because
-of where the unseen points fall. At the fitted points it exceeds 5 % at
-14 of 2,187 runs, all at 1080 mV. Twelve of them are the pwide ring along
-the ΔVtn = +200 mV edge with ΔVtp from +50 to +200 mV, worst 6.89 % at
-(+200, +200 mV, Tox 1.05), and two are the nwide ring at (0, +200 mV),
-5.00 % and 5.03 %. No unseen point lies beyond ΔVtn = +193 mV with a
-positive ΔVtp, so a draw with a point nearer that edge would fail the
-row. The miss stands on signoff/pending as a listed weakness of the
-report's form. At 1080 mV a +200 mV shift leaves the slow device with
-little gate overdrive, and one quadratic over ±200 mV cannot follow the
-delay's rise there.
+The whole-range fit passes its row with little margin, and only because of
+where the unseen points fall. At the fitted points it exceeds 5 % at 13 of
+2,187 runs, all at 1080 mV. Twelve of them are the pwide ring along the
+ΔVtn = +200 mV edge with ΔVtp from +50 to +200 mV, worst 6.87 % at
+(+200, +200 mV, Tox 1.05), 915.001 ps against 982.500 ps in the grid table,
+and one is the nwide ring at (0, +200 mV, Tox 1.05), 5.03 %. No unseen
+point lies beyond ΔVtn = +193 mV with a positive ΔVtp. A review draw of 40
+other points put the whole-range fit past the limit at two of them, both on
+the pwide ring at 1080 mV. Run 20261221T025751Z-726fb597 of the validation
+code on those two points (tests/cases/review_points.csv) gave 5.81 % at
+(+196, +167 mV, Tox 1.043), 868.503 ps against 922.108 ps, and 5.59 % at
+(+192, +194 mV, Tox 1.043), 883.433 ps against 935.778 ps, where the split
+fit stays within 0.31 % and 0.15 %. The test study-review-4 plays these
+points back and expects the miss. The misses stand on signoff/pending as
+listed weaknesses of the report's form. At 1080 mV a +200 mV shift leaves
+the slow device with little gate overdrive, and one quadratic over ±200 mV
+cannot follow the delay's rise there.
 
 8.6 Choice of fit for the decoder
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The decoder uses the split fit. Its worst residual is 0.70 % at the fitted
-points and 0.54 % at the unseen points, about a tenth of the whole-range
+The decoder uses the split fit. Its worst residual is 0.69 % at the fitted
+points and 0.52 % at the unseen points, about a tenth of the whole-range
 fit's, at every ring and supply. The residual of the whole-range fit is
 smooth and differs from supply to supply, so a search that matches three
 supplies takes it for a process shift, and the extraction error follows
 the residual. Decoded with the whole-range fit, the unseen points miss all
-three extraction limits (37 mV, 35 mV and 12.37 %, section 9.3), while the
+three extraction limits (41 mV, 35 mV and 12.37 %, section 9.3), while the
 split fit meets them. The split model steps at the region edges, by up to
 the difference of two neighbouring regions' residuals.
 
@@ -845,7 +1090,7 @@ The decoder returns the process point of a die from the measured
 frequencies of its three rings at one, two or three supplies. Each
 frequency is turned into a stage delay T = 1 / (2 n F) with the stage count
 of its row, and the error of a candidate point is the sum over rings and
-supplies of |T_model − T| / T, with T_model from the split fit of the
+supplies of ``|T_model − T| / T``, with T_model from the split fit of the
 committed model. The search returns the point of least error on the grid
 below, exactly, and ties go to the first point in the order Tox, ΔVtn,
 ΔVtp, each ascending.
@@ -882,7 +1127,7 @@ region and Tox step, and halves each axis of a cell at every level. A
 cell's lower bound is the larger of two bounds on the error inside it,
 both rigorous for a quadratic:
 
-- term by term, |q(c)| less the Euclidean norm of q's gradient at the
+- term by term, ``|q(c)|`` less the Euclidean norm of q's gradient at the
   centre c times the half-diagonal h, less half the largest magnitude of
   its Hessian's eigenvalues times h², summed over the terms where that is
   positive;
@@ -911,8 +1156,9 @@ unseen16 and unseen29) and on two dies built from the model at
 (−77, +74) and (+76, −73) mV, Tox 1.00, within 2 mV of a region edge.
 Both methods were also run once on all 283 dies at three supplies, the
 243 grid dies of study run 20261220T083456Z-637655b8 and the 40 unseen dies
-of validate run 20261220T083550Z-e3de845f, and gave the same decoded point
-and residual (to the four printed decimals) on every die. That comparison
+of validate run 20261220T083550Z-e3de845f, with the model of that study,
+and gave the same decoded point and residual (to the four printed
+decimals) on every die. That comparison
 is not part of CI, because the exhaustive scan takes about 13 s a die.
 
 9.2 Decode command
@@ -975,26 +1221,29 @@ Monte Carlo sample of the kit's mismatch (mos_tt_mismatch) at one of 20
 seeded process points, with its own seed at all three supplies (generator
 run 20261220T195654Z-97ecde20). They are the benches' 9-stage rings, whose spread is
 about twice that of the 35-stage silicon ring (section 7.5), so they are
-a harsher case than a silicon die. The table below gives the
-worst residuals of histograms run 20261220T200127Z-e3de845f (reports/extraction.md) and
-the limits.
+a harsher case than a silicon die. The table below gives the worst
+residuals of histograms run 20261221T025917Z-4f39225b
+(reports/extraction.md) and the limits. Twice the worst is 15.09 % for
+the split fit and 20.04 % for the whole-range fit, both set by the
+mismatch dies.
 
 =========================  ============  ============
 dies                       split (%)     whole (%)
 =========================  ============  ============
-fitted points, 243         1.0391        9.2014
-unseen points, 40          0.8848        4.6441
-mismatch dies, 20          7.5962        10.0460
+fitted points, 243         1.0348        9.2360
+unseen points, 40          0.8925        4.6815
+mismatch dies, 20          7.5444        10.0189
 limit                      16            21
 =========================  ============  ============
 
 The mismatch dies reach residuals several times those of the simulated
-points. A limit of twice the simulated points' worst, 2.08 % for the
-split fit, would flag 13 of the 20. A die built from the split fit at
-(−120, +35 mV, Tox 1.02) with one nwide row at 1200 mV written with 11
-stages for 9 decodes with a residual of 22.2 % (24.8 % with the
-whole-range fit), and the same die in kHz with 897 %, so both are
-flagged.
+points. With the previous model (histograms run
+20261220T200127Z-e3de845f), a limit of twice the simulated points' worst,
+2.08 % for the split fit, would have flagged 13 of the 20. A die built
+from that model's split fit at (−120, +35 mV, Tox 1.02) with one nwide row
+at 1200 mV written with 11 stages for 9 decoded with a residual of 22.2 %
+(24.8 % with the whole-range fit), and the same die in kHz with 897 %, so
+both were flagged.
 
 ``--supplies`` restricts the decode to a subset of the supplies, a listed
 supply that a die lacks is an error, and a supply listed twice is a usage
@@ -1014,39 +1263,39 @@ status  meaning
 9.3 Extraction at the unseen and split points
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``bin/omrosense extract`` runs the rings at the 40 unseen points of
-section 8.4 and at eight split points, writes each set as a measurement
+``bin/omrosense extract`` takes the runs at the 40 unseen points of
+section 8.4, the committed runs with the four sample points run afresh,
+runs the rings at eight split points, writes each set as a measurement
 file and decodes it with ``bin/omrosense decode`` at all three supplies,
 with the split fit and with the whole-range fit. The split points,
 tests/cases/split_points.csv from ``bin/omrosense points 20261222 split
 split``, are drawn off the grid with ΔVtn − ΔVtp = +100 mV for four of them
 and −100 mV for the other four, so that a pwide and nwide ring exchanged
 shows. The table below gives the worst errors of run
-20261220T145345Z-bda5674c. Run 20261220T200603Z-bda5674c
-(reports/extract.md) gave the same figures and flagged no die as a poor
-fit.
+20261221T025758Z-5b8a4fe2 (reports/extract.md), which flagged no die as a
+poor fit.
 
 ===========================  =======  ==========================  ========
 figure                       limit    split fit                   whole
                                                                   range
 ===========================  =======  ==========================  ========
-ΔVtn, unseen (mV)            20       7 (unseen35)                37
+ΔVtn, unseen (mV)            20       5 (unseen18, 29 and 39)     41
 ΔVtp, unseen (mV)            20       6 (unseen29)                35
 Tox, unseen (%)              3        2.10 (unseen18)             12.37
-either shift, split (mV)     20       4 (split05)                 21
+either shift, split (mV)     20       4 (split05 and 06)          21
 ===========================  =======  ==========================  ========
 
 The split fit meets every limit and the whole-range fit, the source
 report's own form recomputed here, misses all four. The Tox figure holds
 the 0.01 step of the search, which alone can give up to 0.53 % at the
-unseen points' Tox of 0.951 to 1.046. Four of the 48 split-fit decodes
+unseen points' Tox of 0.951 to 1.046. Three of the 48 split-fit decodes
 were flagged as extrapolated and none was out of range.
 
 The sign-off plants the swapped_wide_rings fault, which makes the reader
 take the pwide frequency as the nwide one and the other way round, and
-spec:extract_split must fail on its value. On a patched copy the bench
-gave 371 mV at split04 (+121, +21 mV, Tox 0.978), and every die decoded
-out of range.
+spec:extract_split must fail on its value. On a patched copy with the
+previous model and deck the bench gave 371 mV at split04 (+121, +21 mV,
+Tox 0.978), and every die decoded out of range.
 
 9.4 Supply sets
 ~~~~~~~~~~~~~~~
@@ -1057,33 +1306,33 @@ and all three, and writes the error histograms as tables in
 reports/extraction.md and as gnuplot pictures into build/histograms/. The
 grid points are labelled fitted points, because the model was fitted on
 them. The table below gives the worst errors at the unseen points, split
-fit, from run 20261220T145357Z-e3de845f. Run 20261220T200127Z-e3de845f
-(reports/extraction.md) gave the same figures.
+fit, from run 20261221T025917Z-4f39225b (reports/extraction.md).
 
 ================  =========  =========  =======
 supplies (mV)     ΔVtn (mV)  ΔVtp (mV)  Tox (%)
 ================  =========  =========  =======
 1080              50         45         6.22
-1200              38         47         4.31
+1200              16         22         3.63
 1320              175        136        10.89
-1080 + 1200       8          6          2.29
+1080 + 1200       7          6          2.29
 1080 + 1320       7          6          2.29
-1200 + 1320       8          6          2.56
-all three         7          6          2.10
+1200 + 1320       9          5          2.56
+all three         5          6          2.10
 ================  =========  =========  =======
 
 One supply gives three equations for three unknowns, so the model's
 residual moves the point freely and one supply alone misses the limits.
 Any two supplies meet them at the unseen points, and the third adds little.
-At the fitted points the three supplies give 10 mV, 15 mV and 2.11 %.
+At the fitted points the three supplies give 8 mV, 15 mV and 2.11 %.
 
 9.5 Decode time
 ~~~~~~~~~~~~~~~
 
 Decode time was measured on this machine as whole processes, five runs
-after a warm-up, and the medians are quoted. The 40 unseen dies in one
-file decode in 5.46 s, 0.136 s a three-supply die, within the 0.2 s
-target. The die unseen01 alone took 0.210 s with the bounded search and
+after a warm-up, and the medians are quoted. The figures of this section
+were measured with the previous model and ring deck. The 40 unseen dies
+in one file decode in 5.46 s, 0.136 s a three-supply die, within the
+0.2 s target. The die unseen01 alone took 0.210 s with the bounded search and
 11.1 s with the exhaustive scan, a ratio of 0.0182 taken run by run. Both
 single-die figures include starting tclsh and reading the model. A
 one-supply decode of the same die took 0.246 s. The histograms' 1,981

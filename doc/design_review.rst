@@ -13,8 +13,12 @@ check, and F13 to F17 from the same check of the change to a split fit (the
 architecture, section 6). F18 was found by this project's own runs, and its
 fix is in the project. After the first landing the plan was changed to
 9-stage benches, a bounded exact search and a sizing choice made on points
-of its own. F19 to F24 came from reading the changed plan once more. Every
-fix of F1 to F17 and of F19 to F24 is in the architecture.
+of its own. F19 to F24 came from reading the changed plan once more.
+F26 to F32 came from a review of the plan after three more landings, which
+had re-priced the budget, moved the Monte Carlo runs to one deck a sample,
+added a CI row that samples the supply tables and let runs leave the
+machine as job lists. Every fix of F1 to F17, of F19 to F24 and of F26 to
+F32 is in the architecture.
 
 Every covering test or run belongs to this project. A status of "Built"
 means that it belongs to a part that has landed: the kit readers, the deck
@@ -22,7 +26,9 @@ templates, the job pool, the rings bench, the calibration, the sizing
 screen, the fit grid, the model and its playback, and the inversion. A
 status of "Later part" means that its test belongs to a part not built yet,
 and the row stands on the project's pending list, signoff/pending, as an
-unbuilt part until that part lands.
+unbuilt part until that part lands. Rows F27 to F32 and the cases of
+section 2 say "Not built yet", and they name their entry on signoff/pending
+where there is one.
 
 The findings are listed below.
 
@@ -256,7 +262,7 @@ The findings are listed below.
      - Cells are cut at −75 and +75 mV, and each part is bounded with its
        own region's polynomial, by the Euclidean norm of the gradient and
        the largest eigenvalue magnitude of the Hessian.
-     - Tests search-edge-1 and search-edge-2 (tests/search.test) on dies
+     - Tests search-edge-1 and search-edge-2 (tests/edges.test) on dies
        built from the model at (−77, +74) and (+76, −73) mV, Tox 1.00,
        against the exhaustive search.
      - Built.
@@ -322,6 +328,110 @@ The findings are listed below.
        playback_reference row and the doubled_length fault.
      - Built. No run of the unpatched rings has shown a double crossing
        (grid and unseen points, 2,547 runs).
+   * - F26
+     - The budget counted the tests twice, because the study's time was
+       read from a step time that already held them. A 30-minute idle
+       target becomes 66 to 90 minutes on a machine 2.2 to 3 times slower,
+       as has been seen here. Neither the remaining parts nor the next
+       release were priced, and the sky130 grid alone would add as much as
+       the SG13G2 rows.
+     - serious
+     - The measured rows were corrected to 42 minutes idle, one pass is
+       held to 20 minutes idle and every remaining part is priced (the
+       architecture, section 10). The grid's stage delays are committed as
+       a table of 243 lines (model/sg13g2_rings.grid), written by
+       ``bin/omrosense study``. CI rebuilds the model from the table. The
+       unseen points' 360 runs are committed the same way
+       (tests/cases/unseen_runs.csv, ``bin/omrosense unseen``), with four
+       points run afresh on every pass. The ring deck was made cheaper
+       (datasheet section 4).
+     - grid_sample row, which re-simulates one point of every pilot block
+       (27 points, 243 ring runs) and holds them to the table within
+       0.01 %. unseen_sample row, which holds the four points' 36 runs to
+       the committed runs within 0.01 %. The [[rebuilt]] check, word for
+       word against the committed model. Clean-clone CI time in each
+       closing note.
+     - Built. A clean-clone CI pass took CI-TIME.
+   * - F27
+     - supply_sample recomputed three cells of every table, 405 samples a
+       table. With all 21 tables and the other Monte Carlo rows that made
+       8,805 samples, about 88 minutes for this row alone.
+     - serious
+     - Three cells in all, spread over the committed tables, each run at
+       its stored supply and at the step below only, about 600 samples
+       (the architecture, sections 9 and 10).
+     - supply_sample row. CI time of the Monte Carlo step, given in the
+       closing note of that part.
+     - Not built yet. Stands on signoff/pending as
+       ``unbuilt:supply_tables`` and ``unbuilt:monte_carlo``.
+   * - F28
+     - A job list run on a node whose $PDK_ROOT holds another kit passes
+       every log check. The deck header's hashes describe the machine that
+       wrote the deck, other ngspice builds print the same ``ngspice -v``
+       text, and the exit status stays with GNU Parallel or Slurm. The
+       wrong result is then cached under the right key.
+     - serious
+     - Beside each deck ``jobs`` writes a manifest of every file the run
+       reaches and of the ngspice executable, with SHA-256 sums. The node
+       checks it before the run and writes the check's output and the exit
+       status into the folder. The pool refuses a folder that it did not
+       run unless both are clean (the architecture, section 13).
+     - Job-list test in which the node is given a copy of the kit with one
+       byte changed, which must be refused.
+     - Not built yet. No open part builds job lists, and no entry of
+       signoff/pending stands for them.
+   * - F29
+     - Later runs of the supply search depend on earlier ones (the second
+       bisection supply on the first, the Monte Carlo supply on all five).
+       One job list could then carry only the first run of each cell, and
+       31.7 of the 32 hours would still run locally.
+     - serious
+     - Commands run in rounds, and ``jobs`` is called again until it
+       writes an empty list. The search first sweeps all 19 supplies
+       without mismatch, then runs Monte Carlo at the least passing supply
+       and one step higher where the worst delay still misses (the
+       architecture, sections 8 and 13).
+     - Job-list test that runs a two-round list through GNU Parallel.
+     - Not built yet. Part of the Monte Carlo and least-supply search,
+       which stands on signoff/pending as ``unbuilt:supply_tables``.
+   * - F30
+     - A die at (+60, +60 mV, Tox 1.03) decoded as (+41, +41 mV, Tox 1.00)
+       is within every extraction limit. Rounding up alone reads the
+       (+50, +50 mV) cell of the Tox 1.00 table, faster than the die on all
+       three axes. Near 900 mV one 50 mV step is worth about 9 % of delay,
+       so the die can miss the target.
+     - serious
+     - The lookup adds the extraction limits (20 mV, 3 %) in the slow
+       direction before it rounds up, and that die reads the
+       (+100, +100 mV) cell of the Tox 1.03 table. No supply is returned
+       for a shift decoded above +180 mV or a Tox decoded above about 1.07
+       (the architecture, section 8). This tightens the bound of case S1.
+     - Lookup test of a die decoded 19 mV low beside a grid line.
+     - Not built yet. Stands on signoff/pending as
+       ``unbuilt:supply_lookup``.
+   * - F31
+     - The table study was priced at 1 s a sample, while the CI rows used
+       1.2 s and a loaded machine took 2.5 s.
+     - minor
+     - Priced at 1.2 s a sample and 149 runs a cell, about 2 hours a table
+       and 42 hours for all 21 on two processes, and twice that on a
+       loaded machine (the architecture, section 10).
+     - The table study's cost, given in the closing note of the Monte
+       Carlo part.
+     - Not built yet. The Monte Carlo part stands on signoff/pending as
+       ``unbuilt:monte_carlo``.
+   * - F32
+     - The hand-written supply_cell deck orders its instances otherwise,
+       so seed 1000 + i draws differently there. The median plus three
+       sigma of 100 samples carries about a quarter sigma of standard error
+       (0.2 to 0.5 % of the delay), and a cell within 1 % of the target
+       could print 0 while the table is right.
+     - minor
+     - supply_cell runs at a cell whose worst delay lies at least 1.5 %
+       from the target at both supplies, and the docs give the reason (the
+       architecture, section 9).
+     - supply_cell row.
+     - Not built yet. Stands on signoff/pending as ``unbuilt:supply_cell``.
 
 -----------------------------------------------------------------------------
 2 Cases from the second review of the plan

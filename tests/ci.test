@@ -29,6 +29,14 @@ test ci-pending-4 {an extraction row with an item fails} -body {
     pending_status "omrosense:spec:extract_tox/tt   3.4 %\n"
 } -result 1
 
+test ci-pending-6 {a pending sample of the fit grid fails} -body {
+    pending_status "omrosense:spec:grid_sample   0.02 %\n"
+} -result 1
+
+test ci-pending-7 {a pending sample of the unseen runs fails} -body {
+    pending_status "omrosense:spec:unseen_sample   0.02 %\n"
+} -result 1
+
 test ci-pending-5 {a missing pending file fails} -body {
     catch {exec bash $::check [file join [scratch_dir ci] nothing] 2>@1}
 } -result 1

@@ -122,9 +122,9 @@ test mismatch-deck-1 {a seeded deck loads mos_tt_mismatch and sets the seed} -bo
     set text [::omrosense::rings::deck $::shipped_root [dict replace $::nominal seed 1000] full 2.23 14400.0]
     list [regexp -inline -line {^\.lib .*$} $text] [regexp -inline -line {^\.options .*$} $text] \
         [regexp -all -line {^\.param sg13g2_lv_[np]mos_\w+\s+=} $text]
-} -result {{{.lib cornerMOSlv.lib mos_tt_mismatch}} {{.options num_threads=1 autostop seed=1000}} 6}
+} -result {{{.lib cornerMOSlv.lib mos_tt_mismatch}} {{.options num_threads=1 autostop seed=1000 reltol=1e-4}} 6}
 
-test mismatch-deck-2 {a deck without a seed is the one before the seed existed} -body {
+test mismatch-deck-2 {a deck without a seed is the committed plain deck} -body {
     set text [::omrosense::rings::deck $::shipped_root $::nominal full 2.23 14400.0 $::sizes]
     expr {[body $text] eq [read_file [file join $::tests_dir cases ring_plain.sp]]}
 } -result 1
@@ -139,7 +139,7 @@ test mismatch-deck-3 {the seed changes only the section and the options line} -b
         }
     }
     list [expr {[llength $plain] - [llength $seeded]}] $changed
-} -result {0 {{.lib cornerMOSlv.lib mos_tt_mismatch} {.options num_threads=1 autostop seed=7}}}
+} -result {0 {{.lib cornerMOSlv.lib mos_tt_mismatch} {.options num_threads=1 autostop seed=7 reltol=1e-4}}}
 
 test mismatch-deck-4 {a seed that is not a positive integer is refused} -body {
     lmap seed {0 -3 12a 1.5} {
@@ -243,7 +243,7 @@ test mismatch-seed-1 {one seed repeats, another seed and no seed differ} -constr
         use_pool [file join $folder $name]
         set deck [::omrosense::rings::deck $::shipped_root $point pilot 4.0 400000.0]
         set result [lindex [::omrosense::pool::run [list [dict create deck $deck label $name]]] 0]
-        lappend periods [dict get $result period]
+        lappend periods [::omrosense::rings::pilot_period $result]
     }
     lassign $periods first again other none
     list [expr {$first == $again}] [expr {$first != $other}] [expr {$first != $none && $other != $none}]

@@ -140,4 +140,109 @@ test rings-run-1 {base ring at nominal: period formula against the direct delay}
         [expr {[dict get $result direct_ps] > 200 && [dict get $result direct_ps] < 800}]
 } -result {1 1 1}
 
+# ----------------------------------------------------------------------------
+# Step study and fine pilots
+# ----------------------------------------------------------------------------
+
+# A coarse pilot's stage delay of 5 steps of 16 ps (80 ps) keeps its run.
+# Below that the fine step is a tenth of the delay, rounded down to 0.01 ps:
+# floor(7.999 x 100) / 100 = 7.99 ps.
+test rings-fine-1 {a pilot delay of exactly 5 coarse steps needs no fine pilot} -body {
+    ::omrosense::rings::pilot_refinement 80.0
+} -result {}
+
+test rings-fine-2 {a pilot delay just under 5 coarse steps gets a fine pilot} -body {
+    ::omrosense::rings::pilot_refinement 79.99
+} -result 7.99
+
+test rings-fine-3 {a pilot delay that is not positive is refused} -body {
+    ::omrosense::rings::pilot_refinement 0
+} -returnCodes error -result {pilot stage delay '0' ps is not positive}
+
+test rings-fine-4 {a garbled pilot delay is refused} -body {
+    ::omrosense::rings::pilot_refinement x
+} -returnCodes error -result {pilot stage delay 'x' ps is not positive}
+
+# 0.05 ps / 10 rounds down to a step of 0
+test rings-fine-5 {a pilot delay too short for a 0.01 ps step is refused} -body {
+    ::omrosense::rings::pilot_refinement 0.05
+} -returnCodes error -result {pilot stage delay 0.05 ps is too short for a 0.01 ps step}
+
+proc gap {pairs} {
+    lassign [::omrosense::rings::worst_gap $pairs] gap label
+    list [format %.4f $gap] $label
+}
+
+# 100.5 / 100 is 0.5 % off and 99 / 100 is 1 % off.
+test rings-gap-1 {worst gap when it comes last} -body {
+    gap {a 100.5 100.0 b 99.0 100.0}
+} -result {1.0000 b}
+
+test rings-gap-2 {worst gap when it comes first} -body {
+    gap {b 99.0 100.0 a 100.5 100.0}
+} -result {1.0000 b}
+
+test rings-gap-3 {hand value: 100.02 against 100.0 is 0.02 %} -body {
+    gap {x 100.02 100.0}
+} -result {0.0200 x}
+
+test rings-gap-4 {of equal gaps the first is kept} -body {
+    list [gap {a 101.0 100.0 b 99.0 100.0}] [gap {b 99.0 100.0 a 101.0 100.0}]
+} -result {{1.0000 a} {1.0000 b}}
+
+test rings-gap-5 {a delay that is not positive is refused} -body {
+    list [catch {::omrosense::rings::worst_gap {a 100.0 100.0 b 0 100.0}} message] $message \
+        [catch {::omrosense::rings::worst_gap {a -99.0 100.0}} message] $message \
+        [catch {::omrosense::rings::worst_gap {a 100.0 0.0}} message] $message
+} -result {1 {b: '0' is not a positive delay} 1 {a: '-99.0' is not a positive delay} 1 {a: '0.0' is not a positive delay}}
+
+test rings-gap-6 {a garbled delay is refused} -body {
+    list [catch {::omrosense::rings::worst_gap {a 1OO.0 100.0}} message] $message \
+        [catch {::omrosense::rings::worst_gap {a 100.0 nan}} message] $message \
+        [catch {::omrosense::rings::worst_gap {a 100.0}} message] $message
+} -result {1 {a: '1OO.0' is not a positive delay} 1 {a: 'nan' is not a positive delay} 1 {a: '' is not a positive delay}}
+
+test rings-gap-7 {nothing to compare is refused} -body {
+    ::omrosense::rings::worst_gap {}
+} -returnCodes error -result {no pairs to compare}
+
+test rings-steps-1 {a gap of exactly 0.02 % passes} -body {
+    ::omrosense::rings::check_steps {0.02 {n200_p200_t1.05 pwide 1320 mV}} T
+} -result {0.02 {n200_p200_t1.05 pwide 1320 mV}}
+
+test rings-steps-2 {a gap just past 0.02 % fails} -body {
+    ::omrosense::rings::check_steps {0.0201 {n200_p200_t1.05 pwide 1320 mV}} T
+} -returnCodes error -result {T of n200_p200_t1.05 pwide 1320 mV is 0.0201 % off the reference, above 0.02 %}
+
+test rings-steps-3 {the direct delay is named when it fails} -body {
+    ::omrosense::rings::check_steps {0.5 {n-200_p-200_t0.95 base 1080 mV}} "the direct delay"
+} -returnCodes error -result {the direct delay of n-200_p-200_t0.95 base 1080 mV is 0.5000 % off the reference, above 0.02 %}
+
+# Deck lines of one kind for the base ring at nominal, 1200 mV
+proc deck_lines {kind pattern} {
+    set point [dict create ring base supply_mv 1200 dvtn_mv 0 dvtp_mv 0 tox 1.00 stages 9]
+    set deck [::omrosense::rings::deck $::shipped_root $point $kind 0.25 100000]
+    regexp -all -inline -line $pattern $deck
+}
+
+test rings-deck-1 {the reference deck runs at tight tolerances} -body {
+    deck_lines reference {^\.options.*$}
+} -result {{.options num_threads=1 autostop reltol=1e-6 vntol=1e-9 abstol=1e-15}}
+
+test rings-deck-2 {the reference deck's window lies between rising crossings 4 and 5 of n1} -body {
+    deck_lines reference {^\.meas tran (?:window\d|period) .*$}
+} -result {{.meas tran window1 when v(n1)=0.6000 rise=4} {.meas tran window2 when v(n1)=0.6000 rise=5} {.meas tran period param='window2-window1'}}
+
+test rings-deck-3 {the main deck tightens only reltol, to 1e-4} -body {
+    deck_lines full {^\.options.*$}
+} -result {{.options num_threads=1 autostop reltol=1e-4}}
+
+test rings-deck-4 {the main deck's window lies between falling crossings 1 and 2 of n1} -body {
+    deck_lines full {^\.meas tran .*$}
+} -result {{.meas tran window1 when v(n1)=0.6000 fall=1} {.meas tran window2 when v(n1)=0.6000 fall=2} {.meas tran period param='window2-window1'} {.meas tran tphl trig v(n1) val=0.6000 rise=2 targ v(n2) val=0.6000 fall=2} {.meas tran tplh trig v(n1) val=0.6000 fall=1 targ v(n2) val=0.6000 rise=1}}
+
+test rings-deck-5 {an unknown deck kind is refused} -body {
+    deck_lines fine {^$}
+} -returnCodes error -result {unknown ring deck kind 'fine'}
+
 cleanupTests

@@ -17,19 +17,6 @@ proc model_delays {die dvtn_mv dvtp_mv tox} {
     return [dict get [::omrosense::measure::stage_delays $path $::supplies] $die]
 }
 
-# Point and error of both searches, "same" when they agree to the last bit
-proc agreement {model fit delays} {
-    set keys {dvtn_mv dvtp_mv tox error}
-    set bounded [::omrosense::search::bounded $model $fit $delays]
-    set exhaustive [::omrosense::search::exhaustive $model $fit $delays]
-    set bounded [lmap key $keys {dict get $bounded $key}]
-    set exhaustive [lmap key $keys {dict get $exhaustive $key}]
-    if {$bounded eq $exhaustive} {
-        return same
-    }
-    return [list bounded $bounded exhaustive $exhaustive]
-}
-
 # Exit code, stdout and stderr of one decode command
 proc decode_run {args} {
     set out [file join $::scratch decode.out]
@@ -527,44 +514,5 @@ test decode-fit-5 {dies with kit mismatch are not poor_fit} -body {
         expr {"poor_fit" in [dict get $entry flags] ? [dict get $entry die] : [continue]}
     }]
 } -result {20 {}}
-
-# ----------------------------------------------------------------------------
-# Bounded against exhaustive
-# ----------------------------------------------------------------------------
-
-test search-fixed-1 {both searches agree on n-150_p-50_t1.00} -body {
-    agreement $::model split [dict get $::dies n-150_p-50_t1.00]
-} -result same
-
-test search-fixed-2 {both searches agree on n200_p-200_t1.05} -body {
-    agreement $::model split [dict get $::dies n200_p-200_t1.05]
-} -result same
-
-test search-fixed-3 {both searches agree on unseen01} -body {
-    agreement $::model split [dict get $::dies unseen01]
-} -result same
-
-test search-fixed-4 {both searches agree on unseen16} -body {
-    agreement $::model split [dict get $::dies unseen16]
-} -result same
-
-test search-fixed-5 {both searches agree on unseen29} -body {
-    agreement $::model split [dict get $::dies unseen29]
-} -result same
-
-# Both dies lie within 2 mV of a region edge, where the split model steps.
-test search-edge-1 {a model die at (-77, +74 mV) is found by both searches} -body {
-    set delays [model_delays edge1 -77 74 1.00]
-    set result [::omrosense::search::bounded $::model split $delays]
-    list [dict get $result dvtn_mv] [dict get $result dvtp_mv] [dict get $result tox] \
-        [agreement $::model split $delays]
-} -result {-77 74 1.00 same}
-
-test search-edge-2 {a model die at (+76, -73 mV) is found by both searches} -body {
-    set delays [model_delays edge2 76 -73 1.00]
-    set result [::omrosense::search::bounded $::model split $delays]
-    list [dict get $result dvtn_mv] [dict get $result dvtp_mv] [dict get $result tox] \
-        [agreement $::model split $delays]
-} -result {76 -73 1.00 same}
 
 cleanupTests

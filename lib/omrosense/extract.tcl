@@ -109,9 +109,9 @@ proc ::omrosense::extract::records {kind fit decoded points} {
 # Extraction bench
 # ----------------------------------------------------------------------------
 
-# Runs the unseen and split points (cached runs when the validation bench
-# ran them already), writes their measurement files and decodes them with
-# both fits at all three supplies.
+# Takes the unseen points' runs of the pass (the committed runs with the
+# sample run afresh) and runs the split points, and decodes both with both
+# fits at all three supplies.
 proc ::omrosense::extract::run {root build} {
     variable point_files
     set folder [file join $build extract]
@@ -120,9 +120,14 @@ proc ::omrosense::extract::run {root build} {
     dict for {kind relative} $point_files {
         set path [file join $::omrosense::root $relative]
         dict set points $kind [::omrosense::study::read_points $path]
-        ::omrosense::study::measure $root [file join $folder $kind] [::omrosense::study::point_list $path]
+        if {$kind eq "unseen"} {
+            set measured [dict get [::omrosense::unseen::pass $root [file join $build unseen]] folder]
+        } else {
+            set measured [file join $folder $kind]
+            ::omrosense::study::measure $root $measured [::omrosense::study::point_list $path]
+        }
         foreach fit $::omrosense::model::fits {
-            lappend jobs [list [list $kind $fit] [file join $folder $kind frequencies.csv] $fit {}]
+            lappend jobs [list [list $kind $fit] [file join $measured frequencies.csv] $fit {}]
         }
     }
     set records {}

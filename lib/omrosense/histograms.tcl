@@ -33,29 +33,24 @@ namespace eval ::omrosense::histograms {
 # Supply-set decodes
 # ----------------------------------------------------------------------------
 
-# Decodes the unseen points and the fitted grid points (build/study from
-# bin/omrosense study) with each of the seven supply sets, and both with
-# the whole-range fit at all three supplies.  The dies with kit mismatch
-# are decoded with both fits for their residuals alone.
+# Decodes the unseen points and the fitted grid points (the committed grid
+# table) with each of the seven supply sets, and both with the whole-range
+# fit at all three supplies.  The dies with kit mismatch are decoded with
+# both fits for their residuals alone.
 proc ::omrosense::histograms::run {root build} {
     set point_files $::omrosense::extract::point_files
     set folder [file join $build histograms]
-    set study [file join $build study]
-    foreach name {points.csv frequencies.csv} {
-        if {![file exists [file join $study $name]]} {
-            error "[file join $study $name] not found: run bin/omrosense study first"
-        }
-    }
+    set table [::omrosense::grid::check_decks [::omrosense::grid::read $::omrosense::grid::path]]
+    set fitted_path [::omrosense::grid::write_frequencies $table [file join $folder fitted]]
 
     set unseen_path [file join $::omrosense::root [dict get $point_files unseen]]
-    ::omrosense::study::measure $root [file join $folder unseen] \
-        [::omrosense::study::point_list $unseen_path]
+    set pass [::omrosense::unseen::pass $root [file join $build unseen]]
     set points [dict create \
         unseen [::omrosense::study::read_points $unseen_path] \
-        fitted [::omrosense::study::read_points [file join $study points.csv]]]
+        fitted [::omrosense::study::read_points [file join $folder fitted points.csv]]]
     set files [dict create \
-        unseen [file join $folder unseen frequencies.csv] \
-        fitted [file join $study frequencies.csv]]
+        unseen [file join [dict get $pass folder] frequencies.csv] \
+        fitted $fitted_path]
 
     set supplies [::omrosense::kit::supplies $root]
     set jobs {}
@@ -84,9 +79,9 @@ proc ::omrosense::histograms::run {root build} {
     }
     set run [::omrosense::pool::run_name]
     set pictures [plot $records $folder $run]
-    set built [::omrosense::model::read [file join $build model sg13g2_rings.model]]
     return [dict create records $records pictures $pictures run $run supplies $supplies \
-        study_digest [dict get $built header input_digest] mismatch $mismatch]
+        table_digest [dict get $table digest] table_run [dict get $table header run] mismatch $mismatch \
+        pass $pass]
 }
 
 # The record of greatest residual, the first of equal ones kept.
@@ -170,8 +165,9 @@ proc ::omrosense::histograms::residual_lines {result} {
 }
 
 proc ::omrosense::histograms::sections {result} {
-    set lines [list [format "The fitted points are the grid dies of build/study/frequencies.csv, written by `bin/omrosense study` from decks of input digest %s. The unseen points were run again in this run, from the cache where their decks had run before." \
-        [dict get $result study_digest]] "" \
+    set lines [list [format "The fitted points are the grid dies of the committed table model/sg13g2_rings.grid (digest %s), written by `bin/omrosense study` in run %s, each stage delay turned back into a frequency. %s" \
+        [dict get $result table_digest] [dict get $result table_run] \
+        [::omrosense::unseen::sentence [dict get $result pass]]] "" \
         [tables [dict get $result records] [dict get $result run]] "" \
         {*}[residual_lines $result] "" \
         "## Pictures" "" \

@@ -17,12 +17,23 @@ namespace eval ::omrosense::rings {
     # error before the T/40 rule is broken.  A short ring only ever reads
     # fast, so the step errs small.  The pilot's stop time assumes a stage
     # no slower than 2 ns, twice the slowest delay seen on the fit grid.
+    # A coarser step keeps T but not the direct delay: at T/30 one stage's
+    # delay strays up to 0.15 % from T on the grid.  ngspice's own reltol
+    # of 1e-3 leaves T up to 0.046 % off at T/40, and 1e-4 costs about as
+    # much and keeps it within 0.02 % (datasheet section 4).
     variable pilot_stages     5
-    variable pilot_step_ps    4.0
+    variable pilot_step_ps    16.0
     variable pilot_ceiling_ps 2000.0
     variable steps_per_delay  44
     variable rule_per_delay   40
     variable stop_periods     40
+    variable main_options     "reltol=1e-4"
+
+    # The pilot's delay only sets the step, with 10 % to spare.  A pilot
+    # whose stage delay is shorter than 5 of its steps is run again at a
+    # tenth of that delay, so a light ring gets a fine pilot.
+    variable pilot_steps_min  5
+    variable pilot_steps_fine 10
 
     # A slow edge can stall at VDD/2 while the next stage switches, and
     # cross it twice.  The pilot therefore times three gaps between rising
@@ -32,6 +43,14 @@ namespace eval ::omrosense::rings {
 
     # skewed corners of the full-length check, ΔVtn and ΔVtp in mV
     variable skews {nfast_pslow -200 200 nslow_pfast 200 -200}
+
+    # The step study's reference: T/400, tolerances 1000 times tighter than
+    # ngspice's own, and the window three laps later than a main run's.
+    # The study runs it at T/800 as well and prints the gap.
+    variable reference_steps   400
+    variable reference_options "reltol=1e-6 vntol=1e-9 abstol=1e-15"
+    variable reference_lap     4
+    variable step_limit_pct    0.02
 
     # Every node's first four rising and falling crossings are measured for
     # the per-stage delays.  The window's own are the second ones, so a node
@@ -128,20 +147,39 @@ proc ::omrosense::rings::deck {root point kind step_ps stop_ps {sizes ""}} {
         lappend start "v(n$i)=[expr {$i % 2 ? 0 : $vdd}]"
     }
 
-    set measures [list \
-        ".meas tran rise2 when v(n1)=$half rise=2" \
-        ".meas tran rise3 when v(n1)=$half rise=3" \
-        ".meas tran period param='rise3-rise2'"]
     switch -- $kind {
         pilot {
-            lappend measures \
-                ".meas tran rise4 when v(n1)=$half rise=4" \
-                ".meas tran rise5 when v(n1)=$half rise=5"
+            set measures {}
+            foreach count {2 3 4 5} {
+                lappend measures ".meas tran rise$count when v(n1)=$half rise=$count"
+            }
         }
         full - stages {
-            lappend measures \
+            variable main_options
+            if {$main_options ne ""} {
+                append option " $main_options"
+            }
+            # The ring starts from the rails with one defect at n1, and n1
+            # first falls when that edge has gone once round, which settles
+            # the edges.  The window is the next period, so a 9-stage run
+            # ends after about 27 stage delays in place of 36.
+            set measures [list \
+                ".meas tran window1 when v(n1)=$half fall=1" \
+                ".meas tran window2 when v(n1)=$half fall=2" \
+                ".meas tran period param='window2-window1'" \
                 ".meas tran tphl trig v(n1) val=$half rise=2 targ v(n2) val=$half fall=2" \
-                ".meas tran tplh trig v(n1) val=$half fall=2 targ v(n2) val=$half rise=2"
+                ".meas tran tplh trig v(n1) val=$half fall=1 targ v(n2) val=$half rise=1"]
+        }
+        reference {
+            variable reference_lap
+            variable reference_options
+            append option " $reference_options"
+            set measures [list \
+                ".meas tran window1 when v(n1)=$half rise=$reference_lap" \
+                ".meas tran window2 when v(n1)=$half rise=[expr {$reference_lap + 1}]" \
+                ".meas tran period param='window2-window1'" \
+                ".meas tran tphl trig v(n1) val=$half rise=$reference_lap targ v(n2) val=$half fall=$reference_lap" \
+                ".meas tran tplh trig v(n1) val=$half fall=$reference_lap targ v(n2) val=$half rise=$reference_lap"]
         }
         default { error "unknown ring deck kind '$kind'" }
     }
@@ -163,7 +201,7 @@ proc ::omrosense::rings::deck {root point kind step_ps stop_ps {sizes ""}} {
         DVTP      $dvtp_mv \
         TOX       $tox \
         PROCESS   [::omrosense::deck::process_block $root $dvtn_mv $dvtp_mv $tox $section] \
-        SEED      $option \
+        OPTIONS   $option \
         STAGE     [stage $ring $sizes] \
         VDD       $vdd \
         INSTANCES [join $instances \n] \
@@ -226,6 +264,25 @@ proc ::omrosense::rings::pilot_period {result} {
     return $first
 }
 
+# The step of a fine pilot run, or nothing when the coarse pilot's stage
+# delay spans enough of its steps.
+proc ::omrosense::rings::pilot_refinement {delay_ps} {
+    variable pilot_step_ps
+    variable pilot_steps_min
+    variable pilot_steps_fine
+    if {![string is double -strict $delay_ps] || $delay_ps <= 0} {
+        error "pilot stage delay '$delay_ps' ps is not positive"
+    }
+    if {$delay_ps >= $pilot_steps_min * $pilot_step_ps} {
+        return ""
+    }
+    set step [expr {floor($delay_ps / $pilot_steps_fine * 100.0) / 100.0}]
+    if {$step <= 0} {
+        error "pilot stage delay $delay_ps ps is too short for a 0.01 ps step"
+    }
+    return $step
+}
+
 # Main-run step from the pilot's stage delay, rounded down to 0.01 ps.
 proc ::omrosense::rings::main_step_ps {expected_ps} {
     variable steps_per_delay
@@ -278,19 +335,44 @@ proc ::omrosense::rings::measure {root points {sizes ""} {kind full}} {
     # A seeded point takes the pilot of its mismatch-free ring, so every
     # sample of one ring runs at the same step and shares one pilot run.
     set pilots {}
+    set pilot_points {}
+    set stop [expr {$stop_periods * 2 * $pilot_stages * $pilot_ceiling_ps}]
     foreach point $points {
         set pilot [dict replace [dict remove $point seed] stages $pilot_stages]
         if {[dict exists $point pilot_at]} {
             set pilot [dict merge $pilot [dict get $point pilot_at]]
             dict unset pilot pilot_at
         }
-        set stop [expr {$stop_periods * 2 * $pilot_stages * $pilot_ceiling_ps}]
+        lappend pilot_points $pilot
         lappend pilots [dict create \
             deck  [deck $root $pilot pilot $pilot_step_ps $stop $sizes] \
             label "pilot [label $pilot]" \
             root  $root]
     }
     set pilot_results [::omrosense::pool::run $pilots]
+
+    # fine pilots of light rings
+    set fine {}
+    set indices {}
+    set index 0
+    foreach pilot $pilot_points result $pilot_results {
+        set fine_step [pilot_refinement [expr {[pilot_period $result] * 1e12 / (2.0 * $pilot_stages)}]]
+        if {$fine_step ne ""} {
+            lappend fine [dict create \
+                deck  [deck $root $pilot pilot $fine_step $stop $sizes] \
+                label "fine pilot [label $pilot]" \
+                root  $root]
+            lappend indices $index
+        }
+        incr index
+    }
+    if {[llength $fine]} {
+        foreach index $indices result [::omrosense::pool::run $fine] {
+            set coarse [lindex $pilot_results $index]
+            dict set result seconds [expr {[dict get $coarse seconds] + [dict get $result seconds]}]
+            lset pilot_results $index $result
+        }
+    }
 
     set mains {}
     set steps {}
@@ -437,4 +519,134 @@ proc ::omrosense::rings::bench {root folder} {
     lappend figures silicon_stages        $silicon
     lappend figures ring_run_mean_seconds [format %.3f [expr {[::tcl::mathop::+ {*}$run_seconds] / [llength $run_seconds]}]]
     return [dict create figures $figures measured $measured file $path]
+}
+
+# ----------------------------------------------------------------------------
+# Step study
+# ----------------------------------------------------------------------------
+
+# Worst relative gap in percent of the pairs {label value reference}, with
+# its label, the first of equal gaps kept.
+proc ::omrosense::rings::worst_gap {pairs} {
+    if {[llength $pairs] == 0} {
+        error "no pairs to compare"
+    }
+    set worst ""
+    foreach {label value reference} $pairs {
+        foreach number [list $value $reference] {
+            if {![::omrosense::measure::positive_number $number]} {
+                error "$label: '$number' is not a positive delay"
+            }
+        }
+        set gap [expr {abs($value - $reference) / $reference * 100.0}]
+        if {$worst eq "" || $gap > [lindex $worst 0]} {
+            set worst [list $gap $label]
+        }
+    }
+    return $worst
+}
+
+proc ::omrosense::rings::check_steps {worst what} {
+    variable step_limit_pct
+    lassign $worst gap label
+    if {$gap > $step_limit_pct} {
+        error [format "%s of %s is %.4f %% off the reference, above %s %%" $what $label $gap $step_limit_pct]
+    }
+    return $worst
+}
+
+# Main runs at the fastest and slowest grid corners, at the lowest and
+# highest supply, each with the pilot that the grid gives it, against the
+# reference deck at T/400 and T/800.
+proc ::omrosense::rings::step_study {root} {
+    variable names
+    variable simulated
+    variable reference_steps
+
+    lassign [::omrosense::kit::supplies $root] low - high
+    set shifts $::omrosense::study::shifts_mv
+    set toxes  $::omrosense::study::toxes
+    set corners [list \
+        [::omrosense::study::die_name [lindex $shifts 0] [lindex $shifts 0] [lindex $toxes 0]] \
+        [::omrosense::study::die_name [lindex $shifts end] [lindex $shifts end] [lindex $toxes end]]]
+    set points {}
+    foreach point [::omrosense::study::grid] {
+        if {[dict get $point die] ni $corners} {
+            continue
+        }
+        foreach supply [list $low $high] {
+            foreach ring $names {
+                lappend points [dict merge $point [dict create ring $ring supply_mv $supply stages $simulated]]
+            }
+        }
+    }
+    set measured [measure $root $points]
+
+    set references {}
+    foreach divisor [list $reference_steps [expr {2 * $reference_steps}]] {
+        set jobs {}
+        foreach result $measured {
+            set point [dict filter $result key ring supply_mv dvtn_mv dvtp_mv tox stages]
+            set delay [dict get $result direct_ps]
+            set step [expr {[dict get $result step_ps] * $::omrosense::rings::steps_per_delay / double($divisor)}]
+            set stop [expr {4 * ($::omrosense::rings::reference_lap + 2) * $simulated * $delay}]
+            lappend jobs [dict create \
+                deck  [deck $root $point reference $step $stop] \
+                label "reference T/$divisor [label $point]" \
+                root  $root]
+        }
+        dict set references $divisor [::omrosense::pool::run $jobs]
+    }
+
+    set period_pairs {}
+    set direct_pairs {}
+    set convergence_pairs {}
+    foreach result $measured coarse [dict get $references $reference_steps] \
+            fine [dict get $references [expr {2 * $reference_steps}]] {
+        set label "[dict get $result die] [dict get $result ring] [dict get $result supply_mv] mV"
+        set reference [expr {[dict get $coarse period] * 1e12 / (2.0 * $simulated)}]
+        set finer [expr {[dict get $fine period] * 1e12 / (2.0 * $simulated)}]
+        lappend period_pairs $label [expr {[dict get $result period_ps] / (2.0 * $simulated)}] $reference
+        lappend direct_pairs $label [dict get $result direct_ps] $reference
+        lappend convergence_pairs $label $reference $finer
+    }
+    return [dict create measured $measured \
+        period      [worst_gap $period_pairs] \
+        direct      [worst_gap $direct_pairs] \
+        convergence [worst_gap $convergence_pairs]]
+}
+
+
+proc ::omrosense::rings::step_figures {result} {
+    set measured [dict get $result measured]
+    set main  [lmap row $measured {dict get $row seconds}]
+    set pilot [lmap row $measured {dict get $row pilot_seconds}]
+    return [list \
+        step_runs                 [llength $measured] \
+        step_period_worst_pct     [format %.4f [lindex [dict get $result period] 0]] \
+        step_direct_worst_pct     [format %.4f [lindex [dict get $result direct] 0]] \
+        reference_convergence_pct [format %.6f [lindex [dict get $result convergence] 0]] \
+        main_run_mean_seconds     [format %.3f [expr {[::tcl::mathop::+ {*}$main] / [llength $main]}]] \
+        pilot_run_mean_seconds    [format %.3f [expr {[::tcl::mathop::+ {*}$pilot] / [llength $pilot]}]]]
+}
+
+proc ::omrosense::rings::step_sections {result} {
+    variable reference_steps
+    variable reference_options
+    set lines [list "## Time step against a converged reference" "" \
+        [format "Each main run below ran exactly as the fit grid runs it, with its block's pilot. The reference is the same ring at T/%d with %s, timed between rising crossings %d and %d of n1. The same reference at T/%d differs from it by at most %.6f %% (%s)." \
+            $reference_steps $reference_options $::omrosense::rings::reference_lap \
+            [expr {$::omrosense::rings::reference_lap + 1}] [expr {2 * $reference_steps}] \
+            [lindex [dict get $result convergence] 0] [lindex [dict get $result convergence] 1]] "" \
+        "The table below gives each main run's step and its T = 1/(2nF) and direct stage delay." "" \
+        "| die | ring | supply (mV) | step (ps) | T (ps) | direct (ps) | main run (s) |" "|---|---|---|---|---|---|---|"]
+    foreach row [dict get $result measured] {
+        lappend lines [format "| %s | %s | %d | %.2f | %.4f | %.4f | %.2f |" [dict get $row die] [dict get $row ring] \
+            [dict get $row supply_mv] [dict get $row step_ps] \
+            [expr {[dict get $row period_ps] / (2.0 * [dict get $row stages])}] \
+            [dict get $row direct_ps] [dict get $row seconds]]
+    }
+    lappend lines "" [format "The worst gap of T is %.4f %% (%s), which the study holds to %s %%. The worst gap of the direct delay is %.4f %% (%s). It is printed, not held to that limit, because it times one stage where T averages over the whole period." \
+        {*}[dict get $result period] $::omrosense::rings::step_limit_pct {*}[dict get $result direct]]
+    return [join $lines \n]
 }

@@ -245,43 +245,29 @@ proc ::omrosense::study::samples {folder supplies} {
     return $out
 }
 
-proc ::omrosense::study::stage_count {folder} {
-    set counts [lsort -unique [lmap row [read_csv [file join $folder frequencies.csv] \
-        $::omrosense::measure::columns] {dict get $row stages}]]
-    if {[llength $counts] != 1} {
-        error "$folder: rings of [join $counts {, }] stages in one grid"
+proc ::omrosense::study::header {table} {
+    set header [dict get $table header]
+    set out [dict create generator "bin/omrosense fit" input_digest [dict get $table digest]]
+    foreach key {kit silicon_stages simulated_stages wn_um wp_um l_um m k supplies_mv} {
+        dict set out $key [dict get $header $key]
     }
-    return [lindex $counts 0]
+    dict set out region_edges_mv $::omrosense::fit::edges_mv
+    dict set out fits $::omrosense::model::fits
+    return $out
 }
 
-proc ::omrosense::study::header {root folder supplies digest} {
-    set sizes $::omrosense::rings::sizes
-    return [dict create \
-        generator        "bin/omrosense study" \
-        input_digest     $digest \
-        kit              $::omrosense::kit::name \
-        silicon_stages   $::omrosense::rings::silicon \
-        simulated_stages [stage_count $folder] \
-        wn_um            [format %.2f [dict get $sizes wn]] \
-        wp_um            [format %.2f [dict get $sizes wp]] \
-        l_um             [format %.2f [dict get $sizes l]] \
-        m                [dict get $sizes m] \
-        k                [dict get $sizes k] \
-        supplies_mv      $supplies \
-        region_edges_mv  $::omrosense::fit::edges_mv \
-        fits             $::omrosense::model::fits]
-}
-
-# Fits both forms for every ring and supply and writes the model file.
-proc ::omrosense::study::build_model {root folder path digest} {
-    set supplies [::omrosense::kit::supplies $root]
-    set samples [samples $folder $supplies]
+# Fits both forms for every ring and supply of a grid table and writes the
+# model file.  The table alone decides the model, so the model that CI
+# writes from the committed table is the committed model word for word.
+proc ::omrosense::study::build_model {table path} {
+    set supplies [dict get $table header supplies_mv]
+    set samples [::omrosense::grid::samples $table]
     set tables [dict create]
     foreach fit $::omrosense::model::fits {
         foreach ring $::omrosense::rings::names {
             foreach supply $supplies {
                 if {![dict exists $samples $ring $supply]} {
-                    error "$folder: no $ring ring at $supply mV"
+                    error "[dict get $table path]: no $ring ring at $supply mV"
                 }
                 dict for {region coefficients} [::omrosense::fit::tables [dict get $samples $ring $supply] $fit] {
                     dict set tables $fit $ring $supply $region $coefficients
@@ -289,7 +275,7 @@ proc ::omrosense::study::build_model {root folder path digest} {
             }
         }
     }
-    ::omrosense::model::write $path [header $root $folder $supplies $digest] $tables
+    ::omrosense::model::write $path [header $table] $tables
     return $samples
 }
 
@@ -383,14 +369,19 @@ proc ::omrosense::study::direct_runs {folder} {
     return $runs
 }
 
-# The validation bench: direct runs at the unseen points, played back
-# through both fits of the committed model.
+# Direct runs at the points of a file, played back through both fits of
+# a model.
 proc ::omrosense::study::validate {root model_path points_path folder} {
     set model [::omrosense::model::read $model_path]
     set measured [measure $root $folder [point_list $points_path]]
+    return [playback_result $model $folder [dict get $measured runs] [dict get $measured supplies]]
+}
+
+# Both fits of a model played back against the direct runs of a folder.
+proc ::omrosense::study::playback_result {model folder count supplies} {
     set runs [direct_runs $folder]
-    set out [dict create runs $runs model $model count [dict get $measured runs] \
-        reference [reference_error $folder [dict get $measured supplies]]]
+    set out [dict create runs $runs model $model count $count \
+        reference [reference_error $folder $supplies]]
     foreach fit $::omrosense::model::fits {
         dict set out $fit [::omrosense::model::playback $model $fit $runs]
     }
@@ -401,10 +392,8 @@ proc ::omrosense::study::validate {root model_path points_path folder} {
 # Figures and report sections
 # ----------------------------------------------------------------------------
 
-proc ::omrosense::study::fit_figures {model samples runs seconds reference} {
-    set figures [list grid_points [expr {[llength [lindex [dict values [lindex [dict values $samples] 0]] 0]]}] \
-        ring_runs $runs ngspice_runs [llength [lsort -unique $::omrosense::pool::ledger]] \
-        reference_error_pct [format %.4f [lindex $reference 0]]]
+proc ::omrosense::study::residual_figures {model samples} {
+    set figures [list grid_points [llength [lindex [dict values [lindex [dict values $samples] 0]] 0]]]
     foreach fit $::omrosense::model::fits {
         set worst 0.0
         dict for {ring bySupply} [residuals $model $fit $samples] {
@@ -414,6 +403,13 @@ proc ::omrosense::study::fit_figures {model samples runs seconds reference} {
         }
         lappend figures fit_${fit}_worst_pct [format %.4f $worst]
     }
+    return $figures
+}
+
+proc ::omrosense::study::fit_figures {model samples runs seconds reference} {
+    set figures [list ring_runs $runs ngspice_runs [llength [lsort -unique $::omrosense::pool::ledger]] \
+        reference_error_pct [format %.4f [lindex $reference 0]]]
+    lappend figures {*}[residual_figures $model $samples]
     lappend figures study_seconds [format %.0f $seconds]
     return $figures
 }

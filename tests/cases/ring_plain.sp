@@ -11,7 +11,7 @@
 .param sg13g2_lv_pmos_vfbo      = 1.000000
 .param sg13g2_lv_pmos_toxo      = 1.000000
 .param sg13g2_lv_pmos_toxovo    = 1.000000
-.options num_threads=1 autostop
+.options num_threads=1 autostop reltol=1e-4
 .temp 25
 
 * ----------------------------------------------------------------------------
@@ -39,11 +39,11 @@ x9 n9 n1 vdd 0 stage_base
 .ic v(n1)=0 v(n2)=1.2 v(n3)=0 v(n4)=1.2 v(n5)=0 v(n6)=1.2 v(n7)=0 v(n8)=1.2
 .ic v(n9)=0
 
-* window between the second and third rising crossings of n1
+* window between the first and second falling crossings of n1
 .tran 2.2300e-12 1.4400e-08 0 2.2300e-12
-.meas tran rise2 when v(n1)=0.6000 rise=2
-.meas tran rise3 when v(n1)=0.6000 rise=3
-.meas tran period param='rise3-rise2'
+.meas tran window1 when v(n1)=0.6000 fall=1
+.meas tran window2 when v(n1)=0.6000 fall=2
+.meas tran period param='window2-window1'
 .meas tran tphl trig v(n1) val=0.6000 rise=2 targ v(n2) val=0.6000 fall=2
-.meas tran tplh trig v(n1) val=0.6000 fall=2 targ v(n2) val=0.6000 rise=2
+.meas tran tplh trig v(n1) val=0.6000 fall=1 targ v(n2) val=0.6000 rise=1
 .end

@@ -102,18 +102,31 @@ the usage.
 | `bin/omrosense calibrate` | `vth_shift_error_mv` and `tox_cap_exponent` (one line a device type) |
 | `bin/omrosense rings` | T0, T1 and T2 at the three supplies, `formula_error_pct` and `full_length_error_pct` |
 | `bin/omrosense sizing` | the sizing screen of 30 candidates, the three kept, the provisional choice, its mismatch spread and the silicon stage count |
-| `bin/omrosense study` | runs the 243-point fit grid, fits both forms and writes build/model/sg13g2_rings.model; prints the worst residual of each fit at the fitted points |
-| `bin/omrosense validate` | direct runs at the 40 unseen points of tests/cases/unseen_points.csv against the committed model: `playback_worst_pct` (split fit) and `playback_whole_range_pct` (whole-range fit) |
+| `bin/omrosense steps` | the main ring deck at the fastest and slowest grid corners at 1080 and 1320 mV against a reference at T/400 with tightened tolerances: `step_period_worst_pct` and `step_direct_worst_pct` |
+| `bin/omrosense study` | runs the 243-point fit grid, writes its stage delays to build/model/sg13g2_rings.grid and the model from that table to build/model/sg13g2_rings.model; prints the worst residual of each fit at the fitted points |
+| `bin/omrosense fit` | both fits of the committed table model/sg13g2_rings.grid into build/model/sg13g2_rings.model, with no ngspice run |
+| `bin/omrosense grid` | one point of every pilot block of the grid, 27 points, run again and held to the committed table: `sample_error_pct` |
+| `bin/omrosense unseen` | runs the rings at the 40 unseen points of tests/cases/unseen_points.csv and writes their runs to build/unseen_runs/unseen_runs.csv, committed as tests/cases/unseen_runs.csv |
+| `bin/omrosense validate` | the committed model against the committed runs at the 40 unseen points, four of them run afresh: `playback_worst_pct` (split fit), `playback_whole_range_pct` (whole-range fit) and `unseen_sample_error_pct`, the worst gap of the fresh runs against the committed ones |
 | `bin/omrosense decode [FILE]` | the process point of every die (section above) |
 | `bin/omrosense extract` | the unseen points and the 8 split points of tests/cases/split_points.csv decoded by `decode` at three supplies: `vtn_worst_mv`, `vtp_worst_mv`, `tox_worst_pct`, `split_worst_mv`, and the same for the whole-range fit |
-| `bin/omrosense histograms` | decodes the unseen points and the fitted grid points of build/study/ with each of the seven supply sets and with the whole-range fit, prints the worst errors and the worst three-supply residual of each fit, writes reports/extraction.md and draws PNG histograms with gnuplot into build/histograms/ |
+| `bin/omrosense histograms` | decodes the unseen points and the fitted grid points of model/sg13g2_rings.grid with each of the seven supply sets and with the whole-range fit, prints the worst errors and the worst three-supply residual of each fit, writes reports/extraction.md and draws PNG histograms with gnuplot into build/histograms/ |
 | `bin/omrosense points SEED PREFIX [split]` | 40 seeded off-grid process points as CSV, eight of them in the corner cells of the grid, or with `split` 8 points whose shifts differ by ±100 mV |
 
-`study` makes 2,430 ngspice runs (2,187 ring runs and 243 pilots) and takes
-about 20 minutes on two processes. Its model must equal the committed
-model/sg13g2_rings.model word by word, which sign-off checks. After a change
-to the benches, run `bin/omrosense study` and copy
+`study` makes 2,430 ngspice runs (2,187 ring runs and 243 pilots) and is a
+study, not part of CI. CI runs `fit`, which writes the model from the
+committed table, and sign-off compares that model word by word with the
+committed model/sg13g2_rings.model and runs `grid`, whose 27 points must
+match the table within 0.01 %. After a change to the ring decks, run
+`bin/omrosense study` and copy build/model/sg13g2_rings.grid and
 build/model/sg13g2_rings.model to model/.
+
+`unseen` makes 720 ngspice runs (360 ring runs and their pilots) and is a
+study as well. `validate`, `extract` and `histograms` read its committed
+runs, tests/cases/unseen_runs.csv, and run four of the points afresh, whose
+runs must match the committed ones within 0.01 %. After a change to the ring
+decks, run `bin/omrosense unseen` and copy build/unseen_runs/unseen_runs.csv
+to tests/cases/.
 
 `sizing` is a study, not part of CI. It makes about 6,900 ngspice runs and
 takes about two hours on two processes. Every run is cached as it ends, so
@@ -121,7 +134,7 @@ a study that is stopped resumes where it left off when it is started
 again. Its short report is reports/sizing.md and every sensitivity matrix
 goes to build/sizing/sensitivity.csv.
 
-`histograms` needs the study's build/study/ and gnuplot. It runs six decode
+`histograms` needs gnuplot. It runs six decode
 processes at once and takes about a minute.
 
 Runs are cached under `build/runs/`, keyed by the SHA-256 of each deck.
@@ -134,8 +147,9 @@ The project needs the sign-off command `signoff`, installed on the machine.
 
 Only its last line reading `SIGNOFF PASS` is signed off. `signoff/pending` lists
 every figure not yet met and every part not yet built, each with its reason.
-`.ci/run` installs what it uses, runs the tests, rebuilds the study and its
-model, draws the histograms, runs the sign-off and prints the pending list.
+`.ci/run` installs what it uses, runs the tests, writes the model from the
+committed grid table, draws the histograms, runs the sign-off and prints the
+pending list.
 
 The datasheet is doc/datasheet.rst and the design review is
 doc/design_review.rst.
