@@ -983,11 +983,12 @@ T = 1/(2nF) and the direct stage delay of its runs.
 The sign-off plants the doubled_length fault, which draws the driver nMOS
 of the shared stage at L = 0.26 µm, and spec:playback must fail on its
 figure. Under the fault only the four sample points are run afresh, and
-the other 36 keep their committed runs. On a patched copy (run
-20261221T023429Z-e2b359be) the bench gave 16.4680 % for the split fit and
-16.2995 % for the whole-range fit, against the limit of 5, and an
-unseen_sample figure of 19.665127 % against 0.01 %. Its reference figure
-was 0.0416 %, within its limit.
+the other 36 keep their committed runs. On a patched copy with the
+committed model (run 20261221T033942Z-e2b359be) the bench gave 16.4406 %
+for the split fit and 16.2952 % for the whole-range fit, against the limit
+of 5, and an unseen_sample figure of 19.665127 % against 0.01 %. Its
+reference figure was 0.0416 %, within its limit. The sign-off of the
+clean-clone CI pass of this change caught the fault at the same 16.4406 %.
 
 8.5 Residuals
 ~~~~~~~~~~~~~

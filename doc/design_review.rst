@@ -351,7 +351,8 @@ The findings are listed below.
        the committed runs within 0.01 %. The [[rebuilt]] check, word for
        word against the committed model. Clean-clone CI time in each
        closing note.
-     - Built. A clean-clone CI pass took CI-TIME.
+     - Built. A clean-clone CI pass of this change took 795 s on an idle
+       machine (tests 122 s, model 7 s, histograms 277 s, sign-off 389 s).
    * - F27
      - supply_sample recomputed three cells of every table, 405 samples a
        table. With all 21 tables and the other Monte Carlo rows that made

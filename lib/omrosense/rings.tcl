@@ -20,7 +20,7 @@ namespace eval ::omrosense::rings {
     # A coarser step keeps T but not the direct delay: at T/30 one stage's
     # delay strays up to 0.15 % from T on the grid.  ngspice's own reltol
     # of 1e-3 leaves T up to 0.046 % off at T/40, and 1e-4 costs about as
-    # much and keeps it within 0.02 % (datasheet section 4).
+    # much and keeps it within 0.02 % (datasheet section 4.1).
     variable pilot_stages     5
     variable pilot_step_ps    16.0
     variable pilot_ceiling_ps 2000.0
