@@ -216,6 +216,10 @@ test model-read-4 {a truncated file, cut before end model} -body {
     refusal cut_end [string range $::good 0 [expr {[string first "end model" $::good] - 1}]]
 } -result {FILE line 1914: file ends before 'end model'}
 
+test model-read-20 {an empty file is refused at its first line} -body {
+    list [refusal empty ""] [refusal blank "\n  \n"]
+} -result {{FILE line 1: file is empty} {FILE line 1: file is empty}}
+
 test model-read-5 {a missing ring table} -body {
     refusal no_ring [without_table $::good "whole pwide 1200 all"]
 } -result {FILE line 1894: no whole table for pwide at 1200 mV, region all}

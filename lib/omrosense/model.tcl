@@ -180,6 +180,9 @@ proc ::omrosense::model::read {path} {
     variable keys
 
     set lines [::omrosense::measure::read_lines $path]
+    if {[string trim [join $lines ""]] eq ""} {
+        fail $path 1 "file is empty"
+    }
     set header [dict create]
     set tables [dict create]
     set table ""
