@@ -3,9 +3,8 @@
 # ----------------------------------------------------------------------------
 
 namespace eval ::omrosense::grid {
-    variable keys {
-        generator        text
-        run              text
+    # header keys of the decks that made a table, shared with the model
+    variable deck_keys {
         kit              text
         silicon_stages   integer
         simulated_stages integer
@@ -16,6 +15,7 @@ namespace eval ::omrosense::grid {
         k                integer
         supplies_mv      supplies
     }
+    variable keys [list generator text run text {*}$deck_keys]
     variable path [file join $::omrosense::root model sg13g2_rings.grid]
 }
 

@@ -4,21 +4,8 @@
 
 namespace eval ::omrosense::model {
     variable fits {whole split}
-    variable keys {
-        generator        text
-        input_digest     digest
-        kit              text
-        silicon_stages   integer
-        simulated_stages integer
-        wn_um            number
-        wp_um            number
-        l_um             number
-        m                integer
-        k                integer
-        supplies_mv      supplies
-        region_edges_mv  edges
-        fits             fits
-    }
+    variable keys [list generator text input_digest digest {*}$::omrosense::grid::deck_keys \
+        region_edges_mv edges fits fits]
     variable precision %.6e
 }
 

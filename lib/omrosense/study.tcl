@@ -248,7 +248,7 @@ proc ::omrosense::study::samples {folder supplies} {
 proc ::omrosense::study::header {table} {
     set header [dict get $table header]
     set out [dict create generator "bin/omrosense fit" input_digest [dict get $table digest]]
-    foreach key {kit silicon_stages simulated_stages wn_um wp_um l_um m k supplies_mv} {
+    foreach key [dict keys $::omrosense::grid::deck_keys] {
         dict set out $key [dict get $header $key]
     }
     dict set out region_edges_mv $::omrosense::fit::edges_mv
