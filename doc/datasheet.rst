@@ -124,7 +124,7 @@ k times the base size. The load inverter's output is left open, and the
 load is drawn with the device multiplier. The three rings share one stage
 subcircuit and differ only in their driver widths.
 
-The provisional sizes are Wn = 0.50 µm, Wp = 1.00 µm and L = 0.13 µm, with
+The deck sizes are Wn = 0.50 µm, Wp = 1.00 µm and L = 0.13 µm, with
 m = 30 and k = 20, the best of the sizing screen in section 7. They give the
 rings below.
 
@@ -136,9 +136,9 @@ pwide  0.50 µm       30.00 µm      20 × 0.50, 1.00    T1
 nwide  15.00 µm      1.00 µm       20 × 0.50, 1.00    T2
 =====  ============  ============  =================  =====
 
-The source used the same m = 30 and k = 20 at its own process. The final
-sizes will come from the whole method on the three candidates that the
-screen kept. A device wider than 10 µm, the upper end of the model's valid
+The source used the same m = 30 and k = 20 at its own process. The whole
+method on the three candidates that the screen kept chose k = 8
+(section 7.7), which is not in the decks yet (section 7.8). A device wider than 10 µm, the upper end of the model's valid
 width, is drawn as fingers of at most 10 µm each, so the pwide driver pMOS
 has 3 fingers of 10 µm and the nwide driver nMOS 2 fingers of 7.5 µm.
 
@@ -458,11 +458,14 @@ stderr, with the counts done, cached, failed and remaining.
 -----------------------------------------------------------------------------
 
 The ring sizes are chosen in two steps. A screen by finite differences
-narrows 30 candidates to three, and the whole method (fit, search and
-decoded error at selection points of their own) will choose among those
-three once the fit and the search exist. Until then the best of the three
-is the provisional choice and stands in the deck defaults. The screen is
-run by ``bin/omrosense sizing``, which is a study and not part of CI.
+narrows 30 candidates to three, and the whole method (grid, fit, search
+and decoded error at 40 selection points of their own) chooses among
+those three (section 7.7). The screen is run by ``bin/omrosense sizing``
+and the choice by ``bin/omrosense choose``. Both are studies and not part
+of CI. The choice is Wn = 0.50 µm, Wp = 1.00 µm, m = 30 and k = 8. With
+those sizes the report's whole-range fit misses its playback row at the
+unseen points, so the deck defaults keep the screen's best, k = 20, until
+that is resolved (section 7.8).
 
 7.1 Candidates
 ~~~~~~~~~~~~~~
@@ -738,6 +741,144 @@ nominal process, and the pwide and nwide rings are assumed to spread
 alike. Each kept candidate's simulated n was compared with 31 stages,
 not with the silicon length of 35. The enable gate of the silicon ring is
 not modelled.
+
+7.7 Choice by decoded error
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``bin/omrosense choose`` runs each kept candidate through the whole
+method. It finds the candidate's simulated n as in section 7.2 with the
+present ring deck, runs the 243-point grid of section 8 at the three
+supplies, fits both forms and runs the rings directly at the 40 selection
+points. The selection points are then decoded by ``bin/omrosense decode``
+with each fit, with all three supplies and with each supply alone. Every
+run goes through the pool and its cache.
+
+The selection points are tests/cases/selection_points.csv, the output of
+``bin/omrosense points 20261224 selection``. They are drawn like the
+unseen points, uniform over ±200 mV, ±200 mV and Tox 0.95 to 1.05, eight
+in the corner cells and none on a grid value, and a draw equal to one of
+the 40 unseen points is drawn again. No draw of this seed needed it. The
+unseen points were not decoded for the choice.
+
+A candidate's score is the worst over the 40 dies of the largest of
+\|ΔVtn error\| / 20 mV, \|ΔVtp error\| / 20 mV and \|Tox error\| / 3 %,
+from the split fit, which the decoder uses, at all three supplies, where
+the specification states its accuracy. The kept candidate of least score
+is chosen, and on equal scores the one that the screen ranked earlier,
+so that a tie keeps the screen's order. Two candidates that the screen
+did not keep ran beside them and take no part in the choice. They are
+Wn = 0.50 µm, m = 10, k = 4, the plan's earlier provisional sizes, and
+Wn = 0.30 µm, m = 30, k = 20, the screen's best at the narrower width.
+
+The table below gives run 20261221T054616Z-77d03faf (reports/choose.md,
+and the same tables at the end of reports/sizing.md). Playback is the
+worst score against the direct stage delays at the selection points, 5
+being the limit. Extraction is the worst absolute error of ΔVtn, ΔVtp and
+Tox over the 40 dies.
+
+================  ===  ========  ========  =====================  ======================  ======  ======
+candidate         n    playback  playback  extraction, split fit  extraction, whole fit   score   chosen
+                       split %   whole %   (mV, mV, %)            (mV, mV, %)
+================  ===  ========  ========  =====================  ======================  ======  ======
+wn0.50-m30-k20    9    0.6728    4.0374    7, 7, 1.523            43, 38, 9.890           0.5076
+wn0.50-m30-k8     11   0.5567    4.5842    8, 6, 1.338            32, 31, 9.890           0.4461  yes
+wn0.50-m30-k4     11   0.5223    4.8663    5, 5, 1.338            29, 29, 8.921           0.4461
+wn0.50-m10-k4     9    0.4733    4.0448    6, 4, 1.678            49, 34, 10.656          0.5594  compared
+wn0.30-m30-k20    9    0.6823    4.0420    7, 8, 2.294            43, 34, 10.996          0.7648  compared
+================  ===  ========  ========  =====================  ======================  ======  ======
+
+The Tox error sets every score. The lighter loads k = 8 and k = 4 tie at
+0.4461, each at a die of Tox 1.046 decoded 1.338 % off (selection13 for
+k = 8, selection23 for k = 4), and both score below k = 20, whose worst is
+1.523 % at selection29. The tie goes to k = 8, which the screen ranked
+second, although k = 4 has the smaller shift errors. The two compared
+candidates score above every kept one, so under decoded error the
+screen's narrowing to m = 30 and Wn = 0.50 µm holds for these two
+candidates. Only one candidate of each other m and width was run, so
+this is not a full check of the screen. The whole-range fit misses the
+extraction limits at every size run, 29 to 49 mV and 8.9 to 11.0 %, as
+section 6 of the plan found on its scratch runs.
+
+Decoded with one supply alone, the worst score of every candidate lies
+between 1.9 and 5.8. One supply cannot separate three parameters, so
+these figures take no part in the choice.
+
+The lighter loads need 11 simulated stages, because 9 stages read fast
+against 31 by more than the full_ring limit of 0.1 % at the skewed
+corners. The table below gives the worst difference from 31 stages at
+1200 mV, at nominal and both skewed corners, for each stage count tried.
+
+================  =============  ==============
+candidate         9 stages (%)   11 stages (%)
+================  =============  ==============
+wn0.50-m30-k20    0.0942         not run
+wn0.50-m30-k8     0.1410         0.0147
+wn0.50-m30-k4     0.1555         0.0167
+wn0.50-m10-k4     0.0051         not run
+wn0.30-m30-k20    0.0896         not run
+================  =============  ==============
+
+The same run took the choice's sensitivity matrix at the nominal base and
+a 100-sample Monte Carlo of its base ring at 11 stages, seeds 1000 to
+1099, as in section 7.3. The equivalent spread is 7.24 mV of ΔVtn,
+8.71 mV of ΔVtp and 1.883 % of Tox, which need 25, 35 and 39 stages for
+5 mV and 1 %. The silicon n of the choice is therefore 35, the same as
+for k = 20. The decoded spread at 11 stages is 5.37 mV, 10.23 mV and
+3.214 %.
+
+The study made 16,356 distinct ngspice decks. The grids and selection
+runs were made first by one scratch process a candidate, each calling the
+command's own candidate step with two ngspice processes, all five at once
+on the eight cores. They ran from 04:40 to 05:41 UTC, and one candidate
+took 2,654 to 3,646 s (622 s for k = 20, whose grid was already in the
+cache). ``bin/omrosense choose`` then read every ring run from the cache,
+ran the silicon step afresh and took 1,598 s. The decks and so the
+figures are those of the command alone.
+
+The study does not cover the 27 screen candidates that were not kept or
+compared, a second set of selection points, temperature, or ring
+mismatch in the decoded dies. The screen itself ran with the previous
+ring deck and was not run again. The tie between k = 8 and k = 4 is
+decided by the rule, not by a finer figure.
+
+7.8 Adoption of the choice
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Before the choice entered the deck defaults, the CI benches were run
+with k = 8 at 11 stages. The grid was written by ``bin/omrosense study``
+run 20261221T060304Z-49c8478e from the choice's cached runs and the
+unseen points were run by ``bin/omrosense unseen`` run
+20261221T054932Z-0844ce6f. The table below compares them with the
+committed figures at k = 20 (sections 8 and 9).
+
+=================================================  =======  ==========  ==========
+figure                                             limit    k = 20      k = 8
+=================================================  =======  ==========  ==========
+playback, split fit, unseen points (%)             5        0.5199      0.4738
+playback, whole-range fit, unseen points (%)       5        4.7369      5.0440
+extraction ΔVtn, ΔVtp, unseen points (mV)          20       5, 6        5, 5
+extraction Tox, unseen points (%)                  3        2.098       1.435
+T at n = 35 against n = 11 or 9, worst (%)         0.1      0.0945      0.0145
+T against the converged reference, worst (%)       0.02     0.0041      0.0036
+=================================================  =======  ==========  ==========
+
+The k = 8 figures come from validate run 20261221T061317Z-02c0e99d,
+extract run 20261221T061320Z-fe21f8c5, rings run
+20261221T061318Z-5f2abff8 and steps run 20261221T054930Z-6afece94. The whole-range fit misses the
+playback_report_form row at k = 8, 5.0440 % at unseen16 (+193, +107 mV,
+Tox 1.013) on the pwide ring at 1080 mV. That fit is the report's form,
+written to the model for comparison and not used by the decoder. At
+k = 20 it passes at 4.74 % only because no unseen point lies beyond
++193 mV with a positive ΔVtp (signoff/pending, miss:whole_range_fit_edge).
+No gate is eased, so the deck defaults keep k = 20 and the committed
+model, grid and unseen runs stay those of k = 20.
+
+This puts the unseen points into a decision about the sizes, which design
+review F19 meant to avoid. They took no part in the choice, which was
+fixed before they were run at k = 8. The choice can enter the decks once
+the whole-range fit meets the row at k = 8, or once it is left out of
+the written model and stands on the pending list with its measured error.
+Until then the item stands on signoff/pending as unbuilt:sizing_adoption.
 
 -----------------------------------------------------------------------------
 8 Ring-delay model

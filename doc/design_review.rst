@@ -18,7 +18,8 @@ F26 to F32 came from a review of the plan after three more landings, which
 had re-priced the budget, moved the Monte Carlo runs to one deck a sample,
 added a CI row that samples the supply tables and let runs leave the
 machine as job lists. Every fix of F1 to F17, of F19 to F24 and of F26 to
-F32 is in the architecture.
+F32 is in the architecture. F33 was found by the project's own runs of the
+sizing choice.
 
 Every covering test or run belongs to this project. A status of "Built"
 means that it belongs to a part that has landed: the kit readers, the deck
@@ -188,9 +189,11 @@ The findings are listed below.
        come from the full grid and the 40 unseen points under the split
        fit.
      - Sizing report with full-method figures for the three candidates.
-     - Screen built (``bin/omrosense sizing``, datasheet section 7). The
-       full-method choice among the three kept candidates is a later part
-       and stands on signoff/pending as unbuilt.
+     - Built (``bin/omrosense sizing`` and ``bin/omrosense choose``,
+       datasheet section 7). Under the split fit at the selection points
+       k 8 and k 4 tie at 0.4461 and k 20 scores 0.5076, so the order of
+       the screen's first three reverses in part. The choice, k 8, is not
+       in the decks (F33).
    * - F15
      - A 10 mV coarse scan refined over ±10 mV missed the least-error
        point on 40 of 283 dies. At (−150, −50 mV) its coarse best lay
@@ -225,8 +228,9 @@ The findings are listed below.
      - The sizing screen's best (Wn 0.50 µm, m 30, k 20) replaced k 4,
        m 10 in the deck defaults, as the screen's rule requires. The
        plan's scratch runs found m 30, k 20 at Wn 0.30 µm weaker under the
-       split fit, so the full-method choice among the three kept
-       candidates decides. It stands on signoff/pending as unbuilt.
+       split fit. The full-method choice ran k 4, m 10 beside the kept
+       candidates. It scored 0.5594, above all three (datasheet
+       section 7.7).
    * - F18
      - Found by the full_ring row on this project's first run, not by the
        plan's review. At k 4, m 10 a 5-stage pwide or nwide ring reads fast
@@ -240,8 +244,9 @@ The findings are listed below.
      - full_ring row, now also at the two skewed corners at 1200 mV.
      - Built. The sizing screen takes the least simulated n within 0.1 %
        of 31 stages for each kept candidate, 9 for the choice (0.0947 %)
-       and 11 for the two others. The full-method choice is a later part
-       and stands on signoff/pending as unbuilt.
+       and 11 for the two others. ``bin/omrosense choose`` finds it again
+       with the present deck, 9 for k 20 (0.0942 %) and 11 for k 8 and
+       k 4.
    * - F19
      - Sizes picked by decoded error at the 40 unseen points would turn the
        extract rows into a measurement on the points the design was picked
@@ -250,8 +255,9 @@ The findings are listed below.
      - The sizes are picked at 40 selection points drawn with a seed of
        their own, none of which is an unseen point.
      - The sizing study's test of its selection points. The sizing report.
-     - Later part (full-method sizing choice). Stands on signoff/pending as
-       ``unbuilt:sizing_choice``.
+     - Built (tests/cases/selection_points.csv, choice tests). The choice
+       used no unseen point, but the unseen points then kept it out of the
+       decks (F33).
    * - F20
      - A 5 mV cell centred on −75 mV spans −77 to −73 mV, two regions of
        the split model. For a die built from the left region at (−77, y),
@@ -433,6 +439,19 @@ The findings are listed below.
        architecture, section 9).
      - supply_cell row.
      - Not built yet. Stands on signoff/pending as ``unbuilt:supply_cell``.
+   * - F33
+     - Found by the project's own runs. The sizes chosen by decoded error,
+       k 8 at 11 stages, put the report's whole-range fit at 5.0440 % on
+       the unseen points (unseen16, pwide, 1080 mV), past the
+       playback_report_form row, while k 20 passes at 4.74 %. Following
+       the choice would ship a model that misses a gate.
+     - serious
+     - The deck defaults keep k 20 until the whole-range fit meets the row
+       at k 8 or is left out of the written model and listed with its
+       measured error. No gate is eased.
+     - validate run 20261221T061317Z-02c0e99d at k 8 (datasheet
+       section 7.8).
+     - Open. Stands on signoff/pending as ``unbuilt:sizing_adoption``.
 
 -----------------------------------------------------------------------------
 2 Cases from the second review of the plan

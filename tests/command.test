@@ -96,7 +96,7 @@ test command-help-1 {--help, help and COMMAND --help print the usage to stdout} 
 
 test command-help-2 {the usage names every command and option} -body {
     lassign [run --help] code out
-    set words {kit calibrate rings sizing study validate extract histograms decode points help
+    set words {kit calibrate rings sizing choose study validate extract histograms decode points help
         --kit --fit --supplies --model --method}
     lmap word $words {
         expr {[regexp "(^|\[ \n\])[string map {- \\-} $word]( |\n)" $out] ? [continue] : $word}
@@ -158,8 +158,8 @@ test command-usage-12 {an option given twice} -body {
 
 test command-usage-13 {a word that a command does not take} -body {
     list [refusal kit extra] [refusal points 20261220] [refusal points 20261220 p bogus] \
-        [refusal points 20261220 p split extra]
-} -result {{2 {omrosense kit: unexpected word 'extra'} 1 1} {2 {omrosense points: SEED and PREFIX are needed} 1 1} {2 {omrosense points: third word 'bogus' is not split} 1 1} {2 {omrosense points: unexpected word 'extra'} 1 1}}
+        [refusal points 20261220 p split extra] [refusal choose wn0.50-m30-k20]
+} -result {{2 {omrosense kit: unexpected word 'extra'} 1 1} {2 {omrosense points: SEED and PREFIX are needed} 1 1} {2 {omrosense points: third word 'bogus' is not split or selection} 1 1} {2 {omrosense points: unexpected word 'extra'} 1 1} {2 {omrosense choose: unexpected word 'wn0.50-m30-k20'} 1 1}}
 
 # The missing file would exit 1, so the usage must be checked first.
 test command-usage-14 {a usage error comes before a missing file} -body {

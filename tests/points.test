@@ -243,6 +243,6 @@ test points-split-11 {an unknown third word is a usage error} -body {
         set lines [split $output \n]
         list $status [lindex $lines 0] [string match {usage: omrosense*} [lindex $lines 1]]
     }
-} -result {{2 {omrosense points: third word 'bogus' is not split} 1} {2 {omrosense points: third word 'Split' is not split} 1} {2 {omrosense points: unexpected word 'extra'} 1}}
+} -result {{2 {omrosense points: third word 'bogus' is not split or selection} 1} {2 {omrosense points: third word 'Split' is not split or selection} 1} {2 {omrosense points: unexpected word 'extra'} 1}}
 
 cleanupTests

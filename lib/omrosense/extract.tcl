@@ -27,12 +27,16 @@ namespace eval ::omrosense::extract {
 # Decode through the user's command
 # ----------------------------------------------------------------------------
 
-# Starts bin/omrosense decode on a measurement file as a child process.
-proc ::omrosense::extract::start {path fit supplies log} {
+# Starts bin/omrosense decode on a measurement file as a child process,
+# with the committed model unless another is given.
+proc ::omrosense::extract::start {path fit supplies log {model ""}} {
     set command [list [info nameofexecutable] [file join $::omrosense::root bin omrosense] \
         decode $path --fit $fit]
     if {[llength $supplies]} {
         lappend command --supplies [join $supplies ,]
+    }
+    if {$model ne ""} {
+        lappend command --model $model
     }
     return [open |[concat $command [list 2> $log]] r]
 }
@@ -59,8 +63,8 @@ proc ::omrosense::extract::finish {channel path log} {
     return [::omrosense::search::parse $text]
 }
 
-# Runs jobs {key path fit supplies} with at most workers children at once.
-# Returns a dict key -> decoded lines.
+# Runs jobs {key path fit supplies ?model?} with at most workers children
+# at once.  Returns a dict key -> decoded lines.
 proc ::omrosense::extract::decode_jobs {jobs folder} {
     variable workers
     file mkdir $folder
@@ -69,9 +73,9 @@ proc ::omrosense::extract::decode_jobs {jobs folder} {
     set index 0
     while {$index < [llength $jobs] || [llength $running]} {
         while {$index < [llength $jobs] && [llength $running] < $workers} {
-            lassign [lindex $jobs $index] key path fit supplies
+            lassign [lindex $jobs $index] key path fit supplies model
             set log [file join $folder decode$index.err]
-            lappend running [list $key [start $path $fit $supplies $log] $path $log]
+            lappend running [list $key [start $path $fit $supplies $log $model] $path $log]
             incr index
         }
         set running [lassign $running first]

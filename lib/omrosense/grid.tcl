@@ -34,12 +34,18 @@ proc ::omrosense::grid::columns {supplies} {
 }
 
 # Header of the decks that run now, for a table written or checked here.
-proc ::omrosense::grid::deck_header {supplies} {
-    set sizes $::omrosense::rings::sizes
+# The sizing choice gives each candidate's sizes and stage count.
+proc ::omrosense::grid::deck_header {supplies {sizes ""} {stages ""}} {
+    if {$sizes eq ""} {
+        set sizes $::omrosense::rings::sizes
+    }
+    if {$stages eq ""} {
+        set stages $::omrosense::rings::simulated
+    }
     return [dict create \
         kit              $::omrosense::kit::name \
         silicon_stages   $::omrosense::rings::silicon \
-        simulated_stages $::omrosense::rings::simulated \
+        simulated_stages $stages \
         wn_um            [format %.2f [dict get $sizes wn]] \
         wp_um            [format %.2f [dict get $sizes wp]] \
         l_um             [format %.2f [dict get $sizes l]] \

@@ -53,8 +53,10 @@ proc ::omrosense::points::draw {box} {
 
 # The first eight points lie one in each corner cell of the grid (the last
 # interval of every axis at either end), the rest anywhere in the box.
-# Points are named PREFIX01 upward.
-proc ::omrosense::points::generate {seed prefix} {
+# Points are named PREFIX01 upward.  A point equal in all three values to
+# one of the excluded points, dicts of dvtn_mv, dvtp_mv and tox, is drawn
+# again, and so is a point drawn twice.
+proc ::omrosense::points::generate {seed prefix {excluded {}}} {
     variable span_mv
     variable cell_mv
     variable tox_range
@@ -79,15 +81,36 @@ proc ::omrosense::points::generate {seed prefix} {
         lappend boxes [list -$span_mv $span_mv -$span_mv $span_mv $toxlow $toxhigh]
     }
 
+    set taken [dict create]
+    foreach point $excluded {
+        dict set taken [key $point] 1
+    }
     set points {}
     set index 0
     foreach box $boxes {
         incr index
-        lassign [draw $box] dvtn dvtp tox
-        lappend points [dict create die [format %s%02d $prefix $index] \
-            dvtn_mv $dvtn dvtp_mv $dvtp tox $tox]
+        while 1 {
+            lassign [draw $box] dvtn dvtp tox
+            set point [dict create die [format %s%02d $prefix $index] \
+                dvtn_mv $dvtn dvtp_mv $dvtp tox $tox]
+            if {![dict exists $taken [key $point]]} {
+                break
+            }
+        }
+        dict set taken [key $point] 1
+        lappend points $point
     }
     return $points
+}
+
+# A point's three values as one word, so that 1.0 and 1.000 are the same
+# Tox and 50 and 50.0 the same shift.
+proc ::omrosense::points::key {point} {
+    foreach name {dvtn_mv dvtp_mv tox} {
+        set value [::omrosense::measure::number [dict get $point $name] $name]
+        lappend out [format [expr {$name eq "tox" ? "%.6f" : "%.10g"}] $value]
+    }
+    return [join $out ,]
 }
 
 proc ::omrosense::points::corner_cell {point} {

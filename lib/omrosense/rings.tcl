@@ -4,6 +4,9 @@
 
 namespace eval ::omrosense::rings {
     variable names     {base pwide nwide}
+    # The sizing screen's best.  bin/omrosense choose picks k = 8 by decoded
+    # error, but at k = 8 the whole-range fit misses its playback row at the
+    # unseen points, so these sizes stay (signoff/pending).
     variable sizes     {wn 0.50 wp 1.00 l 0.13 m 30 k 20}
     variable silicon   35
 

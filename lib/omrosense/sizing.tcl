@@ -27,6 +27,10 @@ namespace eval ::omrosense::sizing {
     variable limits   {vtn 20.0 vtp 20.0 tox 3.0}
     variable kept     3
     variable floor_ps 40.0
+
+    # The simulated n of a candidate is sought upward from nine stages,
+    # whatever the deck defaults hold.
+    variable least_stages 9
 }
 
 # ----------------------------------------------------------------------------
@@ -446,15 +450,16 @@ proc ::omrosense::sizing::short_ring {root sizes stages {long 31}} {
 # the full_ring limit of a 31-stage ring.  Returns the count and the error
 # at each count tried.
 proc ::omrosense::sizing::simulated_stages {root sizes {limit 0.1} {most 21}} {
+    variable least_stages
     set tried {}
-    for {set stages $::omrosense::rings::simulated} {$stages <= $most} {incr stages 2} {
+    for {set stages $least_stages} {$stages <= $most} {incr stages 2} {
         set error [short_ring $root $sizes $stages]
         lappend tried $stages $error
         if {$error <= $limit} {
             return [list $stages $tried]
         }
     }
-    error "[name $sizes]: no ring of $::omrosense::rings::simulated to $most stages is within $limit % of 31 stages ($tried)"
+    error "[name $sizes]: no ring of $least_stages to $most stages is within $limit % of 31 stages ($tried)"
 }
 
 # ----------------------------------------------------------------------------
@@ -488,11 +493,13 @@ proc ::omrosense::sizing::study {root {samples 100} {first_seed 1000}} {
 # Monte Carlo of the choice's base ring at the three supplies, the silicon
 # stage count that its equivalent spread implies, and the count that the
 # decoded spread would need.
-proc ::omrosense::sizing::silicon {root screen samples first_seed} {
+proc ::omrosense::sizing::silicon {root screen samples first_seed {stages ""}} {
     set choice [lindex [dict get $screen kept] 0]
     set sizes [dict get $screen candidates $choice sizes]
     puts stderr "sizing: $samples-sample Monte Carlo of the $choice base ring"
-    set stages $::omrosense::rings::simulated
+    if {$stages eq ""} {
+        set stages $::omrosense::rings::simulated
+    }
     set monte [::omrosense::mismatch::run $root $sizes $stages $samples $first_seed]
     set supplies [dict get $screen supplies]
     set nominal [lindex $supplies 1]
@@ -549,7 +556,6 @@ proc ::omrosense::sizing::figures {study runs seconds} {
     set choice [dict get $study choice]
     set figures [dict get $study candidates $choice]
     set errors [worst_errors $figures]
-    set monte [dict get $study monte_carlo]
     set pairs [list candidates [dict size [dict get $study candidates]]]
     foreach rank {first second third} name [dict get $study kept] {
         lappend pairs kept_$rank $name
@@ -569,7 +575,15 @@ proc ::omrosense::sizing::figures {study runs seconds} {
         lappend pairs kept_${rank}_short_ring_pct [format %.4f [lindex $tried 1]] \
             kept_${rank}_simulated_stages [dict get $study candidates $name simulated]
     }
-    lappend pairs {*}[::omrosense::mismatch::figures $monte]
+    lappend pairs {*}[silicon_figures $study] \
+        study_runs             $runs \
+        study_seconds          [format %.0f $seconds]
+    return $pairs
+}
+
+# Figures of the Monte Carlo and the silicon stage count it implies.
+proc ::omrosense::sizing::silicon_figures {study} {
+    set pairs [::omrosense::mismatch::figures [dict get $study monte_carlo]]
     lappend pairs \
         ring_sigma_low_pct     [format %.4f [lindex [dict get $study ring_sigma] 0]] \
         ring_sigma_high_pct    [format %.4f [lindex [dict get $study ring_sigma] 2]] \
@@ -585,9 +599,7 @@ proc ::omrosense::sizing::figures {study runs seconds} {
         silicon_stages         [dict get $study silicon] \
         decoded_stages_vtn     [dict get $study decoded_stages_vtn] \
         decoded_stages_vtp     [dict get $study decoded_stages_vtp] \
-        decoded_stages_tox     [dict get $study decoded_stages_tox] \
-        study_runs             $runs \
-        study_seconds          [format %.0f $seconds]
+        decoded_stages_tox     [dict get $study decoded_stages_tox]
     return $pairs
 }
 

@@ -150,11 +150,15 @@ proc ::omrosense::study::read_points {path} {
 # Runs every ring at every supply at each process point and writes three
 # files to the folder: points.csv (process point of each die), the
 # measurement file frequencies.csv as a tester would write it, and
-# direct.csv with the direct stage delay and time step of each run.
-proc ::omrosense::study::measure {root folder points} {
+# direct.csv with the direct stage delay and time step of each run.  Sizes
+# and stage count default to the deck's own; the sizing choice gives each
+# candidate's.
+proc ::omrosense::study::measure {root folder points {sizes ""} {stages ""}} {
     set supplies [::omrosense::kit::supplies $root]
     set names    $::omrosense::rings::names
-    set stages   $::omrosense::rings::simulated
+    if {$stages eq ""} {
+        set stages $::omrosense::rings::simulated
+    }
 
     set runs {}
     foreach point $points {
@@ -170,7 +174,7 @@ proc ::omrosense::study::measure {root folder points} {
             }
         }
     }
-    set measured [::omrosense::rings::measure $root $runs]
+    set measured [::omrosense::rings::measure $root $runs $sizes]
 
     set frequencies {}
     set direct {}

@@ -7,8 +7,8 @@
 # seeded process points, and each of its three rings is one Monte Carlo sample of
 # the kit's mismatch, its own seed at all three supplies, because a ring
 # keeps its devices when the supply changes.  The rings are the benches'
-# 9-stage rings, whose spread is about twice that of the 35-stage silicon
-# ring.
+# rings at the simulated stage count, whose spread is larger than that of
+# the longer silicon ring by the square root of the ratio of the counts.
 
 set here [file dirname [file normalize [info script]]]
 lappend auto_path [file join [file dirname [file dirname $here]] lib]

@@ -102,6 +102,7 @@ the usage.
 | `bin/omrosense calibrate` | `vth_shift_error_mv` and `tox_cap_exponent` (one line a device type) |
 | `bin/omrosense rings` | T0, T1 and T2 at the three supplies, `formula_error_pct` and `full_length_error_pct` |
 | `bin/omrosense sizing` | the sizing screen of 30 candidates, the three kept, the provisional choice, its mismatch spread and the silicon stage count |
+| `bin/omrosense choose` | the screen's three kept candidates, and two it did not keep for comparison, each through the whole method (simulated n, 243-point grid, both fits, direct runs at the 40 selection points of tests/cases/selection_points.csv, decode with all three supplies and each single supply); prints each candidate's score and worst errors and the choice, and adds its table to the sizing report |
 | `bin/omrosense steps` | the main ring deck at the fastest and slowest grid corners at 1080 and 1320 mV against a reference at T/400 with tightened tolerances: `step_period_worst_pct` and `step_direct_worst_pct` |
 | `bin/omrosense study` | runs the 243-point fit grid, writes its stage delays to build/model/sg13g2_rings.grid and the model from that table to build/model/sg13g2_rings.model; prints the worst residual of each fit at the fitted points |
 | `bin/omrosense fit` | both fits of the committed table model/sg13g2_rings.grid into build/model/sg13g2_rings.model, with no ngspice run |
@@ -111,7 +112,7 @@ the usage.
 | `bin/omrosense decode [FILE]` | the process point of every die (section above) |
 | `bin/omrosense extract` | the unseen points and the 8 split points of tests/cases/split_points.csv decoded by `decode` at three supplies: `vtn_worst_mv`, `vtp_worst_mv`, `tox_worst_pct`, `split_worst_mv`, and the same for the whole-range fit |
 | `bin/omrosense histograms` | decodes the unseen points and the fitted grid points of model/sg13g2_rings.grid with each of the seven supply sets and with the whole-range fit, prints the worst errors and the worst three-supply residual of each fit, writes reports/extraction.md and draws PNG histograms with gnuplot into build/histograms/ |
-| `bin/omrosense points SEED PREFIX [split]` | 40 seeded off-grid process points as CSV, eight of them in the corner cells of the grid, or with `split` 8 points whose shifts differ by ±100 mV |
+| `bin/omrosense points SEED PREFIX [split\|selection]` | 40 seeded off-grid process points as CSV, eight of them in the corner cells of the grid; with `split` 8 points whose shifts differ by ±100 mV; with `selection` 40 points drawn the same way, none equal to an unseen point (tests/cases/selection_points.csv is `points 20261224 selection`) |
 
 `study` makes 2,430 ngspice runs (2,187 ring runs and 243 pilots) and is a
 study, not part of CI. CI runs `fit`, which writes the model from the
@@ -133,6 +134,14 @@ takes about two hours on two processes. Every run is cached as it ends, so
 a study that is stopped resumes where it left off when it is started
 again. Its short report is reports/sizing.md and every sensitivity matrix
 goes to build/sizing/sensitivity.csv.
+
+`choose` is a study as well. It runs the grid and the 40 selection points
+for each of five candidates and a Monte Carlo of the choice's base ring,
+16,356 distinct decks. It runs the candidates one after another on two
+processes, about 45 minutes a candidate. For the committed report the
+cache was filled first by one process a candidate, side by side on eight
+cores, in about an hour. Its short report is reports/choose.md, and its tables
+are added to reports/sizing.md.
 
 `histograms` needs gnuplot. It runs six decode
 processes at once and takes about a minute.

@@ -148,3 +148,68 @@ Each parameter error is the worst over the nominal, fast and slow bases for a 0.
 
 100 samples, seeds 1000 to 1099, 9 stages, nominal process, section mos_tt_mismatch, at each supply. At 1200 mV the per-stage delay sigma is 1.997 % and the ring T sigma 0.9729 %, which is 1.462 times the stage sigma over the square root of the stage count, because neighbouring stages are correlated. Through the least-squares inverse at nominal, the ring spread at 9 stages decodes to a sigma of 7.42 mV (ΔVtn), 10.85 mV (ΔVtp) and 3.802 % (Tox).
 
+# Choice by decoded error
+
+The sections below were added by `bin/omrosense choose`, run 20261221T054616Z-77d03faf, to the report of `bin/omrosense sizing` above.
+
+## Candidates by decoded error
+
+Each candidate that the sizing screen kept, and the two compared ones beside them, was run through the whole method: the simulated stage count from the full_ring comparison with 31 stages at nominal and both skewed corners, the 243-point grid at the three supplies, both fits, and the direct runs at the 40 selection points of tests/cases/selection_points.csv, decoded by bin/omrosense decode with each fit and all three supplies. Playback is the worst score of each fit against the direct stage delays (5 is the limit). Extraction is the worst absolute error over the 40 dies (ΔVtn mV, ΔVtp mV, Tox %). The score is the worst over the dies of the largest of |ΔVtn error| / 20 mV, |ΔVtp error| / 20 mV and |Tox error| / 3 %, split fit, all three supplies; the kept candidate of least score is chosen, and on equal scores the one the screen ranked earlier. The compared candidates take no part in the choice. The 40 unseen points were not decoded for this choice. Run 20261221T054616Z-77d03faf.
+
+| candidate | Wn um | Wp um | m | k | simulated n | playback split % | playback whole % | extraction split | extraction whole | score | at die | chosen |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| wn0.50-m30-k20 | 0.50 | 1.00 | 30 | 20 | 9 | 0.6728 | 4.0374 | 7.0 mV, 7.0 mV, 1.523 % | 43.0 mV, 38.0 mV, 9.890 % | 0.5076 | selection29 |  |
+| wn0.50-m30-k8 | 0.50 | 1.00 | 30 | 8 | 11 | 0.5567 | 4.5842 | 8.0 mV, 6.0 mV, 1.338 % | 32.0 mV, 31.0 mV, 9.890 % | 0.4461 | selection13 | yes |
+| wn0.50-m30-k4 | 0.50 | 1.00 | 30 | 4 | 11 | 0.5223 | 4.8663 | 5.0 mV, 5.0 mV, 1.338 % | 29.0 mV, 29.0 mV, 8.921 % | 0.4461 | selection23 |  |
+| wn0.50-m10-k4 | 0.50 | 1.00 | 10 | 4 | 9 | 0.4733 | 4.0448 | 6.0 mV, 4.0 mV, 1.678 % | 49.0 mV, 34.0 mV, 10.656 % | 0.5594 | selection08 | not kept by the screen, compared only |
+| wn0.30-m30-k20 | 0.30 | 0.60 | 30 | 20 | 9 | 0.6823 | 4.0420 | 7.0 mV, 8.0 mV, 2.294 % | 43.0 mV, 34.0 mV, 10.996 % | 0.7648 | selection13 | not kept by the screen, compared only |
+
+## Single supplies
+
+The same dies decoded with one supply at a time, split fit, as the worst absolute error and the score the same rule would give. One supply cannot separate three parameters, so these figures are outside the specification's accuracy and take no part in the choice.
+
+| candidate | supply | extraction split | score |
+|---|---|---|---|
+| wn0.50-m30-k20 | 1080 mV | 32.0 mV, 8.0 mV, 8.193 % | 2.7311 |
+| wn0.50-m30-k20 | 1200 mV | 73.0 mV, 22.0 mV, 13.445 % | 4.4818 |
+| wn0.50-m30-k20 | 1320 mV | 100.0 mV, 79.0 mV, 10.294 % | 5.0000 |
+| wn0.50-m30-k8 | 1080 mV | 39.0 mV, 7.0 mV, 10.294 % | 3.4314 |
+| wn0.50-m30-k8 | 1200 mV | 61.0 mV, 55.0 mV, 9.548 % | 3.1826 |
+| wn0.50-m30-k8 | 1320 mV | 73.0 mV, 72.0 mV, 7.538 % | 3.6500 |
+| wn0.50-m30-k4 | 1080 mV | 68.0 mV, 39.0 mV, 9.627 % | 3.4000 |
+| wn0.50-m30-k4 | 1200 mV | 79.0 mV, 69.0 mV, 6.762 % | 3.9500 |
+| wn0.50-m30-k4 | 1320 mV | 66.0 mV, 40.0 mV, 8.163 % | 3.3000 |
+| wn0.50-m10-k4 | 1080 mV | 32.0 mV, 13.0 mV, 9.375 % | 3.1250 |
+| wn0.50-m10-k4 | 1200 mV | 57.0 mV, 18.0 mV, 14.204 % | 4.7347 |
+| wn0.50-m10-k4 | 1320 mV | 24.0 mV, 5.0 mV, 5.809 % | 1.9364 |
+| wn0.30-m30-k20 | 1080 mV | 60.0 mV, 41.0 mV, 10.609 % | 3.5363 |
+| wn0.30-m30-k20 | 1200 mV | 60.0 mV, 68.0 mV, 7.631 % | 3.4000 |
+| wn0.30-m30-k20 | 1320 mV | 115.0 mV, 59.0 mV, 13.445 % | 5.7500 |
+
+## Simulated stage count and grid
+
+| candidate | full_ring worst % by stage count | grid runs | selection runs | T from F against direct % | fit residual split % | fit residual whole % |
+|---|---|---|---|---|---|---|
+| wn0.50-m30-k20 | 9: 0.0942 | 2187 | 360 | 0.0495 | 0.6930 | 6.8701 |
+| wn0.50-m30-k8 | 9: 0.1410; 11: 0.0147 | 2187 | 360 | 0.0450 | 0.6582 | 7.4928 |
+| wn0.50-m30-k4 | 9: 0.1555; 11: 0.0167 | 2187 | 360 | 0.0261 | 0.6297 | 7.8180 |
+| wn0.50-m10-k4 | 9: 0.0051 | 2187 | 360 | 0.0126 | 0.5297 | 6.8676 |
+| wn0.30-m30-k20 | 9: 0.0896 | 2187 | 360 | 0.0593 | 0.6991 | 6.9043 |
+
+## Sensitivity of wn0.50-m30-k8 at nominal
+
+| ring | supply mV | %/mV of ΔVtn | %/mV of ΔVtp | % for 1 % of Tox |
+|---|---|---|---|---|
+| base | 1080 | 0.1627 | 0.1307 | 0.6628 |
+| base | 1200 | 0.1303 | 0.1071 | 0.5234 |
+| base | 1320 | 0.1078 | 0.0896 | 0.4145 |
+| pwide | 1080 | 0.2567 | 0.1349 | 0.9417 |
+| pwide | 1200 | 0.2041 | 0.1279 | 0.8243 |
+| pwide | 1320 | 0.1651 | 0.1190 | 0.7266 |
+| nwide | 1080 | 0.1465 | 0.2336 | 0.6928 |
+| nwide | 1200 | 0.1361 | 0.1893 | 0.5626 |
+| nwide | 1320 | 0.1238 | 0.1547 | 0.4487 |
+
+## Monte Carlo of the wn0.50-m30-k8 base ring
+
+100 samples, seeds 1000 to 1099, 11 stages, nominal process, section mos_tt_mismatch, at each supply. At 1200 mV the per-stage delay sigma is 2.018 % and the ring T sigma 0.8631 %. The ring spread expressed as one parameter alone needs 25 stages for 5 mV of ΔVtn and 35 for 5 mV of ΔVtp, so the silicon ring has 35 stages; through the least-squares inverse it decodes to a sigma of 5.37 mV (ΔVtn), 10.23 mV (ΔVtp) and 3.214 % (Tox) at 11 stages.
