@@ -799,8 +799,7 @@ this is not a full check of the screen. The whole-range fit misses the
 extraction limits at every size run, 29 to 49 mV and 8.9 to 11.0 %, as
 section 6 of the plan found on its scratch runs.
 
-Decoded with one supply alone, the worst score of every candidate lies
-between 1.9 and 5.8. One supply cannot separate three parameters, so
+Decoded with one supply alone, the candidates score between 1.9 and 5.8. One supply cannot separate three parameters, so
 these figures take no part in the choice.
 
 The lighter loads need 11 simulated stages, because 9 stages read fast
@@ -844,8 +843,9 @@ decided by the rule, not by a finer figure.
 7.8 Adoption of the choice
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Before the choice entered the deck defaults, the CI benches were run
-with k = 8 at 11 stages. The grid was written by ``bin/omrosense study``
+Before the choice entered the deck defaults, the validate, extract,
+rings, grid and steps benches were run with k = 8 at 11 stages. The
+histograms and the sign-off were not run. The grid was written by ``bin/omrosense study``
 run 20261221T060304Z-49c8478e from the choice's cached runs and the
 unseen points were run by ``bin/omrosense unseen`` run
 20261221T054932Z-0844ce6f. The table below compares them with the
