@@ -797,10 +797,11 @@ screen's narrowing to m = 30 and Wn = 0.50 µm holds for these two
 candidates. Only one candidate of each other m and width was run, so
 this is not a full check of the screen. The whole-range fit misses the
 extraction limits at every size run, 29 to 49 mV and 8.9 to 11.0 %, as
-section 6 of the plan found on its scratch runs.
+the scratch runs quoted in section 6 of the omrosense architecture found.
 
-Decoded with one supply alone, the candidates score between 1.9 and 5.8. One supply cannot separate three parameters, so
-these figures take no part in the choice.
+Decoded with one supply alone, the candidates score between 1.9 and 5.8.
+One supply cannot separate three parameters, so these figures take no
+part in the choice.
 
 The lighter loads need 11 simulated stages, because 9 stages read fast
 against 31 by more than the full_ring limit of 0.1 % at the skewed
@@ -845,10 +846,10 @@ decided by the rule, not by a finer figure.
 
 Before the choice entered the deck defaults, the validate, extract,
 rings, grid and steps benches were run with k = 8 at 11 stages. The
-histograms and the sign-off were not run. The grid was written by ``bin/omrosense study``
-run 20261221T060304Z-49c8478e from the choice's cached runs and the
-unseen points were run by ``bin/omrosense unseen`` run
-20261221T054932Z-0844ce6f. The table below compares them with the
+histograms and the sign-off were not run. The grid was written by
+``bin/omrosense study`` run 20261221T060304Z-49c8478e from the choice's
+cached runs, and the unseen points were run by ``bin/omrosense unseen``
+run 20261221T054932Z-0844ce6f. The table below compares them with the
 committed figures at k = 20 (sections 8 and 9).
 
 =================================================  =======  ==========  ==========
@@ -864,8 +865,8 @@ T against the converged reference, worst (%)       0.02     0.0041      0.0036
 
 The k = 8 figures come from validate run 20261221T061317Z-02c0e99d,
 extract run 20261221T061320Z-fe21f8c5, rings run
-20261221T061318Z-5f2abff8 and steps run 20261221T054930Z-6afece94. The whole-range fit misses the
-playback_report_form row at k = 8, 5.0440 % at unseen16 (+193, +107 mV,
+20261221T061318Z-5f2abff8 and steps run 20261221T054930Z-6afece94. The
+whole-range fit misses the playback_report_form row at k = 8, 5.0440 % at unseen16 (+193, +107 mV,
 Tox 1.013) on the pwide ring at 1080 mV. That fit is the report's form,
 written to the model for comparison and not used by the decoder. At
 k = 20 it passes at 4.74 % only because no unseen point lies beyond
