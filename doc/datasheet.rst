@@ -835,7 +835,7 @@ cache). ``bin/omrosense choose`` then read every ring run from the cache,
 ran the silicon step afresh and took 1,598 s. The decks and so the
 figures are those of the command alone.
 
-The study does not cover the 27 screen candidates that were not kept or
+The study does not cover the 25 screen candidates that were not kept or
 compared, a second set of selection points, temperature, or ring
 mismatch in the decoded dies. The screen itself ran with the previous
 ring deck and was not run again. The tie between k = 8 and k = 4 is
