@@ -422,10 +422,25 @@ capacitance requires, and a factor of 2 either way fails the test.
 6 Job pool
 -----------------------------------------------------------------------------
 
-Decks are run by a pool of at most two ngspice processes, and every deck
-sets ``.options num_threads=1``. Each run has its own folder,
-build/runs/HASH/, which holds the deck, a copy of the PDK's .spiceinit and
-the log.
+Decks are run by a pool of at most two ngspice processes on the machine,
+whatever number of omrosense processes share it, and every deck sets
+``.options num_threads=1``. Each run has its own folder, build/runs/HASH/,
+which holds the deck, a copy of the PDK's .spiceinit and the log.
+
+The limit is held by two slots, the lock files slot1 and slot2 in
+build/pool/, beside the runs folder. A pool takes a slot before it starts a
+run and removes it when the run has ended. The slot is created by an atomic
+exclusive create (a hard link to a file written beforehand, so a slot is
+never seen empty), and it holds the process id and start time of the pool
+process. Once ngspice has started, its process is added to the slot, so a
+slot stays held while a run of a killed pool goes on. A slot whose holders
+have all ended (a zombie counts as ended, and a reused process id is told
+apart by its start time) is taken over, under a guard file, so that two
+pools never remove the same slot. A pool that finds both slots held prints
+one line naming their holders and looks again every 50 ms, with no time
+limit, so it never runs past the limit. A slot folder that cannot be
+created, a garbled slot file, or a slot that no longer names the pool that
+holds it fails the pool with a message that names the file.
 
 The cache key is the SHA-256 of the full deck text. The deck's comment lines
 name the ngspice version and carry the SHA-256 of the .spiceinit copy, of

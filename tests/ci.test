@@ -37,6 +37,14 @@ test ci-pending-7 {a pending sample of the unseen runs fails} -body {
     pending_status "omrosense:spec:unseen_sample   0.02 %\n"
 } -result 1
 
+test ci-pending-8 {a pending sample of the committed 35-stage runs fails} -body {
+    pending_status "omrosense:spec:full_ring_sample   0.02 %\n"
+} -result 1
+
+test ci-pending-9 {a pending sample of the split points' runs fails} -body {
+    pending_status "omrosense:spec:split_sample/tt   0.02 %\n"
+} -result 1
+
 test ci-pending-5 {a missing pending file fails} -body {
     catch {exec bash $::check [file join [scratch_dir ci] nothing] 2>@1}
 } -result 1

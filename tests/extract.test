@@ -33,6 +33,17 @@ proc point {dvtn dvtp tox} {
     return [dict create dvtn_mv $dvtn dvtp_mv $dvtp tox $tox]
 }
 
+# A split pass as unseen::pass returns it, with its worst gap in percent
+proc split_pass {{gap 0.0042}} {
+    return [dict create folder [file join $::scratch split all] \
+        worst [list $gap split02 1200 nwide direct_ps] runs 9 points 1 \
+        supplies {1080 1200 1320} set split sample split02]
+}
+
+proc result_of {records} {
+    return [dict create records $records passes [dict create split [split_pass]]]
+}
+
 # Records of two unseen dies and two split dies for both fits
 proc records_of {unseen_split split_split unseen_whole split_whole} {
     set points_unseen [dict create u01 [point 10 -20 1.000] u02 [point -150 120 0.980]]
@@ -78,7 +89,7 @@ proc figures_of {} {
         [list [line s01 55 -31 1.01] [line s02 -89 9 0.96 extrapolated]] \
         [list [line u01 40 -20 1.00] [line u02 -150 90 1.10 {extrapolated out_of_range}]] \
         [list [line s01 60 -40 1.01] [line s02 -60 10 0.96]]]
-    return [::omrosense::extract::figures [dict create records $records]]
+    return [::omrosense::extract::figures [result_of $records]]
 }
 
 test extract-figures-1 {worst errors of the split fit and the whole-range fit} -body {
@@ -99,9 +110,34 @@ test extract-figures-3 {poor_fit decodes are counted, the whole-range fit's not}
         [list [line s01 55 -31 1.01 {extrapolated out_of_range poor_fit}] [line s02 -89 9 0.96]] \
         [list [line u01 40 -20 1.00 poor_fit] [line u02 -150 90 1.10 poor_fit]] \
         [list [line s01 60 -40 1.01] [line s02 -60 10 0.96]]]
-    set figures [::omrosense::extract::figures [dict create records $records]]
+    set figures [::omrosense::extract::figures [result_of $records]]
     lmap name {extrapolated_dies out_of_range_dies poor_fit_dies} {dict get $figures $name}
 } -result {1 1 2}
+
+test extract-figures-4 {the split sample's figures close the list} -body {
+    lrange [figures_of] end-5 end
+} -result {split_sample_error_pct 0.004200 split_sample_points 1 split_sample_runs 9}
+
+test extract-figures-5 {a split sample gap just past 0.01 % never prints as 0.010000} -body {
+    lmap gap {0.01 0.010000001 0.0100001} {
+        dict get [::omrosense::extract::figures [dict create records [records_of \
+            [list [line u01 10 -20 1.00] [line u02 -150 120 0.98]] \
+            [list [line s01 60 -40 1.01] [line s02 -90 10 0.96]] \
+            [list [line u01 10 -20 1.00] [line u02 -150 120 0.98]] \
+            [list [line s01 60 -40 1.01] [line s02 -90 10 0.96]]] \
+            passes [dict create split [split_pass $gap]]]] split_sample_error_pct
+    }
+} -result {0.010000 0.010001 0.010001}
+
+test extract-figures-6 {a result without its split pass is refused} -body {
+    set records [records_of \
+        [list [line u01 10 -20 1.00] [line u02 -150 120 0.98]] \
+        [list [line s01 60 -40 1.01] [line s02 -90 10 0.96]] \
+        [list [line u01 10 -20 1.00] [line u02 -150 120 0.98]] \
+        [list [line s01 60 -40 1.01] [line s02 -90 10 0.96]]]
+    list [catch {::omrosense::extract::figures [dict create records $records]}] \
+        [catch {::omrosense::extract::figures [dict create records $records passes {}]}]
+} -result {1 1}
 
 # A point file may hold shifts such as -108.3 mV, which the report once
 # printed with %d and failed on after every run had ended.
@@ -112,7 +148,7 @@ test extract-sections-1 {decimal true shifts are printed as written} -body {
         lappend records {*}[::omrosense::extract::records unseen $fit \
             [list [line u01 -110 20 1.00]] $points]
     }
-    set text [::omrosense::extract::sections [dict create records $records]]
+    set text [::omrosense::extract::sections [result_of $records]]
     lindex [split $text \n] end
 } -result {| u01 | -108.3, 20.25, 1.000 | -110, 20, 1.00 | -2, -0, +0.00 | -110, 20, 1.00 | -2, -0, +0.00 |}
 
@@ -123,8 +159,18 @@ test extract-sections-2 {whole shifts print as before} -body {
         lappend records {*}[::omrosense::extract::records unseen $fit \
             [list [line u01 -50 13 0.94 extrapolated]] $points]
     }
-    lindex [split [::omrosense::extract::sections [dict create records $records]] \n] end
+    lindex [split [::omrosense::extract::sections [result_of $records]] \n] end
 } -result {| u01 | -57, 15, 0.952 | -50, 13, 0.94 (extrapolated) | +7, -2, -1.26 | -50, 13, 0.94 (extrapolated) | +7, -2, -1.26 |}
+
+test extract-sections-3 {the split sample's sentence comes ahead of the table} -body {
+    set points [dict create u01 [point -57 15 0.952]]
+    set records {}
+    foreach fit {split whole} {
+        lappend records {*}[::omrosense::extract::records unseen $fit \
+            [list [line u01 -50 13 0.94]] $points]
+    }
+    lrange [split [::omrosense::extract::sections [result_of $records]] \n] 0 3
+} -result {{## Decoded points} {} {The direct runs at the split points are those of tests/cases/split_runs.csv, written by `bin/omrosense unseen split`. The point split02 was run again in this pass, and its runs stand in place of the committed ones. Its worst gap against the committed runs is 0.004200 % (split02, nwide ring, 1200 mV, direct_ps).} {}}
 
 test extract-worst-1 {the larger shift error wins in both orders} -body {
     set records [records_of \
@@ -149,6 +195,81 @@ test extract-worst-2 {a larger dVtp error beats a dVtn error} -body {
     set worst [::omrosense::extract::worst_value $split {dvtn_mv dvtp_mv}]
     list [dict get $worst value] [dict get $worst quantity] [dict get $worst record die]
 } -result {9.0 dvtp_mv s02}
+
+# ----------------------------------------------------------------------------
+# Bench with stand-ins for the passes and the decodes
+# ----------------------------------------------------------------------------
+
+# Stand-in for unseen::pass: a merged folder of two points of the set
+proc stand_in_pass {root folder {name unseen}} {
+    lappend ::pass_calls [list [expr {$root eq $::shipped_root}] $folder $name]
+    set points [expr {$name eq "unseen"
+        ? [list [dict create die u01 dvtn_mv 10 dvtp_mv -20 tox 1.000] \
+              [dict create die u02 dvtn_mv -150 dvtp_mv 120 tox 0.980]]
+        : [list [dict create die s01 dvtn_mv 60 dvtp_mv -40 tox 1.010] \
+              [dict create die s02 dvtn_mv -90 dvtp_mv 10 tox 0.960]]}]
+    set merged [file join $folder all]
+    ::omrosense::study::write_csv [file join $merged points.csv] {die dvtn_mv dvtp_mv tox} $points
+    return [dict create folder $merged worst [list 0.0031 [dict get [lindex $points 0] die] 1080 base frequency_hz] \
+        runs [expr {$name eq "unseen" ? 36 : 9}] points [expr {$name eq "unseen" ? 4 : 1}] \
+        supplies {1080 1200 1320} set $name sample [dict get [lindex $points 0] die]]
+}
+
+# Stand-in for decode_jobs: every die decoded 2 mV above its true dVtn
+proc stand_in_decode {jobs folder} {
+    set ::decode_calls [list $jobs $folder]
+    set out [dict create]
+    foreach job $jobs {
+        lassign $job key path
+        set lines {}
+        foreach row [::omrosense::study::read_csv [file join [file dirname $path] points.csv] {die dvtn_mv dvtp_mv tox}] {
+            dict with row {}
+            lappend lines [line $die [expr {$dvtn_mv + 2}] $dvtp_mv $tox]
+        }
+        dict set out $key $lines
+    }
+    return $out
+}
+
+proc with_bench_stand_ins {script} {
+    set ::pass_calls {}
+    rename ::omrosense::unseen::pass ::omrosense::unseen::pass_real
+    rename ::omrosense::extract::decode_jobs ::omrosense::extract::decode_jobs_real
+    interp alias {} ::omrosense::unseen::pass {} stand_in_pass
+    interp alias {} ::omrosense::extract::decode_jobs {} stand_in_decode
+    try {
+        uplevel 1 $script
+    } finally {
+        rename ::omrosense::unseen::pass {}
+        rename ::omrosense::extract::decode_jobs {}
+        rename ::omrosense::unseen::pass_real ::omrosense::unseen::pass
+        rename ::omrosense::extract::decode_jobs_real ::omrosense::extract::decode_jobs
+    }
+}
+
+test extract-run-1 {both sets come from their passes, under the bench's own folder} -body {
+    set build [scratch_dir build]
+    with_bench_stand_ins {
+        set result [::omrosense::extract::run $::shipped_root $build]
+    }
+    list [string map [list $build BUILD] $::pass_calls] \
+        [string map [list $build BUILD] [lmap job [lindex $::decode_calls 0] {lrange $job 0 2}]] \
+        [lsort [dict keys [dict get $result passes]]] [llength [dict get $result records]]
+} -result {{{1 BUILD/extract/unseen unseen} {1 BUILD/extract/split split}} {{{unseen whole} BUILD/extract/unseen/all/frequencies.csv whole} {{unseen split} BUILD/extract/unseen/all/frequencies.csv split} {{split whole} BUILD/extract/split/all/frequencies.csv whole} {{split split} BUILD/extract/split/all/frequencies.csv split}} {split unseen} 8}
+
+test extract-run-2 {the bench's figures carry the split pass's sample} -body {
+    with_bench_stand_ins {
+        set result [::omrosense::extract::run $::shipped_root [scratch_dir build]]
+    }
+    set figures [::omrosense::extract::figures $result]
+    lmap name {vtn_worst_mv split_worst_mv split_dies split_sample_error_pct split_sample_points
+        split_sample_runs} {dict get $figures $name}
+} -result {2 2 2 0.003100 1 9}
+
+test extract-run-3 {the stand-ins are removed} -body {
+    list [info commands ::omrosense::unseen::pass_real] [info commands ::omrosense::extract::decode_jobs_real] \
+        [llength [info procs ::omrosense::unseen::pass]] [llength [info procs ::omrosense::extract::decode_jobs]]
+} -result {{} {} 1 1}
 
 # ----------------------------------------------------------------------------
 # Decode jobs

@@ -366,7 +366,11 @@ proc residual_set {first second} {
     set mismatch [dict create \
         split [list [dict create die mm01 residual_pct 6.25] [dict create die mm02 residual_pct 7.5]] \
         whole [list [dict create die mm01 residual_pct 9.75] [dict create die mm02 residual_pct 2.0]]]
-    return [dict create records $records supplies {1080 1200 1320} mismatch $mismatch]
+    set review [dict create \
+        split [list [dict create die review01 residual_pct 0.5] [dict create die review02 residual_pct 0.25]] \
+        whole [list [dict create die review01 residual_pct 5.5] [dict create die review02 residual_pct 6.0]]]
+    return [dict create records $records supplies {1080 1200 1320} \
+        residual_only [dict create mismatch $mismatch review $review]]
 }
 
 test histograms-residual-1 {the greatest residual wins in both orders} -body {
@@ -388,20 +392,381 @@ test histograms-residual-3 {no records and a garbled residual are refused} -body
 } -result {{no decode records to pick the worst residual from} {die 'u01': residual_pct '0,5' is not a number}}
 
 test histograms-residual-4 {residual figures hold the three-supply worst of each kind and fit} -body {
-    set figures [::omrosense::histograms::residual_figures [residual_set 0.25 0.5]]
+    set figures [::omrosense::histograms::residual_figures [residual_set 0.25 0.5] {unseen fitted review mismatch}]
     lmap name {unseen_split_residual_worst_pct unseen_whole_residual_worst_pct
             fitted_split_residual_worst_pct fitted_whole_residual_worst_pct
+            review_split_residual_worst_pct review_whole_residual_worst_pct
             mismatch_split_residual_worst_pct mismatch_whole_residual_worst_pct} {
         dict get $figures $name
     }
-} -result {0.5000 3.2500 0.7500 4.5000 7.5000 9.7500}
+} -result {0.5000 3.2500 0.7500 4.5000 0.5000 6.0000 7.5000 9.7500}
 
 test histograms-residual-5 {the residual table names the die and the limit of each fit} -body {
-    set lines [::omrosense::histograms::residual_lines [residual_set 0.5 0.25]]
-    list [lindex $lines 6] [lindex $lines 9] [lindex $lines 11] [string match "*table below*" [lindex $lines 2]]
+    set lines [::omrosense::histograms::residual_lines [residual_set 0.5 0.25] {unseen fitted review mismatch}]
+    list [lindex $lines 6] [lindex $lines 9] [lindex $lines 11] [lindex $lines 13] \
+        [string match "*table below*" [lindex $lines 2]]
 } -result [list "| unseen points | split | 0.5000 | u01 | [::omrosense::search::residual_limit split] |" \
     "| fitted points | whole range | 4.5000 | g01 | [::omrosense::search::residual_limit whole] |" \
+    "| review points | whole range | 6.0000 | review02 | [::omrosense::search::residual_limit whole] |" \
     "| dies with kit mismatch | whole range | 9.7500 | mm01 | [::omrosense::search::residual_limit whole] |" 1]
+
+test histograms-residual-6 {the study's residual table holds the fitted points alone} -body {
+    set lines [::omrosense::histograms::residual_lines [residual_set 0.5 0.25] fitted]
+    list [lrange $lines 6 end] [string match "*kit mismatch*" [lindex $lines 2]]
+} -result [list [list "| fitted points | split | 0.7500 | g01 | [::omrosense::search::residual_limit split] |" \
+    "| fitted points | whole range | 4.5000 | g01 | [::omrosense::search::residual_limit whole] |"] 0]
+
+test histograms-residual-7 {residual tables list the records' kind ahead of review and mismatch} -body {
+    set result [residual_set 0.5 0.25]
+    dict set result records [lrange [dict get $result records] 0 3]
+    ::omrosense::histograms::residual_order $result
+} -result {unseen review mismatch}
+
+# ----------------------------------------------------------------------------
+# Fixed grid dies
+# ----------------------------------------------------------------------------
+
+# A decoded line as the decoder's output reads back, with its fit
+proc sample_decode {fit die dvtn dvtp tox residual supplies {flags {}}} {
+    return [dict create fit $fit die $die dvtn_mv $dvtn dvtp_mv $dvtp tox $tox \
+        residual_pct $residual supplies $supplies flags $flags]
+}
+
+# Three committed decodes: two dies with the split fit at two supplies,
+# one with the whole-range fit
+proc sample_decodes {} {
+    return [list \
+        [sample_decode split n0_p0_t1.00 1 -1 1.00 1.0000 {1080 1200}] \
+        [sample_decode split n150_p-150_t0.95 148 -151 0.95 0.9999 {1080 1200} extrapolated] \
+        [sample_decode whole n0_p0_t1.00 -3 2 1.01 4.2500 {1080 1200 1320}]]
+}
+
+# A committed decode file of the given decodes in the scratch folder
+proc sample_file {decodes {digest 0123abcd}} {
+    set path [file join [scratch_dir sample] grid_decodes.csv]
+    write_file $path [::omrosense::histograms::sample_text [dict create \
+        run 20261222T000000Z-89abcdef table_digest $digest sample $decodes]]
+    return $path
+}
+
+# Fresh decodes keyed as the comparison takes them
+proc fresh_decodes {decodes} {
+    set fresh [dict create]
+    foreach decode $decodes {
+        dict set fresh [::omrosense::histograms::sample_key [dict get $decode fit] \
+            [dict get $decode supplies] [dict get $decode die]] [dict remove $decode fit]
+    }
+    return $fresh
+}
+
+# The comparison of the committed decodes with the same decodes changed,
+# its message with the file shown as FILE
+proc compare_changed {index args} {
+    set decodes [sample_decodes]
+    set path [sample_file $decodes]
+    set changed [lindex $decodes $index]
+    foreach {key value} $args {
+        dict set changed $key $value
+    }
+    lset decodes $index $changed
+    set code [catch {::omrosense::histograms::compare_sample \
+        [::omrosense::histograms::read_sample $path] [fresh_decodes $decodes]} result]
+    return [list $code [string map [list $path FILE] $result]]
+}
+
+# The message of reading a committed file whose line number holds text
+proc garbled {number text} {
+    set path [sample_file [sample_decodes]]
+    set lines [split [read_file $path] \n]
+    lset lines [expr {$number - 1}] $text
+    write_file $path [join $lines \n]
+    catch {::omrosense::histograms::read_sample $path} message
+    return [string map [list $path FILE] $message]
+}
+
+test histograms-sample-1 {27 fixed dies, the shift pairs of -150, 0 and +150 mV at each Tox} -body {
+    set dies [::omrosense::histograms::sample_dies]
+    list [llength $dies] [llength [lsort -unique $dies]] [lrange $dies 0 3] [lindex $dies end] \
+        [lsort -unique [lmap die $dies {regsub {^.*_t} $die {}}]]
+} -result {27 27 {n-150_p-150_t0.95 n-150_p0_t0.95 n-150_p150_t0.95 n0_p-150_t0.95} n150_p150_t1.05 {0.95 1.00 1.05}}
+
+test histograms-sample-2 {the table cut to the fixed dies, in their order} -body {
+    set rows {}
+    foreach die [lreverse [::omrosense::histograms::sample_dies]] {
+        lappend rows [dict create die $die]
+    }
+    lappend rows [dict create die n200_p200_t1.05]
+    set table [::omrosense::histograms::sample_table [dict create path grid rows $rows]]
+    expr {[lmap row [dict get $table rows] {dict get $row die}] eq [::omrosense::histograms::sample_dies]}
+} -result 1
+
+test histograms-sample-3 {a table without one of the fixed dies is refused} -body {
+    set rows [lmap die [::omrosense::histograms::sample_dies] {
+        expr {$die eq "n0_p150_t1.05" ? [continue] : [dict create die $die]}
+    }]
+    ::omrosense::histograms::sample_table [dict create path grid rows $rows]
+} -returnCodes error -result {grid: no row of fixed grid die 'n0_p150_t1.05'}
+
+test histograms-sample-4 {the committed file reads back as written} -body {
+    set stored [::omrosense::histograms::read_sample [sample_file [sample_decodes]]]
+    list [dict get $stored header] [dict keys [dict get $stored decodes]] \
+        [dict get $stored decodes {split 1080+1200 n150_p-150_t0.95}]
+} -result {{run 20261222T000000Z-89abcdef table_digest 0123abcd} {{split 1080+1200 n0_p0_t1.00} {split 1080+1200 n150_p-150_t0.95} {whole 1080+1200+1320 n0_p0_t1.00}} {dvtn_mv 148 dvtp_mv -151 tox 0.95 residual_pct 0.9999 flags extrapolated line 10}}
+
+test histograms-sample-5 {the head names generator, run and table digest} -body {
+    lrange [split [read_file [sample_file [sample_decodes]]] \n] 3 9
+} -result {{# Generated by bin/omrosense fitted from the committed grid table and} {# model, decoding only; do not edit.} {# run          20261222T000000Z-89abcdef} {# table_digest 0123abcd} fit,die,dvtn_mv,dvtp_mv,tox,residual_pct,supplies_mv,flags {split,n0_p0_t1.00,1,-1,1.00,1.0000,1080 1200,none} {split,n150_p-150_t0.95,148,-151,0.95,0.9999,1080 1200,extrapolated}}
+
+test histograms-sample-6 {a missing committed file is refused with its name} -body {
+    set path [file join [scratch_dir sample] grid_decodes.csv]
+    catch {::omrosense::histograms::read_sample $path} message
+    string map [list $path FILE] $message
+} -result {FILE: file not found}
+
+test histograms-sample-7 {garbled decode lines are refused with file and line} -body {
+    lmap text {
+        {split,n0_p0_t1.00,1,-1,1.00,1.0000,1080 1200}
+        {half,n0_p0_t1.00,1,-1,1.00,1.0000,1080 1200,none}
+        {split,n0_p50_t1.00,1,-1,1.00,1.0000,1080 1200,none}
+        {split,n0_p0_t1.00,1.5,-1,1.00,1.0000,1080 1200,none}
+        {split,n0_p0_t1.00,1,0x10,1.00,1.0000,1080 1200,none}
+        {split,n0_p0_t1.00,1,-1,1.0,1.0000,1080 1200,none}
+        {split,n0_p0_t1.00,1,-1,1.00,1.0O00,1080 1200,none}
+        {split,n0_p0_t1.00,1,-1,1.00,-0.5,1080 1200,none}
+        {split,n0_p0_t1.00,1,-1,1.00,1.0000,1200 1080,none}
+        {split,n0_p0_t1.00,1,-1,1.00,1.0000,,none}
+        {split,n0_p0_t1.00,1,-1,1.00,1.0000,1080 1200,clamped}
+        {split,n0_p0_t1.00,1,-1,1.00,1.0000,1080 1200,}
+        {split,n150_p-150_t0.95,148,-151,0.95,0.9999,1080 1200,extrapolated}
+    } {
+        garbled 9 $text
+    }
+} -result {{FILE line 9: 7 fields where 8 are expected} {FILE line 9: fit 'half' is not one of split, whole} {FILE line 9: die 'n0_p50_t1.00' is not one of the 27 fixed grid dies} {FILE line 9: shifts '1.5', '-1' are not whole millivolts} {FILE line 9: shifts '1', '0x10' are not whole millivolts} {FILE line 9: tox '1.0' is not a decoded ratio} {FILE line 9: residual '1.0O00' % is not a number of at least 0} {FILE line 9: residual '-0.5' % is not a number of at least 0} {FILE line 9: supplies '1200 1080' are not one to three ascending millivolt values} {FILE line 9: supplies '' are not one to three ascending millivolt values} {FILE line 9: flag 'clamped' is not one of extrapolated, out_of_range, poor_fit, one_supply} {FILE line 9: flags are empty, where none is written for no flag} {FILE line 10: die n150_p-150_t0.95, split fit, supplies 1080+1200 is given twice}}
+
+test histograms-sample-8 {a garbled head is refused with file and line} -body {
+    list [garbled 6 "# run"] [garbled 7 "# digest 0123abcd"] [garbled 6 "# table_digest 0123abcd"] \
+        [garbled 8 "fit,die,dvtn_mv,dvtp_mv,tox,residual_pct,supplies,flags"]
+} -result {{FILE line 8: no '# run' line ahead of the header} {FILE line 8: no '# table_digest' line ahead of the header} {FILE line 7: table_digest is given twice} {FILE line 8: header 'fit,die,dvtn_mv,dvtp_mv,tox,residual_pct,supplies,flags' is not 'fit,die,dvtn_mv,dvtp_mv,tox,residual_pct,supplies_mv,flags'}}
+
+test histograms-sample-9 {an empty file and a file of head lines alone are refused} -body {
+    set path [file join [scratch_dir sample] grid_decodes.csv]
+    write_file $path ""
+    catch {::omrosense::histograms::read_sample $path} empty
+    set lines [lrange [split [read_file [sample_file [sample_decodes]]] \n] 0 7]
+    write_file $path [join $lines \n]\n
+    catch {::omrosense::histograms::read_sample $path} bare
+    string map [list $path FILE] [list $empty $bare]
+} -result {{FILE line 1: no header line} {FILE line 8: no decodes}}
+
+test histograms-compare-1 {equal decodes pass, with a gap of zero} -body {
+    set decodes [sample_decodes]
+    set result [::omrosense::histograms::compare_sample \
+        [::omrosense::histograms::read_sample [sample_file $decodes]] [fresh_decodes $decodes]]
+    list [dict get $result count] [dict get $result worst]
+} -result {3 {0.0 split 1080+1200 n0_p0_t1.00}}
+
+test histograms-compare-2 {a point 1 mV off, either shift and either way, fails} -body {
+    list [compare_changed 0 dvtn_mv 2] [compare_changed 0 dvtn_mv 0] \
+        [compare_changed 2 dvtp_mv 1] [compare_changed 2 dvtp_mv 3]
+} -result {{1 {fixed grid dies against FILE:
+die n0_p0_t1.00, split fit, supplies 1080+1200: decoded (2, -1 mV, Tox 1.00, no flag) where FILE line 9 has (1, -1 mV, Tox 1.00, no flag)}} {1 {fixed grid dies against FILE:
+die n0_p0_t1.00, split fit, supplies 1080+1200: decoded (0, -1 mV, Tox 1.00, no flag) where FILE line 9 has (1, -1 mV, Tox 1.00, no flag)}} {1 {fixed grid dies against FILE:
+die n0_p0_t1.00, whole-range fit, supplies 1080+1200+1320: decoded (-3, 1 mV, Tox 1.01, no flag) where FILE line 11 has (-3, 2 mV, Tox 1.01, no flag)}} {1 {fixed grid dies against FILE:
+die n0_p0_t1.00, whole-range fit, supplies 1080+1200+1320: decoded (-3, 3 mV, Tox 1.01, no flag) where FILE line 11 has (-3, 2 mV, Tox 1.01, no flag)}}}
+
+test histograms-compare-3 {a Tox step or a changed flag fails} -body {
+    list [compare_changed 1 tox 0.96] [compare_changed 1 flags {}] \
+        [compare_changed 0 flags poor_fit]
+} -result {{1 {fixed grid dies against FILE:
+die n150_p-150_t0.95, split fit, supplies 1080+1200: decoded (148, -151 mV, Tox 0.96, extrapolated) where FILE line 10 has (148, -151 mV, Tox 0.95, extrapolated)}} {1 {fixed grid dies against FILE:
+die n150_p-150_t0.95, split fit, supplies 1080+1200: decoded (148, -151 mV, Tox 0.95, no flag) where FILE line 10 has (148, -151 mV, Tox 0.95, extrapolated)}} {1 {fixed grid dies against FILE:
+die n0_p0_t1.00, split fit, supplies 1080+1200: decoded (1, -1 mV, Tox 1.00, poor_fit) where FILE line 9 has (1, -1 mV, Tox 1.00, no flag)}}}
+
+# 1.0000 against 1.0001 is exactly 0.01 %, and 0.9999 against 1.0000 is
+# 0.010001 %, which gap_text must not print as the limit.
+test histograms-compare-4 {a residual gap of exactly 0.01 % passes} -body {
+    set result [compare_changed 0 residual_pct 1.0001]
+    list [lindex $result 0] [dict get [lindex $result 1] worst] [dict get [lindex $result 1] count]
+} -result {0 {0.01 split 1080+1200 n0_p0_t1.00} 3}
+
+test histograms-compare-5 {a residual gap just past 0.01 % fails, either way} -body {
+    list [compare_changed 1 residual_pct 1.0000] [compare_changed 0 residual_pct 0.999899]
+} -result {{1 {fixed grid dies against FILE:
+die n150_p-150_t0.95, split fit, supplies 1080+1200: residual 1.0000 % against 0.9999 % at FILE line 10, a gap of 0.010001 % past the 0.01 % limit}} {1 {fixed grid dies against FILE:
+die n0_p0_t1.00, split fit, supplies 1080+1200: residual 0.999899 % against 1.0000 % at FILE line 9, a gap of 0.010100 % past the 0.01 % limit}}}
+
+test histograms-compare-13 {a residual 0.01 % below its committed value passes} -body {
+    set result [compare_changed 0 residual_pct 0.9999]
+    list [lindex $result 0] [dict get [lindex $result 1] worst]
+} -result {0 {0.01 split 1080+1200 n0_p0_t1.00}}
+
+test histograms-compare-6 {the greatest residual gap wins in both orders} -body {
+    lmap order {{0 1} {1 0}} {
+        set decodes [lmap index $order {lindex [sample_decodes] $index}]
+        set path [sample_file $decodes]
+        set fresh [fresh_decodes $decodes]
+        dict set fresh {split 1080+1200 n0_p0_t1.00} residual_pct 1.00005
+        dict set fresh {split 1080+1200 n150_p-150_t0.95} residual_pct 0.99982
+        set result [::omrosense::histograms::compare_sample [::omrosense::histograms::read_sample $path] $fresh]
+        lrange [dict get $result worst] 0 end
+    }
+} -result {{0.0080008 split 1080+1200 n150_p-150_t0.95} {0.0080008 split 1080+1200 n150_p-150_t0.95}}
+
+test histograms-compare-7 {a die missing from the fresh decodes fails} -body {
+    set decodes [sample_decodes]
+    set path [sample_file $decodes]
+    catch {::omrosense::histograms::compare_sample [::omrosense::histograms::read_sample $path] \
+        [fresh_decodes [lrange $decodes 0 1]]} message
+    string map [list $path FILE] $message
+} -result {fixed grid dies against FILE:
+die n0_p0_t1.00, whole-range fit, supplies 1080+1200+1320: not decoded in this pass (FILE line 11)}
+
+test histograms-compare-8 {a die missing from the committed decodes fails} -body {
+    set decodes [sample_decodes]
+    set path [sample_file [lrange $decodes 1 2]]
+    catch {::omrosense::histograms::compare_sample [::omrosense::histograms::read_sample $path] \
+        [fresh_decodes $decodes]} message
+    string map [list $path FILE] $message
+} -result {fixed grid dies against FILE:
+die n0_p0_t1.00, split fit, supplies 1080+1200: decoded in this pass but not in FILE}
+
+test histograms-compare-9 {a committed residual of zero cannot be compared and fails} -body {
+    set decodes [sample_decodes]
+    lset decodes 0 [dict replace [lindex $decodes 0] residual_pct 0.0000]
+    set path [sample_file $decodes]
+    catch {::omrosense::histograms::compare_sample [::omrosense::histograms::read_sample $path] \
+        [fresh_decodes $decodes]} message
+    string map [list $path FILE] $message
+} -result {fixed grid dies against FILE:
+die n0_p0_t1.00, split fit, supplies 1080+1200: residual against FILE line 9: committed value '0.0' is not positive}
+
+test histograms-compare-10 {every difference is named, not the first alone} -body {
+    set decodes [sample_decodes]
+    set path [sample_file $decodes]
+    lset decodes 0 [dict replace [lindex $decodes 0] dvtn_mv 5]
+    lset decodes 2 [dict replace [lindex $decodes 2] residual_pct 4.26]
+    catch {::omrosense::histograms::compare_sample [::omrosense::histograms::read_sample $path] \
+        [fresh_decodes $decodes]} message
+    llength [split $message \n]
+} -result 3
+
+test histograms-compare-11 {decodes of another grid table are refused} -body {
+    set stored [::omrosense::histograms::read_sample [sample_file [sample_decodes] 0123abcd]]
+    dict set stored path grid_decodes.csv
+    list [catch {::omrosense::histograms::check_digest $stored [dict create digest 0123abcd path grid]}] \
+        [catch {::omrosense::histograms::check_digest $stored [dict create digest 0123abce path grid]} message] \
+        $message
+} -result {0 1 {grid_decodes.csv was decoded from the grid table of digest 0123abcd, and grid has digest 0123abce; run bin/omrosense fitted}}
+
+test histograms-compare-12 {the report names the study's run, the count and the worst gap} -body {
+    set decodes [sample_decodes]
+    set stored [::omrosense::histograms::read_sample [sample_file $decodes]]
+    set fresh [fresh_decodes $decodes]
+    dict set fresh {whole 1080+1200+1320 n0_p0_t1.00} residual_pct 4.2504
+    set result [dict create stored [dict get $stored header] \
+        sample [::omrosense::histograms::compare_sample $stored $fresh]]
+    lindex [::omrosense::histograms::sample_lines $result] 2
+} -result "The figures of the 243 fitted points are in reports/fitted.md, written by `bin/omrosense fitted` in run 20261222T000000Z-89abcdef from the grid table of digest 0123abcd. This pass decoded 27 fixed grid dies, the shifts \u2212150, 0 and +150 mV of both transistors at each Tox level, with the seven supply sets and the whole-range fit. Each of the 3 decodes was held to tests/cases/grid_decodes.csv of the same run, every decoded point exactly and every residual within 0.01 %. The worst residual gap is 0.009412 % (n0_p0_t1.00, whole-range fit, supplies 1080+1200+1320 mV)."
+
+test histograms-run-1 {a decoding run is named by its start and its inputs} -body {
+    set model [file join [scratch_dir run] model]
+    write_file $model "model text\n"
+    set first [::omrosense::histograms::study_run_name 1798070400 [dict create digest 0123abcd] $model]
+    set second [::omrosense::histograms::study_run_name 1798070400 [dict create digest 0123abce] $model]
+    list [regexp {^20261224T000000Z-[0-9a-f]{8}$} $first] [expr {$first ne $second}]
+} -result {1 1}
+
+# ----------------------------------------------------------------------------
+# Fitted-point figure against a decode by hand
+# ----------------------------------------------------------------------------
+
+set ::fitted_report [file join $::project reports fitted.md]
+
+# The study's worst three-supply dVtn error, with the die of the report's
+# histogram row and the grid digest it names
+proc report_worst {path} {
+    set channel [open $path r]
+    fconfigure $channel -encoding utf-8
+    set text [read $channel]
+    close $channel
+
+    if {![regexp -line {^\| fitted_1080_1200_1320_vtn_worst_mv \| ([0-9]+) \|$} $text -> figure]} {
+        error "$path: no figure fitted_1080_1200_1320_vtn_worst_mv"
+    }
+    if {![regexp {model/sg13g2_rings.grid \(digest ([0-9a-f]{8})\)} $text -> digest]} {
+        error "$path: no grid digest"
+    }
+    # the first histogram table is the dVtn one
+    if {![regexp -line {^\| 1080\+1200\+1320 \|.* \| ([0-9.]+) \| (\S+) \|$} $text -> worst die]} {
+        error "$path: no three-supply histogram row"
+    }
+    return [list $figure $worst $die $digest]
+}
+
+# Measurement rows of one die from the grid table's text, F = 1/(2nT)
+proc grid_rows {path die} {
+    set stages ""
+    set names ""
+    set rows {}
+    foreach line [split [read_file $path] \n] {
+        set words [regexp -all -inline {\S+} $line]
+        switch -- [lindex $words 0] {
+            simulated_stages {
+                set stages [lindex $words 1]
+            }
+            die {
+                set names $words
+            }
+            default {
+                if {[lindex $words 0] ne $die} {
+                    continue
+                }
+                foreach name $names value $words {
+                    if {[regexp {^(base|pwide|nwide)_([0-9]+)$} $name -> ring supply]} {
+                        lappend rows [list $die $supply $ring $stages \
+                            [format %.10g [expr {1e12 / (2.0 * $stages * $value)}]]]
+                    }
+                }
+                set true [lindex $words 1]
+            }
+        }
+    }
+    if {[llength $rows] != 9} {
+        error "$path: [llength $rows] rows of die $die"
+    }
+    return [list $true $rows]
+}
+
+test histograms-second-1 {the committed report and decodes come from one study run and one table} -body {
+    set channel [open $::fitted_report r]
+    fconfigure $channel -encoding utf-8
+    set text [read $channel]
+    close $channel
+    regexp {Generated by `bin/omrosense fitted`, run (\S+)\.} $text -> run
+    regexp {model/sg13g2_rings.grid \(digest ([0-9a-f]{8})\)} $text -> digest
+    set stored [::omrosense::histograms::read_sample $::omrosense::histograms::sample_path]
+    expr {[list $run $digest] eq [dict values [dict get $stored header]]}
+} -result 1
+
+test histograms-second-2 {the study's worst three-supply dVtn error, decoded again by hand at its die} -body {
+    lassign [report_worst $::fitted_report] figure worst die digest
+    set table [::omrosense::grid::read $::omrosense::grid::path]
+    if {$digest ne [dict get $table digest]} {
+        error "reports/fitted.md names grid digest $digest, the table has [dict get $table digest]; run bin/omrosense fitted"
+    }
+
+    lassign [grid_rows $::omrosense::grid::path $die] true rows
+    set path [file join [scratch_dir hand] $die.csv]
+    write_file $path "die,supply_mv,ring,stages,frequency_hz\n[join [lmap row $rows {join $row ,}] \n]\n"
+    set output [exec [info nameofexecutable] [file join $::project bin omrosense] decode $path \
+        2> [file join [file dirname $path] decode.err]]
+    set line [lsearch -inline [split $output \n] $die,*]
+    set hand [expr {abs([lindex [split $line ,] 1] - $true)}]
+    if {$hand != $figure || $hand != $worst} {
+        error "$die decoded by hand is $hand mV off, where reports/fitted.md gives $figure mV and $worst mV in its table"
+    }
+    expr {$hand == $figure}
+} -result 1
 
 # ----------------------------------------------------------------------------
 # Pictures

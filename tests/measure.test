@@ -740,5 +740,31 @@ test measure-9.9 {extra columns on standard input, with nothing printed} -body {
     list $status [llength [flatten $measured]] $extra
 } -result {ok 6 {wafer lot y x}}
 
+# ----------------------------------------------------------------------------
+# Runs made again against committed runs
+# ----------------------------------------------------------------------------
+
+test measure-gap-1 {a gap of exactly 0.01 % is within the limit and prints as 0.010000} -body {
+    set gap [::omrosense::measure::gap_pct 100.01 100.0]
+    list [::omrosense::measure::gap_text $gap] [::omrosense::measure::within_sample_limit $gap]
+} -result {0.010000 1}
+
+test measure-gap-2 {a gap just past 0.01 % is outside the limit and prints above it} -body {
+    set gap [::omrosense::measure::gap_pct 100.0100001 100.0]
+    set text [::omrosense::measure::gap_text $gap]
+    list $text [expr {$text > 0.01}] [::omrosense::measure::within_sample_limit $gap]
+} -result {0.010001 1 0}
+
+test measure-gap-3 {the gap is taken against the committed value, in either direction} -body {
+    list [::omrosense::measure::gap_pct 99.99 100.0] [::omrosense::measure::gap_pct 100.0 99.99] \
+        [::omrosense::measure::gap_pct 250.0 250.0]
+} -result {0.01 0.010001 0.0}
+
+test measure-gap-4 {a garbled or missing value is refused} -body {
+    list [catch {::omrosense::measure::gap_pct 1.0x 100.0} first] $first \
+        [catch {::omrosense::measure::gap_pct {} 100.0} second] $second \
+        [catch {::omrosense::measure::gap_pct 100.0 0} third] $third
+} -result {1 {fresh value '1.0x' is not a number} 1 {fresh value '' is not a number} 1 {committed value '0.0' is not positive}}
+
 removeDirectory [file tail $stub] [file dirname $stub]
 cleanupTests

@@ -208,4 +208,148 @@ test pool-limit-3 {most_at_once counts overlap, on an invented record} -setup {
     most_at_once $folder
 } -result 3
 
+# ----------------------------------------------------------------------------
+# Limit across processes
+# ----------------------------------------------------------------------------
+
+set ::fake_pool [file join $::tests_dir cases fake_pool.tcl]
+
+proc pool_process {folder tag count seconds} {
+    return [open |[list [info nameofexecutable] $::fake_pool [file join $folder runs] $tag $count $seconds 2>@1] r]
+}
+
+proc wait_all {channels} {
+    set outputs {}
+    foreach channel $channels {
+        set text [read $channel]
+        if {[catch {close $channel} message]} {
+            error "pool process failed: $message\n$text"
+        }
+        lappend outputs $text
+    }
+    return $outputs
+}
+
+# Waits until a condition holds, at most count looks 50 ms apart.
+proc wait_until {condition {count 200}} {
+    for {set i 0} {$i < $count} {incr i} {
+        if {[uplevel 1 [list expr $condition]]} {
+            return 1
+        }
+        after 50
+    }
+    error "wait_until: '$condition' never held"
+}
+
+proc slot_lines {folder} {
+    set counts {}
+    foreach path [lsort [glob -nocomplain -directory [file join $folder pool] slot*]] {
+        lappend counts [llength [split [string trim [read_file $path]] \n]]
+    }
+    return $counts
+}
+
+proc progress_to {path} {
+    set channel [open $path w]
+    ::omrosense::pool::configure -progress $channel
+    return $channel
+}
+
+proc progress_back {channel} {
+    close $channel
+    ::omrosense::pool::configure -progress $::pool_progress
+}
+
+test pool-machine-1 {two pool processes never run three at once} -setup {
+    set folder [fake_pool]
+} -body {
+    wait_all [lmap tag {a b} {pool_process $folder $tag 4 0.4}]
+    list [calls $folder] [most_at_once $folder] [glob -nocomplain -directory [file join $folder pool] *]
+} -cleanup restore_pool -result {8 2 {}}
+
+test pool-machine-2 {three pool processes never run three at once} -setup {
+    set folder [fake_pool]
+} -body {
+    wait_all [lmap tag {a b c} {pool_process $folder $tag 4 0.4}]
+    list [calls $folder] [most_at_once $folder] [glob -nocomplain -directory [file join $folder pool] *]
+} -cleanup restore_pool -result {12 2 {}}
+
+test pool-machine-3 {slots left by a holder killed with kill -9 are taken over once its runs end} -setup {
+    set folder [fake_pool]
+    set progress [progress_to [file join $folder progress.txt]]
+} -body {
+    set holder [pool_process $folder held 2 1.0]
+    wait_until {[slot_lines $folder] eq {2 2}}
+    exec kill -9 {*}[pid $holder]
+    catch {close $holder}
+    set results [::omrosense::pool::run [list [job [fake_deck after1]] [job [fake_deck after2]]]]
+    list [llength $results] [calls $folder] [most_at_once $folder] \
+        [llength [regexp -all -inline {took over slot} [read_file [file join $folder progress.txt]]]]
+} -cleanup {
+    progress_back $progress
+    restore_pool
+} -result {2 4 2 2}
+
+test pool-machine-4 {a pool waits while another process holds both slots} -setup {
+    set folder [fake_pool]
+    set progress [progress_to [file join $folder progress.txt]]
+} -body {
+    set sleeper [exec sleep 1 &]
+    wait_until {[::omrosense::pool::started_at $sleeper] ne ""}
+    set line "$sleeper [::omrosense::pool::started_at $sleeper]"
+    write_file [file join $folder pool slot1] $line\n
+    write_file [file join $folder pool slot2] $line\n
+    set started [clock milliseconds]
+    ::omrosense::pool::run [list [job [fake_deck patient]]]
+    set waited [expr {[clock milliseconds] - $started}]
+    list [expr {$waited > 600}] [calls $folder] \
+        [string match "*pool: wait*slot1 $sleeper, slot2 $sleeper*" [read_file [file join $folder progress.txt]]]
+} -cleanup {
+    progress_back $progress
+    restore_pool
+} -result {1 1 1}
+
+test pool-machine-5 {a slot naming a reused process id is taken over} -setup {
+    set folder [fake_pool]
+} -body {
+    set start [::omrosense::pool::started_at [pid]]
+    write_file [file join $folder pool slot1] "[pid] [expr {$start + 1}]\n"
+    write_file [file join $folder pool slot2] "[pid] [expr {$start + 1}]\n"
+    llength [::omrosense::pool::run [list [job [fake_deck reused1]] [job [fake_deck reused2]]]]
+} -cleanup restore_pool -result 2
+
+test pool-machine-6 {a slot folder that cannot be created fails the pool, naming it} -setup {
+    set folder [fake_pool]
+    write_file [file join $folder pool] "a file where the slot folder belongs"
+} -body {
+    list [catch {::omrosense::pool::run [list [job [fake_deck noslot]]]} message] \
+        [string match "*cannot create the slot folder [file join $folder pool]*" $message] [calls $folder]
+} -cleanup restore_pool -result {1 1 0}
+
+test pool-machine-7 {a garbled slot file fails the pool, naming it} -setup {
+    set folder [fake_pool]
+} -body {
+    write_file [file join $folder pool slot1] "held by someone\n"
+    write_file [file join $folder pool slot2] "held by someone\n"
+    list [catch {::omrosense::pool::run [list [job [fake_deck garbled]]]} message] \
+        [string match "*slot file [file join $folder pool slot1] holds 'held by someone'*" $message] [calls $folder]
+} -cleanup restore_pool -result {1 1 0}
+
+test pool-machine-8 {a slot taken from a running pool fails its run} -setup {
+    set folder [fake_pool]
+} -body {
+    set deck [fake_deck stolen {sleep 0.5}]
+    after 200 [list write_file [file join $folder pool slot1] "1 1\n"]
+    list [catch {::omrosense::pool::run [list [job $deck]]} message] \
+        [string match "*slot file [file join $folder pool slot1] no longer names this pool*" $message]
+} -cleanup restore_pool -result {1 1}
+
+test pool-machine-9 {a slot file is created once, whole, and a second create finds it} -setup {
+    set folder [scratch_dir create]
+} -body {
+    set path [file join $folder slot1]
+    list [::omrosense::pool::create $path "12 34"] [::omrosense::pool::create $path "56 78"] \
+        [read_file $path] [glob -nocomplain -directory $folder -tails .new*]
+} -result [list 1 0 "12 34\n" {}]
+
 cleanupTests

@@ -113,25 +113,23 @@ proc ::omrosense::extract::records {kind fit decoded points} {
 # Extraction bench
 # ----------------------------------------------------------------------------
 
-# Takes the unseen points' runs of the pass (the committed runs with the
-# sample run afresh) and runs the split points, and decodes both with both
-# fits at all three supplies.
+# Takes the runs of the unseen and split points from their passes (the
+# committed runs with each set's sample run afresh) and decodes both with
+# both fits at all three supplies.  The passes work under the bench's own
+# folder, because bin/omrosense validate writes build/unseen at the same
+# time under sign-off.
 proc ::omrosense::extract::run {root build} {
     variable point_files
     set folder [file join $build extract]
     set jobs {}
     set points [dict create]
-    dict for {kind relative} $point_files {
-        set path [file join $::omrosense::root $relative]
-        dict set points $kind [::omrosense::study::read_points $path]
-        if {$kind eq "unseen"} {
-            set measured [dict get [::omrosense::unseen::pass $root [file join $build unseen]] folder]
-        } else {
-            set measured [file join $folder $kind]
-            ::omrosense::study::measure $root $measured [::omrosense::study::point_list $path]
-        }
+    set passes [dict create]
+    foreach kind [dict keys $point_files] {
+        set pass [::omrosense::unseen::pass $root [file join $folder $kind] $kind]
+        dict set passes $kind $pass
+        dict set points $kind [::omrosense::study::read_points [file join [dict get $pass folder] points.csv]]
         foreach fit $::omrosense::model::fits {
-            lappend jobs [list [list $kind $fit] [file join $measured frequencies.csv] $fit {}]
+            lappend jobs [list [list $kind $fit] [file join [dict get $pass folder] frequencies.csv] $fit {}]
         }
     }
     set records {}
@@ -139,7 +137,7 @@ proc ::omrosense::extract::run {root build} {
         lassign $key kind fit
         lappend records {*}[records $kind $fit $decoded [dict get $points $kind]]
     }
-    return [dict create records $records]
+    return [dict create records $records passes $passes]
 }
 
 proc ::omrosense::extract::select {records kind fit} {
@@ -184,6 +182,7 @@ proc ::omrosense::extract::figures {result} {
     }
     lappend pairs decoded_dies [llength [select $records unseen split]] \
         split_dies [llength [select $records split split]]
+    lappend pairs {*}[::omrosense::unseen::figures [dict get $result passes split]]
     return $pairs
 }
 
@@ -195,6 +194,7 @@ proc ::omrosense::extract::shift_text {value} {
 proc ::omrosense::extract::sections {result} {
     set records [dict get $result records]
     set lines [list "## Decoded points" "" \
+        [::omrosense::unseen::sentence [dict get $result passes split]] "" \
         "The table below gives every die of the unseen and split point files, decoded by `bin/omrosense decode` at all three supplies with each fit, against the point that was simulated. Errors are decoded minus true, Tox in percent of the true ratio." "" \
         "| die | true (mV, mV, Tox) | split fit | error (mV, mV, %) | whole-range fit | error (mV, mV, %) |" \
         "|---|---|---|---|---|---|"]

@@ -12,6 +12,11 @@ namespace eval ::omrosense::histograms {
         split  {split points}
         fitted {fitted points}
     }
+    # decodes judged by their residual alone
+    variable residual_kinds {
+        review   {review points}
+        mismatch {dies with kit mismatch}
+    }
     variable fits {
         split {column split       title {split fit}}
         whole {column {whole range} title {whole-range fit}}
@@ -27,61 +32,461 @@ namespace eval ::omrosense::histograms {
 
     variable record_keys {kind die fit supplies true_dvtn_mv true_dvtp_mv true_tox
         dvtn_mv dvtp_mv tox residual_pct flags}
+
+    variable model_path    [file join $::omrosense::root model sg13g2_rings.model]
+    variable mismatch_path [file join $::omrosense::root tests cases mismatch_dies.csv]
+
+    # fixed grid dies, decoded on every pass against their committed decodes
+    variable sample_shifts_mv {-150 0 150}
+    variable sample_toxes     {0.95 1.00 1.05}
+    variable sample_path      [file join $::omrosense::root tests cases grid_decodes.csv]
+    variable sample_columns   {fit die dvtn_mv dvtp_mv tox residual_pct supplies_mv flags}
 }
 
 # ----------------------------------------------------------------------------
-# Supply-set decodes
+# Decode jobs
 # ----------------------------------------------------------------------------
 
-# Decodes the unseen points and the fitted grid points (the committed grid
-# table) with each of the seven supply sets, and both with the whole-range
-# fit at all three supplies.  The dies with kit mismatch are decoded with
-# both fits for their residuals alone.
-proc ::omrosense::histograms::run {root build} {
-    set point_files $::omrosense::extract::point_files
-    set folder [file join $build histograms]
-    set table [::omrosense::grid::check_decks [::omrosense::grid::read $::omrosense::grid::path]]
-    set fitted_path [::omrosense::grid::write_frequencies $table [file join $folder fitted]]
-
-    set unseen_path [file join $::omrosense::root [dict get $point_files unseen]]
-    set pass [::omrosense::unseen::pass $root [file join $build unseen]]
-    set points [dict create \
-        unseen [::omrosense::study::read_points $unseen_path] \
-        fitted [::omrosense::study::read_points [file join $folder fitted points.csv]]]
-    set files [dict create \
-        unseen [file join [dict get $pass folder] frequencies.csv] \
-        fitted $fitted_path]
-
-    set supplies [::omrosense::kit::supplies $root]
+# Seven supply sets on the split fit, then the whole-range fit
+proc ::omrosense::histograms::set_jobs {kind path supplies} {
+    variable model_path
     set jobs {}
-    foreach kind {fitted unseen} {
-        foreach set [supply_sets $supplies] {
-            lappend jobs [list [list $kind split $set] [dict get $files $kind] split $set]
-        }
+    foreach set [supply_sets $supplies] {
+        lappend jobs [list [list $kind split $set] $path split $set $model_path]
     }
-    foreach kind {fitted unseen} {
-        lappend jobs [list [list $kind whole $supplies] [dict get $files $kind] whole $supplies]
-    }
-    set mismatch_path [file join $::omrosense::root tests cases mismatch_dies.csv]
-    foreach fit {split whole} {
-        lappend jobs [list [list mismatch $fit $supplies] $mismatch_path $fit $supplies]
-    }
+    lappend jobs [list [list $kind whole $supplies] $path whole $supplies $model_path]
+    return $jobs
+}
+
+# Both fits at all three supplies
+proc ::omrosense::histograms::full_jobs {kind path supplies} {
+    variable model_path
+    return [lmap fit {split whole} {
+        list [list $kind $fit $supplies] $path $fit $supplies $model_path
+    }]
+}
+
+# ----------------------------------------------------------------------------
+# CI decodes
+# ----------------------------------------------------------------------------
+
+# Unseen, fixed grid, review and mismatch decodes of a CI pass
+proc ::omrosense::histograms::run {root build} {
+    variable sample_path
+    variable mismatch_path
+    set folder [file join $build histograms]
+
+    set table [::omrosense::grid::check_decks [::omrosense::grid::read $::omrosense::grid::path]]
+    set stored [read_sample $sample_path]
+    check_digest $stored $table
+    set sample_file [::omrosense::grid::write_frequencies [sample_table $table] [file join $folder sample]]
+
+    set pass [::omrosense::unseen::pass $root [file join $folder unseen]]
+    set points [::omrosense::study::read_points [file join [dict get $pass folder] points.csv]]
+    set review [::omrosense::unseen::pass $root [file join $folder review] review]
+    set supplies [::omrosense::kit::supplies $root]
+
+    set jobs [concat \
+        [set_jobs unseen [file join [dict get $pass folder] frequencies.csv] $supplies] \
+        [set_jobs sample $sample_file [dict get $table header supplies_mv]] \
+        [full_jobs review [file join [dict get $review folder] frequencies.csv] $supplies] \
+        [full_jobs mismatch $mismatch_path $supplies]]
 
     set records {}
-    set mismatch {}
+    set fresh [dict create]
+    set residual_only [dict create]
     dict for {key decoded} [::omrosense::extract::decode_jobs $jobs $folder] {
         lassign $key kind fit -
-        if {$kind eq "mismatch"} {
-            dict set mismatch $fit $decoded
+        switch -- $kind {
+            unseen {
+                lappend records {*}[::omrosense::extract::records unseen $fit $decoded $points]
+            }
+            sample {
+                foreach line $decoded {
+                    dict set fresh [sample_key $fit [dict get $line supplies] [dict get $line die]] $line
+                }
+            }
+            default {
+                dict set residual_only $kind $fit $decoded
+            }
+        }
+    }
+    set sample [compare_sample $stored $fresh]
+
+    set run [::omrosense::pool::run_name]
+    return [dict create records $records residual_only $residual_only sample $sample \
+        stored [dict get $stored header] table_digest [dict get $table digest] \
+        pictures [plot $records $folder $run] run $run supplies $supplies passes [list $pass $review]]
+}
+
+proc ::omrosense::histograms::figures {result} {
+    set pairs [worst_figures [dict get $result records] unseen [dict get $result supplies]]
+    lappend pairs {*}[residual_figures $result [residual_order $result]]
+    lappend pairs \
+        fitted_sample_decodes [dict get $result sample count] \
+        fitted_sample_gap_pct [::omrosense::measure::gap_text [lindex [dict get $result sample worst] 0]]
+    return $pairs
+}
+
+proc ::omrosense::histograms::sections {result} {
+    set lines {}
+    foreach pass [dict get $result passes] {
+        lappend lines [::omrosense::unseen::sentence $pass] ""
+    }
+    lappend lines \
+        [tables [dict get $result records] [dict get $result run]] "" \
+        {*}[residual_lines $result [residual_order $result]] "" \
+        {*}[sample_lines $result] "" \
+        {*}[picture_lines [dict get $result pictures]]
+    return [join $lines \n]
+}
+
+# Kinds of the residual tables, those of the records first
+proc ::omrosense::histograms::residual_order {result} {
+    variable residual_kinds
+    set order [lsort -unique [lmap record [dict get $result records] {dict get $record kind}]]
+    foreach kind [dict keys $residual_kinds] {
+        if {[dict exists $result residual_only $kind]} {
+            lappend order $kind
+        }
+    }
+    return $order
+}
+
+proc ::omrosense::histograms::picture_lines {pictures} {
+    set lines [list "## Pictures" "" \
+        "The pictures were drawn by gnuplot into build/ and are not committed:" ""]
+    foreach path $pictures {
+        lappend lines "- [file join {*}[lrange [file split $path] end-2 end]]"
+    }
+    return $lines
+}
+
+# ----------------------------------------------------------------------------
+# Fitted-point study
+# ----------------------------------------------------------------------------
+
+# Decodes of every grid die of the committed table
+proc ::omrosense::histograms::study {build} {
+    variable model_path
+    variable fits
+    set started [clock seconds]
+    set folder [file join $build fitted]
+    set table [::omrosense::grid::check_decks [::omrosense::grid::read $::omrosense::grid::path]]
+    set run [study_run_name $started $table $model_path]
+
+    set path [::omrosense::grid::write_frequencies $table $folder]
+    set points [::omrosense::study::read_points [file join $folder points.csv]]
+    set supplies [dict get $table header supplies_mv]
+
+    set records {}
+    set sample {}
+    set dies [sample_dies]
+    dict for {key decoded} [::omrosense::extract::decode_jobs [set_jobs fitted $path $supplies] $folder] {
+        lassign $key - fit set
+        lappend records {*}[::omrosense::extract::records fitted $fit $decoded $points]
+        set byDie [dict create]
+        foreach line $decoded {
+            dict set byDie [dict get $line die] $line
+        }
+        foreach die $dies {
+            if {![dict exists $byDie $die]} {
+                error "fixed grid die '$die' was not decoded with the [dict get $fits $fit title] at [set_label $set] mV"
+            }
+            lappend sample [dict merge [dict create fit $fit] [dict get $byDie $die]]
+        }
+    }
+
+    return [dict create records $records sample $sample run $run supplies $supplies \
+        dies [dict size $points] table_digest [dict get $table digest] \
+        table_run [dict get $table header run] pictures [plot $records $folder $run]]
+}
+
+# A decoding run has no deck hashes, so its digest is taken over the grid
+# table's digest and the model file's hash.
+proc ::omrosense::histograms::study_run_name {started table model} {
+    set inputs [list [dict get $table digest] [::omrosense::deck::file_sha256 $model]]
+    set digest [string range [::omrosense::pool::key [join $inputs \n]] 0 7]
+    return [clock format $started -format %Y%m%dT%H%M%SZ -timezone :UTC]-$digest
+}
+
+proc ::omrosense::histograms::study_figures {result} {
+    set pairs [worst_figures [dict get $result records] fitted [dict get $result supplies]]
+    lappend pairs {*}[residual_figures $result fitted]
+    lappend pairs \
+        fitted_dies           [dict get $result dies] \
+        fitted_decodes        [llength [dict get $result records]] \
+        fitted_sample_decodes [llength [dict get $result sample]]
+    return $pairs
+}
+
+proc ::omrosense::histograms::study_sections {result} {
+    set groups [group [dict get $result records]]
+    set lines [list [format "The fitted points are the %d grid dies of the committed table model/sg13g2_rings.grid (digest %s), written by `bin/omrosense study` in run %s. Each stage delay is turned back into a frequency with F = 1/(2nT) and decoded by `bin/omrosense decode` with the committed model, so no ngspice run is made. The decodes of %d fixed dies, the shifts \u2212150, 0 and +150 mV of both transistors at each Tox level, are committed as tests/cases/grid_decodes.csv, and `bin/omrosense histograms` decodes those dies again on every CI pass." \
+        [dict get $result dies] [dict get $result table_digest] [dict get $result table_run] \
+        [llength [sample_dies]]] "" \
+        {*}[decoded_intro [dict get $result run]]]
+    lappend lines {*}[kind_lines fitted [dict get $groups fitted split]]
+    lappend lines {*}[flag_lines $groups] ""
+    lappend lines {*}[residual_lines $result fitted] ""
+    lappend lines {*}[picture_lines [dict get $result pictures]]
+    return [join $lines \n]
+}
+
+# ----------------------------------------------------------------------------
+# Fixed grid sample
+# ----------------------------------------------------------------------------
+
+# The nine shift pairs of -150, 0 and +150 mV at each Tox level
+proc ::omrosense::histograms::sample_dies {} {
+    variable sample_shifts_mv
+    variable sample_toxes
+    set dies {}
+    foreach tox $sample_toxes {
+        foreach dvtn $sample_shifts_mv {
+            foreach dvtp $sample_shifts_mv {
+                lappend dies [::omrosense::study::die_name $dvtn $dvtp $tox]
+            }
+        }
+    }
+    return $dies
+}
+
+# The grid table cut to the fixed dies
+proc ::omrosense::histograms::sample_table {table} {
+    set byDie [dict create]
+    foreach row [dict get $table rows] {
+        dict set byDie [dict get $row die] $row
+    }
+    set rows {}
+    foreach die [sample_dies] {
+        if {![dict exists $byDie $die]} {
+            error "[dict get $table path]: no row of fixed grid die '$die'"
+        }
+        lappend rows [dict get $byDie $die]
+    }
+    dict set table rows $rows
+    return $table
+}
+
+proc ::omrosense::histograms::sample_key {fit supplies die} {
+    return [list $fit [set_label $supplies] $die]
+}
+
+proc ::omrosense::histograms::sample_text {result} {
+    variable sample_columns
+    set lines [list "# [string repeat - 76]" \
+        "# grid_decodes.csv        Decodes of the 27 fixed grid dies" \
+        "# [string repeat - 76]" \
+        "# Generated by bin/omrosense fitted from the committed grid table and" \
+        "# model, decoding only; do not edit." \
+        "# run          [dict get $result run]" \
+        "# table_digest [dict get $result table_digest]" \
+        [csv::join $sample_columns]]
+    foreach line [dict get $result sample] {
+        set flags [dict get $line flags]
+        lappend lines [csv::join [list [dict get $line fit] [dict get $line die] \
+            [dict get $line dvtn_mv] [dict get $line dvtp_mv] [dict get $line tox] \
+            [dict get $line residual_pct] [join [dict get $line supplies] " "] \
+            [expr {[llength $flags] ? [join $flags " "] : "none"}]]]
+    }
+    return [join $lines \n]\n
+}
+
+# Committed decodes: path, header and {fit set die} -> decode and line
+proc ::omrosense::histograms::read_sample {path} {
+    variable sample_columns
+    variable fits
+    variable flags
+
+    set lines [::omrosense::measure::read_lines $path]
+    set dies [sample_dies]
+    set header [dict create]
+    set decodes [dict create]
+    set columns ""
+    set number 0
+    set last 1
+    foreach text $lines {
+        incr number
+        set text [string trim $text]
+        if {$text eq ""} {
             continue
         }
-        lappend records {*}[::omrosense::extract::records $kind $fit $decoded [dict get $points $kind]]
+        set last $number
+        if {[string index $text 0] eq "#"} {
+            if {[regexp {^#\s*(run|table_digest)\s+(\S+)$} $text -> key value]} {
+                if {[dict exists $header $key]} {
+                    ::omrosense::measure::fail $path $number "$key is given twice"
+                }
+                dict set header $key $value
+            }
+            continue
+        }
+
+        set fields [csv::split $text]
+        if {$columns eq ""} {
+            if {$fields ne $sample_columns} {
+                ::omrosense::measure::fail $path $number \
+                    "header '[join $fields ,]' is not '[join $sample_columns ,]'"
+            }
+            foreach key {run table_digest} {
+                if {![dict exists $header $key]} {
+                    ::omrosense::measure::fail $path $number "no '# $key' line ahead of the header"
+                }
+            }
+            set columns $fields
+            continue
+        }
+
+        if {[llength $fields] != [llength $sample_columns]} {
+            ::omrosense::measure::fail $path $number \
+                "[llength $fields] fields where [llength $sample_columns] are expected"
+        }
+        lassign $fields fit die dvtn dvtp tox residual supplies flag_text
+        if {![dict exists $fits $fit]} {
+            ::omrosense::measure::fail $path $number "fit '$fit' is not one of [join [dict keys $fits] {, }]"
+        }
+        if {$die ni $dies} {
+            ::omrosense::measure::fail $path $number "die '$die' is not one of the [llength $dies] fixed grid dies"
+        }
+        if {![regexp {^-?[0-9]+$} $dvtn] || ![regexp {^-?[0-9]+$} $dvtp]} {
+            ::omrosense::measure::fail $path $number "shifts '$dvtn', '$dvtp' are not whole millivolts"
+        }
+        if {![regexp {^[01]\.[0-9]{2}$} $tox]} {
+            ::omrosense::measure::fail $path $number "tox '$tox' is not a decoded ratio"
+        }
+        if {[catch {::omrosense::measure::number $residual residual} value] || $value < 0} {
+            ::omrosense::measure::fail $path $number "residual '$residual' % is not a number of at least 0"
+        }
+        set values [lmap supply $supplies {::omrosense::measure::whole_number $supply}]
+        if {[llength $values] < 1 || [llength $values] > 3 || "" in $values || 0 in $values
+                || $values ne [lsort -integer -unique $values]} {
+            ::omrosense::measure::fail $path $number "supplies '$supplies' are not one to three ascending millivolt values"
+        }
+        set flag_list [expr {$flag_text eq "none" ? {} : $flag_text}]
+        if {[llength $flag_list] == 0 && $flag_text ne "none"} {
+            ::omrosense::measure::fail $path $number "flags are empty, where none is written for no flag"
+        }
+        foreach flag $flag_list {
+            if {$flag ni $flags} {
+                ::omrosense::measure::fail $path $number "flag '$flag' is not one of [join $flags {, }]"
+            }
+        }
+        set key [sample_key $fit $values $die]
+        if {[dict exists $decodes $key]} {
+            ::omrosense::measure::fail $path $number \
+                "die $die, [dict get $fits $fit title], supplies [set_label $values] is given twice"
+        }
+        dict set decodes $key [dict create dvtn_mv $dvtn dvtp_mv $dvtp tox $tox \
+            residual_pct $residual flags $flag_list line $number]
     }
-    set run [::omrosense::pool::run_name]
-    set pictures [plot $records $folder $run]
-    return [dict create records $records pictures $pictures run $run supplies $supplies \
-        table_digest [dict get $table digest] table_run [dict get $table header run] mismatch $mismatch \
-        pass $pass]
+    if {$columns eq ""} {
+        ::omrosense::measure::fail $path $last "no header line"
+    }
+    if {[dict size $decodes] == 0} {
+        ::omrosense::measure::fail $path $last "no decodes"
+    }
+    return [dict create path $path header $header decodes $decodes]
+}
+
+# The decodes hold only for the grid table they were made from.
+proc ::omrosense::histograms::check_digest {stored table} {
+    set digest [dict get $stored header table_digest]
+    if {$digest ne [dict get $table digest]} {
+        error "[dict get $stored path] was decoded from the grid table of digest $digest, and [dict get $table path] has digest [dict get $table digest]; run bin/omrosense fitted"
+    }
+}
+
+proc ::omrosense::histograms::point_text {decode} {
+    set flags [dict get $decode flags]
+    return [format "(%s, %s mV, Tox %s, %s)" [dict get $decode dvtn_mv] [dict get $decode dvtp_mv] \
+        [dict get $decode tox] [expr {[llength $flags] ? [join $flags " "] : "no flag"}]]
+}
+
+# Fresh decodes against the committed ones, worst gap as {gap fit set die}
+proc ::omrosense::histograms::compare_sample {stored fresh} {
+    variable fits
+    set path [dict get $stored path]
+    set limit $::omrosense::measure::sample_limit_pct
+
+    set problems {}
+    set worst ""
+    set count 0
+    dict for {key entry} [dict get $stored decodes] {
+        lassign $key fit set die
+        set where "die $die, [dict get $fits $fit title], supplies $set"
+        set line [dict get $entry line]
+        if {![dict exists $fresh $key]} {
+            lappend problems "$where: not decoded in this pass ($path line $line)"
+            continue
+        }
+        set decode [dict get $fresh $key]
+        set now [point_text $decode]
+        set then [point_text $entry]
+        if {$now ne $then} {
+            lappend problems "$where: decoded $now where $path line $line has $then"
+            continue
+        }
+        if {[catch {::omrosense::measure::gap_pct [dict get $decode residual_pct] [dict get $entry residual_pct]} gap]} {
+            lappend problems "$where: residual against $path line $line: $gap"
+            continue
+        }
+        if {![::omrosense::measure::within_sample_limit $gap]} {
+            lappend problems [format "%s: residual %s %% against %s %% at %s line %d, a gap of %s %% past the %s %% limit" \
+                $where [dict get $decode residual_pct] [dict get $entry residual_pct] $path $line \
+                [::omrosense::measure::gap_text $gap] $limit]
+            continue
+        }
+        incr count
+        if {$worst eq "" || $gap > [lindex $worst 0]} {
+            set worst [list $gap $fit $set $die]
+        }
+    }
+    dict for {key decode} $fresh {
+        if {![dict exists $stored decodes $key]} {
+            lassign $key fit set die
+            lappend problems "die $die, [dict get $fits $fit title], supplies $set: decoded in this pass but not in $path"
+        }
+    }
+    if {[llength $problems]} {
+        error "fixed grid dies against $path:\n[join $problems \n]"
+    }
+    if {$count == 0} {
+        error "no fixed grid decodes compared against $path"
+    }
+    return [dict create count $count worst $worst path $path]
+}
+
+proc ::omrosense::histograms::sample_lines {result} {
+    variable fits
+    set stored [dict get $result stored]
+    set sample [dict get $result sample]
+    lassign [dict get $sample worst] gap fit set die
+    return [list "## Fixed grid dies" "" \
+        [format "The figures of the 243 fitted points are in reports/fitted.md, written by `bin/omrosense fitted` in run %s from the grid table of digest %s. This pass decoded %d fixed grid dies, the shifts \u2212150, 0 and +150 mV of both transistors at each Tox level, with the seven supply sets and the whole-range fit. Each of the %d decodes was held to tests/cases/grid_decodes.csv of the same run, every decoded point exactly and every residual within %s %%. The worst residual gap is %s %% (%s, %s, supplies %s mV)." \
+            [dict get $stored run] [dict get $stored table_digest] [llength [sample_dies]] \
+            [dict get $sample count] $::omrosense::measure::sample_limit_pct \
+            [::omrosense::measure::gap_text $gap] $die [dict get $fits $fit title] $set]]
+}
+
+# ----------------------------------------------------------------------------
+# Figures and residuals
+# ----------------------------------------------------------------------------
+
+# Worst error of each quantity for each set of one kind, split fit
+proc ::omrosense::histograms::worst_figures {records kind supplies} {
+    set pairs {}
+    foreach set [supply_sets $supplies] {
+        set chosen [lmap record [::omrosense::extract::select $records $kind split] {
+            expr {[dict get $record supplies] eq $set ? $record : [continue]}
+        }]
+        set label [join $set _]
+        lappend pairs \
+            ${kind}_${label}_vtn_worst_mv  [format %.0f [dict get [::omrosense::extract::worst_value $chosen dvtn_mv] value]] \
+            ${kind}_${label}_vtp_worst_mv  [format %.0f [dict get [::omrosense::extract::worst_value $chosen dvtp_mv] value]] \
+            ${kind}_${label}_tox_worst_pct [format %.3f [dict get [::omrosense::extract::worst_value $chosen tox_pct] value]]
+    }
+    return $pairs
 }
 
 # The record of greatest residual, the first of equal ones kept.
@@ -106,38 +511,20 @@ proc ::omrosense::histograms::full_set {records kind fit supplies} {
     }]
 }
 
-# Worst error of each quantity for each kind and set, split fit, then the
-# worst three-supply residual of each kind and fit, which sets the
-# decoder's poor_fit limits.
-proc ::omrosense::histograms::figures {result} {
-    set pairs {}
-    foreach kind {unseen fitted} {
-        foreach set [supply_sets [dict get $result supplies]] {
-            set chosen [lmap record [::omrosense::extract::select [dict get $result records] $kind split] {
-                expr {[dict get $record supplies] eq $set ? $record : [continue]}
-            }]
-            set label [join $set _]
-            lappend pairs \
-                ${kind}_${label}_vtn_worst_mv  [format %.0f [dict get [::omrosense::extract::worst_value $chosen dvtn_mv] value]] \
-                ${kind}_${label}_vtp_worst_mv  [format %.0f [dict get [::omrosense::extract::worst_value $chosen dvtp_mv] value]] \
-                ${kind}_${label}_tox_worst_pct [format %.3f [dict get [::omrosense::extract::worst_value $chosen tox_pct] value]]
-        }
-    }
-    return [concat $pairs [residual_figures $result]]
-}
-
-# Three-supply decodes of one kind and fit, the dies with kit mismatch
-# among them
+# Three-supply decodes of one kind and fit, those judged by their residual
+# alone among them
 proc ::omrosense::histograms::residual_set {result kind fit} {
-    if {$kind eq "mismatch"} {
-        return [dict get $result mismatch $fit]
+    if {[dict exists $result residual_only $kind]} {
+        return [dict get $result residual_only $kind $fit]
     }
     return [full_set [dict get $result records] $kind $fit [dict get $result supplies]]
 }
 
-proc ::omrosense::histograms::residual_figures {result} {
+# The worst three-supply residual of each kind and fit, which sets the
+# decoder's poor_fit limits
+proc ::omrosense::histograms::residual_figures {result kinds} {
     set pairs {}
-    foreach kind {unseen fitted mismatch} {
+    foreach kind $kinds {
         foreach fit {split whole} {
             lappend pairs ${kind}_${fit}_residual_worst_pct \
                 [format %.4f [dict get [worst_residual [residual_set $result $kind $fit]] value]]
@@ -146,14 +533,18 @@ proc ::omrosense::histograms::residual_figures {result} {
     return $pairs
 }
 
-proc ::omrosense::histograms::residual_lines {result} {
+proc ::omrosense::histograms::residual_lines {result shown} {
     variable kinds
+    variable residual_kinds
     variable fits
-    set titles [dict merge $kinds {mismatch {dies with kit mismatch}}]
-    set lines [list "## Residuals" "" \
-        "The table below gives the greatest residual of the decodes at all three supplies for each set of points and fit, the die where it occurs and the residual limit above which the decoder flags a die as a poor fit. The dies with kit mismatch are those of tests/cases/mismatch_dies.csv, whose 9-stage rings spread about twice as much as the 35-stage silicon ring." "" \
+    set titles [dict merge $kinds $residual_kinds]
+    set text "The table below gives the greatest residual of the decodes at all three supplies for each set of points and fit, the die where it occurs and the residual limit above which the decoder flags a die as a poor fit."
+    if {"mismatch" in $shown} {
+        append text " The dies with kit mismatch are those of tests/cases/mismatch_dies.csv, whose 9-stage rings spread about twice as much as the 35-stage silicon ring."
+    }
+    set lines [list "## Residuals" "" $text "" \
         "| points | fit | worst residual (%) | die | poor_fit limit (%) |" "|---|---|---|---|---|"]
-    foreach kind {unseen fitted mismatch} {
+    foreach kind $shown {
         foreach fit {split whole} {
             set found [worst_residual [residual_set $result $kind $fit]]
             lappend lines [format "| %s | %s | %.4f | %s | %s |" [dict get $titles $kind] \
@@ -162,20 +553,6 @@ proc ::omrosense::histograms::residual_lines {result} {
         }
     }
     return $lines
-}
-
-proc ::omrosense::histograms::sections {result} {
-    set lines [list [format "The fitted points are the grid dies of the committed table model/sg13g2_rings.grid (digest %s), written by `bin/omrosense study` in run %s, each stage delay turned back into a frequency. %s" \
-        [dict get $result table_digest] [dict get $result table_run] \
-        [::omrosense::unseen::sentence [dict get $result pass]]] "" \
-        [tables [dict get $result records] [dict get $result run]] "" \
-        {*}[residual_lines $result] "" \
-        "## Pictures" "" \
-        "The pictures were drawn by gnuplot into build/ and are not committed:" ""]
-    foreach path [dict get $result pictures] {
-        lappend lines "- [file join {*}[lrange [file split $path] end-2 end]]"
-    }
-    return [join $lines \n]
 }
 
 # ----------------------------------------------------------------------------
@@ -520,12 +897,16 @@ proc ::omrosense::histograms::flag_lines {groups} {
     return $lines
 }
 
+proc ::omrosense::histograms::decoded_intro {run} {
+    return [list "## Decoded points" "" \
+        "Each record of run $run is one decode of a die at one set of supplies. Its error is the decoded point less the simulated one, in mV for the threshold shifts and in percent of the simulated value for Tox. A value on a bin edge is counted in the lower bin." ""]
+}
+
 proc ::omrosense::histograms::tables {records run} {
     variable decoder_fit
     set groups [group $records]
 
-    set lines [list "## Decoded points" "" \
-        "Each record of run $run is one decode of a die at one set of supplies. Its error is the decoded point less the simulated one, in mV for the threshold shifts and in percent of the simulated value for Tox. A value on a bin edge is counted in the lower bin." ""]
+    set lines [decoded_intro $run]
     dict for {kind byFit} $groups {
         if {[dict exists $byFit $decoder_fit]} {
             lappend lines {*}[kind_lines $kind [dict get $byFit $decoder_fit]]

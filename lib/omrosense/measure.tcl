@@ -8,6 +8,10 @@ namespace eval ::omrosense::measure {
     variable columns     {die supply_mv ring stages frequency_hz}
     variable rings       {base pwide nwide}
     variable error_limit 20
+
+    # the specification's limit on a run made again against its committed
+    # run, percent
+    variable sample_limit_pct 0.01
 }
 
 # ----------------------------------------------------------------------------
@@ -53,6 +57,38 @@ proc ::omrosense::measure::number {text what} {
         error "$what '$text' is not a finite number"
     }
     return $value
+}
+
+# ----------------------------------------------------------------------------
+# Runs made again against committed runs
+# ----------------------------------------------------------------------------
+
+# Gap in percent between a fresh value and its committed one, whole
+# nanopercent, so that a gap of exactly the limit does not read past it by
+# rounding noise.
+proc ::omrosense::measure::gap_pct {fresh stored} {
+    set fresh  [number $fresh "fresh value"]
+    set stored [number $stored "committed value"]
+    if {$stored <= 0} {
+        error "committed value '$stored' is not positive"
+    }
+    return [expr {round(abs($fresh - $stored) / $stored * 1e11) / 1e9}]
+}
+
+# A gap as printed for sign-off, six decimals rounded up, so that a gap
+# just past the limit never prints as the limit itself.
+proc ::omrosense::measure::gap_text {gap} {
+    set nano  [expr {round([number $gap "gap"] * 1e9)}]
+    if {$nano < 0} {
+        error "gap '$gap' is negative"
+    }
+    set micro [expr {($nano + 999) / 1000}]
+    return [format "%d.%06d" [expr {$micro / 1000000}] [expr {$micro % 1000000}]]
+}
+
+proc ::omrosense::measure::within_sample_limit {gap} {
+    variable sample_limit_pct
+    return [expr {round([number $gap "gap"] * 1e9) <= round($sample_limit_pct * 1e9)}]
 }
 
 # A path of - is standard input.

@@ -7,6 +7,16 @@ package require sha256
 namespace eval ::omrosense::pool {
     variable limit    2
     variable dir      [file join $::omrosense::root build runs]
+
+    # Machine-wide slots: lock files in a folder beside the runs folder,
+    # shared by every pool that runs there, whatever its process.
+    variable slots    2
+    variable held     {}
+    variable token    ""
+    variable serial   0
+    variable retry    ""
+    variable waiting  ""
+    variable poll_ms  50
     variable running  0
     variable queue    {}
     variable results  {}
@@ -141,7 +151,7 @@ proc ::omrosense::pool::result_path {hash} {
 # midway leaves no entry.
 proc ::omrosense::pool::store {hash values} {
     set path [result_path $hash]
-    set temporary $path.tmp
+    set temporary $path.tmp.[pid]
     set channel [open $temporary w]
     dict for {name value} $values {
         puts $channel "$name $value"
@@ -168,11 +178,216 @@ proc ::omrosense::pool::load {hash} {
     return $values
 }
 
+
+# ----------------------------------------------------------------------------
+# Machine-wide slots
+# ----------------------------------------------------------------------------
+
+proc ::omrosense::pool::slot_dir {} {
+    variable dir
+    return [file join [file dirname $dir] pool]
+}
+
+# Start time of a process in clock ticks since boot, or "" when it does not
+# run.  A zombie has ended, and the start time tells a reused pid apart.
+proc ::omrosense::pool::started_at {pid} {
+    if {![file isdirectory /proc/self]} {
+        error "pool: /proc is needed to tell whether a slot's holder still runs"
+    }
+    if {[catch {open /proc/$pid/stat r} channel]} {
+        return ""
+    }
+    set text [read $channel]
+    close $channel
+    set fields [regexp -all -inline {\S+} [string range $text [expr {[string last ")" $text] + 1}] end]]
+    if {[lindex $fields 0] in {Z X x}} {
+        return ""
+    }
+    return [lindex $fields 19]
+}
+
+proc ::omrosense::pool::holder_line {pid} {
+    set start [started_at $pid]
+    if {$start eq ""} {
+        return ""
+    }
+    return "$pid $start"
+}
+
+# Holders of a slot file as a list of {pid start}, or an error naming the
+# file when a line is not two whole numbers.
+proc ::omrosense::pool::holders {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set out {}
+    foreach line [split [string trim $text] \n] {
+        if {![regexp {^\s*([0-9]+)\s+([0-9]+)\s*$} $line -> pid start]} {
+            error "pool: slot file $path holds '$line', not a process id and start time"
+        }
+        lappend out [list $pid $start]
+    }
+    if {[llength $out] == 0} {
+        error "pool: slot file $path is empty"
+    }
+    return $out
+}
+
+proc ::omrosense::pool::alive {holders} {
+    foreach holder $holders {
+        lassign $holder pid start
+        if {[started_at $pid] eq $start} {
+            return 1
+        }
+    }
+    return 0
+}
+
+# Creates path holding text, or returns 0 when it exists.  The text is
+# written to a private file first and hard-linked into place, so a slot is
+# never seen empty, even when its taker is killed while writing it.  A link
+# refused for a file that is gone when looked at was released in between,
+# so the link is tried again, three times at most.
+proc ::omrosense::pool::create {path text} {
+    variable serial
+    set folder [file dirname $path]
+    set private [file join $folder .new.[pid].[incr serial]]
+    set channel [open $private {WRONLY CREAT EXCL}]
+    puts $channel $text
+    close $channel
+    set made 0
+    for {set attempt 0} {$attempt < 3} {incr attempt} {
+        if {![catch {file link -hard $path $private} message]} {
+            set made 1
+            break
+        }
+        if {[file exists $path]} {
+            break
+        }
+    }
+    file delete -- $private
+    if {!$made && ![file exists $path]} {
+        error "pool: cannot create the slot file $path: $message"
+    }
+    return $made
+}
+
+proc ::omrosense::pool::prepare_slots {} {
+    set folder [slot_dir]
+    if {[catch {file mkdir $folder} message] || ![file isdirectory $folder]} {
+        error "pool: cannot create the slot folder $folder: $message"
+    }
+    if {![file writable $folder]} {
+        error "pool: the slot folder $folder is not writable"
+    }
+    return $folder
+}
+
+# A slot whose holders have all ended is removed, under a guard file, so
+# that two pools never both remove one slot and the second remove a slot
+# the first has just taken.  Returns the pids of a removed slot.
+proc ::omrosense::pool::take_over {path} {
+    variable token
+    if {[catch {holders $path} stale]} {
+        if {![file exists $path]} {
+            return ""
+        }
+        error $stale
+    }
+    if {[alive $stale]} {
+        return ""
+    }
+    set guard [file join [file dirname $path] takeover]
+    if {![create $guard $token]} {
+        if {[catch {holders $guard} others] || [alive $others]} {
+            return ""
+        }
+        # The guard's own holder was killed inside it, which can only
+        # happen in the few lines below.
+        file delete -- $guard
+        return ""
+    }
+    set removed ""
+    if {[file exists $path] && ![catch {holders $path} again] && $again eq $stale && ![alive $again]} {
+        file delete -- $path
+        set removed [lmap holder $stale {lindex $holder 0}]
+    }
+    file delete -- $guard
+    return $removed
+}
+
+# Takes a free slot and returns its number, or "" when every slot is held
+# by a running process.
+proc ::omrosense::pool::acquire {} {
+    variable slots
+    variable held
+    variable token
+    variable channel
+    set folder [prepare_slots]
+    if {$token eq ""} {
+        set token [holder_line [pid]]
+    }
+    for {set slot 1} {$slot <= $slots} {incr slot} {
+        if {[dict exists $held $slot]} {
+            continue
+        }
+        set path [file join $folder slot$slot]
+        if {![create $path $token]} {
+            set gone [take_over $path]
+            if {$gone eq "" || ![create $path $token]} {
+                continue
+            }
+            puts $channel "pool: took over slot $slot of $folder from ended process [join $gone {, }]"
+            flush $channel
+        }
+        dict set held $slot $token
+        return $slot
+    }
+    return ""
+}
+
+# The ngspice process is added to its slot, so a slot outlives a pool that
+# is killed while its run goes on.
+proc ::omrosense::pool::add_holder {slot pid} {
+    variable held
+    set line [holder_line $pid]
+    if {$line eq ""} {
+        return
+    }
+    set path [file join [slot_dir] slot$slot]
+    set channel [open $path {WRONLY APPEND}]
+    fconfigure $channel -buffering none
+    puts $channel $line
+    close $channel
+    dict append held $slot \n$line
+}
+
+proc ::omrosense::pool::release {slot} {
+    variable held
+    set path [file join [slot_dir] slot$slot]
+    set mine [dict get $held $slot]
+    dict unset held $slot
+    if {[catch {holders $path} found] || [join $found \n] ne $mine} {
+        error "pool: slot file $path no longer names this pool, so the limit of two runs may have been broken"
+    }
+    file delete -- $path
+}
+
+proc ::omrosense::pool::holder_text {} {
+    set texts {}
+    foreach path [lsort [glob -nocomplain -directory [slot_dir] slot*]] {
+        if {![catch {holders $path} found]} {
+            lappend texts "[file tail $path] [join [lmap holder $found {lindex $holder 0}] ,]"
+        }
+    }
+    return [join $texts {, }]
+}
+
 # ----------------------------------------------------------------------------
 # Process control
 # ----------------------------------------------------------------------------
 
-proc ::omrosense::pool::start {index} {
+proc ::omrosense::pool::start {index slot} {
     variable dir
     variable running
     variable results
@@ -191,8 +406,12 @@ proc ::omrosense::pool::start {index} {
     set channel [open |[concat $command [list 2>@1]] r]
     fconfigure $channel -blocking 0 -translation auto
     incr running
-    lset results $index [dict merge $job [dict create started [clock milliseconds] log ""]]
+    lset results $index [dict merge $job [dict create started [clock milliseconds] log "" slot $slot]]
     fileevent $channel readable [list ::omrosense::pool::collect $index $channel]
+    if {[catch {add_holder $slot [lindex [pid $channel] end]} message]} {
+        puts $::omrosense::pool::channel "pool: note   slot $slot names this pool only: $message"
+        flush $::omrosense::pool::channel
+    }
 }
 
 proc ::omrosense::pool::collect {index channel} {
@@ -236,11 +455,15 @@ proc ::omrosense::pool::finish {index status} {
     set hash [dict get $job hash]
     set seconds [expr {([clock milliseconds] - [dict get $job started]) / 1000.0}]
 
+    incr running -1
+    if {[catch {release [dict get $job slot]} message]} {
+        append status [expr {$status eq "" ? "" : ", "}] $message
+    }
+
     set channel [open [file join $dir $hash run.log] w]
     puts -nonewline $channel [dict get $job log]
     close $channel
 
-    incr running -1
     if {[catch {check [dict get $job deck] [dict get $job log] $status} values]} {
         fail $job $values
     } else {
@@ -256,16 +479,42 @@ proc ::omrosense::pool::finish {index status} {
 
 # A run that cannot even start is counted as failed here, because launch
 # also runs inside a file event, where an error would leave vwait waiting.
+# When both slots are held elsewhere, launch looks again after a pause and
+# never runs past the limit.
 proc ::omrosense::pool::launch {} {
     variable limit
     variable running
     variable queue
     variable results
     variable finished
+    variable retry
+    variable waiting
+    variable poll_ms
+    variable held
+    set retry ""
     while {$running < $limit && [llength $queue]} {
         set index [lindex $queue 0]
+        if {[catch {acquire} slot]} {
+            set queue [lrange $queue 1 end]
+            fail [lindex $results $index] $slot
+            incr finished
+            continue
+        }
+        if {$slot eq ""} {
+            if {$waiting eq ""} {
+                set waiting [clock milliseconds]
+                puts $::omrosense::pool::channel "pool: wait   for a slot of [slot_dir], held by [holder_text]"
+                flush $::omrosense::pool::channel
+            }
+            set retry [after $poll_ms ::omrosense::pool::launch]
+            return
+        }
+        set waiting ""
         set queue [lrange $queue 1 end]
-        if {[catch {start $index} message]} {
+        if {[catch {start $index $slot} message]} {
+            if {[dict exists $held $slot]} {
+                catch {release $slot}
+            }
             fail [lindex $results $index] $message
             incr finished
         }

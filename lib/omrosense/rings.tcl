@@ -306,6 +306,24 @@ proc ::omrosense::rings::step_reference {point period_ps direct_ps} {
     return $direct_ps
 }
 
+# Stop time of a main run in ps: stop_periods periods of the stage delay
+# that the step was set for.  Autostop ends the run long before it.
+proc ::omrosense::rings::stop_ps {step_ps stages} {
+    variable stop_periods
+    variable steps_per_delay
+    return [expr {$stop_periods * 2 * $stages * $step_ps * $steps_per_delay}]
+}
+
+# A stored step is read back as written, so it must be a positive number of
+# ps with at most two decimals, as main_step_ps writes it.
+proc ::omrosense::rings::check_given_step {step_ps} {
+    if {![::omrosense::measure::positive_number $step_ps]
+            || abs(round($step_ps * 100.0) - $step_ps * 100.0) > 1e-6} {
+        error "stored time step '$step_ps' ps is not a positive number of whole 0.01 ps"
+    }
+    return $step_ps
+}
+
 proc ::omrosense::rings::check_step {step_ps delay_ps} {
     variable rule_per_delay
     if {$step_ps * $rule_per_delay > $delay_ps} {
@@ -321,8 +339,10 @@ proc ::omrosense::rings::check_step {step_ps delay_ps} {
 # frequency_hz, tphl_ps, tplh_ps, direct_ps, step_ps, seconds and
 # pilot_seconds.  A point may name in pilot_at (dvtn_mv, dvtp_mv, tox) the
 # process point whose pilot sets its step, so that neighbouring points of a
-# finite difference share one step and one pilot run.  The stages kind
-# adds crossings, each node's rising and falling crossing times in ps.
+# finite difference share one step and one pilot run.  A point that carries
+# step_ps, a step stored by an earlier run, runs at it with no pilot, and
+# its deck is that earlier run's deck.  The stages kind adds crossings, each
+# node's rising and falling crossing times in ps.
 proc ::omrosense::rings::measure {root points {sizes ""} {kind full}} {
     variable pilot_step_ps
     variable pilot_ceiling_ps
@@ -339,8 +359,17 @@ proc ::omrosense::rings::measure {root points {sizes ""} {kind full}} {
     # sample of one ring runs at the same step and shares one pilot run.
     set pilots {}
     set pilot_points {}
+    set piloted {}
     set stop [expr {$stop_periods * 2 * $pilot_stages * $pilot_ceiling_ps}]
+    set index 0
     foreach point $points {
+        if {[dict exists $point step_ps]} {
+            check_given_step [dict get $point step_ps]
+            incr index
+            continue
+        }
+        lappend piloted $index
+        incr index
         set pilot [dict replace [dict remove $point seed] stages $pilot_stages]
         if {[dict exists $point pilot_at]} {
             set pilot [dict merge $pilot [dict get $point pilot_at]]
@@ -352,7 +381,10 @@ proc ::omrosense::rings::measure {root points {sizes ""} {kind full}} {
             label "pilot [label $pilot]" \
             root  $root]
     }
-    set pilot_results [::omrosense::pool::run $pilots]
+    set pilot_results {}
+    if {[llength $pilots]} {
+        set pilot_results [::omrosense::pool::run $pilots]
+    }
 
     # fine pilots of light rings
     set fine {}
@@ -377,23 +409,38 @@ proc ::omrosense::rings::measure {root points {sizes ""} {kind full}} {
         }
     }
 
+    # Every point's pilot result, or none where the step was given
+    set pilot_of [lrepeat [llength $points] ""]
+    foreach index $piloted result $pilot_results {
+        lset pilot_of $index $result
+    }
+
+    # The stop time follows from the step alone, so a run made again at
+    # its stored step is the same deck.
     set mains {}
     set steps {}
-    foreach point $points pilot $pilot_results {
+    foreach point $points pilot $pilot_of {
         set stages [dict get $point stages]
-        set expected [expr {[pilot_period $pilot] * 1e12 / (2.0 * $pilot_stages)}]
-        set step [main_step_ps $expected]
-        set stop [expr {$stop_periods * 2 * $stages * $expected}]
+        if {[dict exists $point step_ps]} {
+            set step [dict get $point step_ps]
+        } else {
+            set step [main_step_ps [expr {[pilot_period $pilot] * 1e12 / (2.0 * $pilot_stages)}]]
+        }
+        set stop [stop_ps $step $stages]
         lappend steps $step
         lappend mains [dict create \
-            deck  [deck $root $point $kind $step $stop $sizes] \
+            deck  [deck $root [dict remove $point step_ps] $kind $step $stop $sizes] \
             label [label $point] \
             root  $root]
     }
     set main_results [::omrosense::pool::run $mains]
 
     set out {}
-    foreach point $points result $main_results step $steps pilot $pilot_results {
+    foreach point $points result $main_results step $steps pilot $pilot_of {
+        set pilot_seconds 0.0
+        if {$pilot ne ""} {
+            set pilot_seconds [dict get $pilot seconds]
+        }
         set period [expr {[dict get $result period] * 1e12}]
         set tphl   [expr {[dict get $result tphl] * 1e12}]
         set tplh   [expr {[dict get $result tplh] * 1e12}]
@@ -407,7 +454,7 @@ proc ::omrosense::rings::measure {root points {sizes ""} {kind full}} {
             direct_ps    $direct \
             step_ps      $step \
             seconds      [dict get $result seconds] \
-            pilot_seconds [dict get $pilot seconds]]]
+            pilot_seconds $pilot_seconds]]
         if {$kind eq "stages"} {
             set times {}
             for {set i 1} {$i <= [dict get $point stages]} {incr i} {
@@ -448,19 +495,26 @@ proc ::omrosense::rings::worst_error_pct {pairs} {
     return $worst
 }
 
-# Nominal rings at the three supplies, and each ring at the silicon length
-# against the simulated length at 1.20 V, at nominal and at the two skewed
-# corners where slow edges make a short ring read fast.  The frequencies go
-# out through a measurement file and come back through the decoder's own
-# reader and T = 1/(2nF).
-proc ::omrosense::rings::bench {root folder} {
+# Nominal rings at the three supplies, and each ring at the simulated length
+# at 1.20 V at the two skewed corners, where slow edges make a short ring
+# read fast, all run afresh.  The silicon-length runs are the committed
+# ones, with one of them run again at its stored step in place of its row.
+# The frequencies go out through a measurement file and come back through
+# the decoder's own reader and T = 1/(2nF).
+proc ::omrosense::rings::bench {root folder {full ""}} {
     variable names
     variable simulated
     variable silicon
     variable skews
+    variable full_path
+    variable full_sample
 
+    if {$full eq ""} {
+        set full $full_path
+    }
     set supplies [::omrosense::kit::supplies $root]
     set nominal  [lindex $supplies 1]
+    set stored   [read_full $full $nominal]
 
     set points {}
     foreach supply $supplies {
@@ -475,18 +529,37 @@ proc ::omrosense::rings::bench {root folder} {
                 dvtn_mv $dvtn dvtp_mv $dvtp tox 1.00 stages $simulated]
         }
     }
-    foreach {corner dvtn dvtp} [list nominal 0 0 {*}$skews] {
-        foreach ring $names {
-            lappend points [dict create die silicon_$corner ring $ring supply_mv $nominal \
-                dvtn_mv $dvtn dvtp_mv $dvtp tox 1.00 stages $silicon]
+    set sample_die  [dict get $full_sample die]
+    set sample_ring [dict get $full_sample ring]
+    set sample_point ""
+    foreach point [silicon_points $nominal] {
+        if {[dict get $point die] eq $sample_die && [dict get $point ring] eq $sample_ring} {
+            set sample_point [dict merge $point \
+                [dict create step_ps [dict get $stored $sample_die $sample_ring step_ps]]]
         }
     }
-    set measured [measure $root $points]
+    if {$sample_point eq ""} {
+        error "sample run $sample_die $sample_ring is not a silicon-length run"
+    }
+    set measured [measure $root [linsert $points end $sample_point]]
+    set fresh [lindex $measured end]
+
+    # committed silicon runs, the fresh one in place of its row
+    set runs [lrange $measured 0 end-1]
+    foreach point [silicon_points $nominal] {
+        set die  [dict get $point die]
+        set ring [dict get $point ring]
+        if {$die eq $sample_die && $ring eq $sample_ring} {
+            lappend runs $fresh
+            continue
+        }
+        lappend runs [dict merge $point [dict filter [dict get $stored $die $ring] key frequency_hz direct_ps]]
+    }
 
     file mkdir $folder
     set path [file join $folder rings_nominal.csv]
     set rows {}
-    foreach result $measured {
+    foreach result $runs {
         lappend rows [dict create die [dict get $result die] supply_mv [dict get $result supply_mv] \
             ring [dict get $result ring] stages [dict get $result stages] \
             frequency_hz [dict get $result frequency_hz]]
@@ -497,14 +570,16 @@ proc ::omrosense::rings::bench {root folder} {
     set figures {}
     set formula_pairs {}
     set run_seconds {}
-    foreach result $measured {
-        dict with result {}
+    foreach result $runs {
+        set die [dict get $result die]
+        set supply_mv [dict get $result supply_mv]
+        set ring [dict get $result ring]
         set formula [dict get $delays $die $supply_mv $ring]
-        lappend formula_pairs $formula $direct_ps
+        lappend formula_pairs $formula [dict get $result direct_ps]
         if {$die eq "nominal"} {
             set index [lsearch $names $ring]
             lappend figures [format "t%d_%dmv_ps" $index $supply_mv] [format %.3f $formula]
-            lappend run_seconds $seconds
+            lappend run_seconds [dict get $result seconds]
         }
     }
 
@@ -515,13 +590,154 @@ proc ::omrosense::rings::bench {root folder} {
                 [dict get $delays $corner $nominal $ring]
         }
     }
+    set sample [sample_gap $fresh [dict get $stored $sample_die $sample_ring]]
 
     lappend figures formula_error_pct     [format %.4f [worst_error_pct $formula_pairs]]
     lappend figures full_length_error_pct [format %.4f [worst_error_pct $length_pairs]]
+    lappend figures full_sample_error_pct [::omrosense::measure::gap_text [lindex $sample 0]]
     lappend figures simulated_stages      $simulated
     lappend figures silicon_stages        $silicon
     lappend figures ring_run_mean_seconds [format %.3f [expr {[::tcl::mathop::+ {*}$run_seconds] / [llength $run_seconds]}]]
-    return [dict create figures $figures measured $measured file $path]
+    return [dict create figures $figures measured $measured file $path sample $sample]
+}
+
+# ----------------------------------------------------------------------------
+# Committed runs at the silicon length
+# ----------------------------------------------------------------------------
+
+namespace eval ::omrosense::rings {
+    variable full_columns {die supply_mv ring stages frequency_hz direct_ps step_ps}
+    variable full_path    [file join $::omrosense::root tests cases full_ring_runs.csv]
+
+    # The run made again on every pass: the nwide ring at (-200, +200 mV),
+    # where a short ring reads furthest off (design review F18).
+    variable full_sample  {die silicon_nfast_pslow ring nwide}
+}
+
+# Each ring at the silicon length at 1.20 V, at nominal and at the two
+# skewed corners.
+proc ::omrosense::rings::silicon_points {nominal} {
+    variable names
+    variable silicon
+    variable skews
+    set points {}
+    foreach {corner dvtn dvtp} [list nominal 0 0 {*}$skews] {
+        foreach ring $names {
+            lappend points [dict create die silicon_$corner ring $ring supply_mv $nominal \
+                dvtn_mv $dvtn dvtp_mv $dvtp tox 1.00 stages $silicon]
+        }
+    }
+    return $points
+}
+
+# Measured silicon-length runs as the committed table's text.
+proc ::omrosense::rings::full_text {measured run} {
+    variable full_columns
+    set lines [list "# [string repeat - 76]" \
+        "# full_ring_runs.csv        Ring runs at the silicon length" \
+        "# [string repeat - 76]" \
+        "# Generated by bin/omrosense silicon from its own ngspice runs, run $run;" \
+        "# do not edit." \
+        [csv::join $full_columns]]
+    foreach result $measured {
+        dict with result {}
+        lappend lines [csv::join [list $die $supply_mv $ring $stages \
+            [format %.10g $frequency_hz] [format %.4f $direct_ps] \
+            [format %.2f [check_given_step $step_ps]]]]
+    }
+    return [join $lines \n]\n
+}
+
+# The nine silicon-length runs, each with its pilot, written to
+# full_ring_runs.csv in the folder and read back.
+proc ::omrosense::rings::silicon_study {root folder} {
+    set nominal [lindex [::omrosense::kit::supplies $root] 1]
+    set measured [measure $root [silicon_points $nominal]]
+    set path [file join $folder full_ring_runs.csv]
+    ::omrosense::measure::write_text $path [full_text $measured [::omrosense::pool::run_name]]
+    read_full $path $nominal
+    return [dict create path $path runs [llength $measured] measured $measured]
+}
+
+proc ::omrosense::rings::silicon_figures {result seconds} {
+    return [list \
+        silicon_runs    [dict get $result runs] \
+        ngspice_runs    [llength [lsort -unique $::omrosense::pool::ledger]] \
+        silicon_seconds [format %.0f $seconds]]
+}
+
+# Runs by die and ring.  Every ring at every corner must be present once,
+# at the nominal supply and the silicon stage count.
+proc ::omrosense::rings::read_full {path nominal} {
+    variable full_columns
+    variable names
+    variable silicon
+
+    set dies [lsort -unique [lmap point [silicon_points $nominal] {dict get $point die}]]
+    set rows [dict create]
+    set problems {}
+    foreach row [::omrosense::study::read_csv $path $full_columns] {
+        dict with row {}
+        set before [llength $problems]
+        if {$die ni $dies} {
+            lappend problems [list $line "die '$die' is not one of [join $dies {, }]"]
+        }
+        if {$ring ni $names} {
+            lappend problems [list $line "unknown ring '$ring'"]
+        }
+        if {$supply_mv ne $nominal} {
+            lappend problems [list $line "supply '$supply_mv' mV is not the nominal $nominal mV"]
+        }
+        if {$stages ne $silicon} {
+            lappend problems [list $line "stage count '$stages' is not the silicon $silicon"]
+        }
+        foreach name {frequency_hz direct_ps} {
+            if {![::omrosense::measure::positive_number [set $name]]} {
+                lappend problems [list $line "$name '[set $name]' is not a positive number"]
+            }
+        }
+        if {[catch {check_given_step $step_ps}]} {
+            lappend problems [list $line "step '$step_ps' ps is not a positive number of whole 0.01 ps"]
+        }
+        if {[llength $problems] > $before} {
+            continue
+        }
+        if {[dict exists $rows $die $ring]} {
+            lappend problems [list $line "$die, $ring ring is given twice, first on line [dict get $rows $die $ring line]"]
+            continue
+        }
+        dict set rows $die $ring [dict create frequency_hz $frequency_hz direct_ps $direct_ps \
+            step_ps $step_ps line $line]
+    }
+    if {[llength $problems]} {
+        ::omrosense::measure::refuse $path $problems
+    }
+
+    set missing {}
+    foreach die $dies {
+        foreach ring $names {
+            if {![dict exists $rows $die $ring]} {
+                lappend missing "$die $ring"
+            }
+        }
+    }
+    if {[llength $missing]} {
+        error "$path: no run of [join $missing {, }] at $nominal mV"
+    }
+    return $rows
+}
+
+# Worst gap (measure::gap_pct) of a run made again against its committed
+# run, over frequency and direct delay, as {gap quantity}.
+proc ::omrosense::rings::sample_gap {fresh stored} {
+    set worst ""
+    foreach quantity {frequency_hz direct_ps} {
+        set gap [::omrosense::measure::gap_pct [dict get $fresh $quantity] [dict get $stored $quantity]]
+        if {$worst eq "" || $gap > [lindex $worst 0]} {
+            set worst [list $gap $quantity]
+        }
+    }
+    return $worst
 }
 
 # ----------------------------------------------------------------------------

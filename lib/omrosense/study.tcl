@@ -150,9 +150,10 @@ proc ::omrosense::study::read_points {path} {
 # Runs every ring at every supply at each process point and writes three
 # files to the folder: points.csv (process point of each die), the
 # measurement file frequencies.csv as a tester would write it, and
-# direct.csv with the direct stage delay and time step of each run.  Sizes
-# and stage count default to the deck's own; the sizing choice gives each
-# candidate's.
+# direct.csv with the direct stage delay and time step of each run.  A
+# point may carry steps (ring -> supply -> step in ps), stored by an earlier
+# run, and then runs at them with no pilot.  Sizes and stage count default
+# to the deck's own; the sizing choice gives each candidate's.
 proc ::omrosense::study::measure {root folder points {sizes ""} {stages ""}} {
     set supplies [::omrosense::kit::supplies $root]
     set names    $::omrosense::rings::names
@@ -169,6 +170,12 @@ proc ::omrosense::study::measure {root folder points {sizes ""} {stages ""}} {
                     tox [dict get $point tox] stages $stages]
                 if {[dict exists $point pilot_at]} {
                     dict set run pilot_at [dict get $point pilot_at]
+                }
+                if {[dict exists $point steps]} {
+                    if {![dict exists $point steps $ring $supply]} {
+                        error "point [dict get $point die] has no stored $ring step at $supply mV"
+                    }
+                    dict set run step_ps [dict get $point steps $ring $supply]
                 }
                 lappend runs $run
             }

@@ -31,38 +31,47 @@ foreach line [split $deck \n] {
     }
 }
 
+# A run whose reader has gone dies on its next write, as ngspice does, and
+# its end is still logged, so the limit tests see when it stopped.
 note start
-puts "Circuit: [lindex [split $deck \n] 0]"
-foreach {word argument} $actions {
-    switch -- $word {
-        sleep { after [expr {int($argument * 1000)}] }
-        say   { puts $argument }
-        kill  { flush stdout; exec kill -9 [pid] }
+if {[catch {
+    puts "Circuit: [lindex [split $deck \n] 0]"
+    foreach {word argument} $actions {
+        switch -- $word {
+            sleep { after [expr {int($argument * 1000)}] }
+            say   { puts $argument }
+            kill  { flush stdout; exec kill -9 [pid] }
+        }
     }
-}
 
-set measures {}
-foreach line [split $deck \n] {
-    if {[regexp -nocase {^\s*\.meas(?:ure)?\s+\w+\s+(\w+)} $line -> name]} {
-        lappend measures [string tolower $name]
+    set measures {}
+    foreach line [split $deck \n] {
+        if {[regexp -nocase {^\s*\.meas(?:ure)?\s+\w+\s+(\w+)} $line -> name]} {
+            lappend measures [string tolower $name]
+        }
     }
-}
-if {[regexp -nocase -line {^\s*\.tran} $deck] && ![dict exists $actions no-autostop]} {
-    puts "Note: Autostop after 2.0e-09 s, all measurement conditions are fulfilled."
-}
-foreach name $measures {
-    if {[dict exists $actions drop] && [dict get $actions drop] eq $name} {
-        continue
+    if {[regexp -nocase -line {^\s*\.tran} $deck] && ![dict exists $actions no-autostop]} {
+        puts "Note: Autostop after 2.0e-09 s, all measurement conditions are fulfilled."
     }
-    if {[dict exists $actions failed] && [dict get $actions failed] eq $name} {
-        puts "$name = failed"
-        continue
+    foreach name $measures {
+        if {[dict exists $actions drop] && [dict get $actions drop] eq $name} {
+            continue
+        }
+        if {[dict exists $actions failed] && [dict get $actions failed] eq $name} {
+            puts "$name = failed"
+            continue
+        }
+        if {[regexp {^rise([0-9]+)$} $name -> count]} {
+            puts "$name = [expr {$count * 1.5e-10}]"
+            continue
+        }
+        puts "$name = 1.5e-10"
     }
-    if {[regexp {^rise([0-9]+)$} $name -> count]} {
-        puts "$name = [expr {$count * 1.5e-10}]"
-        continue
-    }
-    puts "$name = 1.5e-10"
+    flush stdout
+} message]} {
+    note end
+    puts stderr $message
+    exit 1
 }
 note end
 if {[dict exists $actions exit]} {

@@ -100,34 +100,40 @@ the usage.
 |---|---|
 | `bin/omrosense kit` | the three supplies from the Liberty headers, the flat-band magnitudes and the mos_tt knobs |
 | `bin/omrosense calibrate` | `vth_shift_error_mv` and `tox_cap_exponent` (one line a device type) |
-| `bin/omrosense rings` | T0, T1 and T2 at the three supplies, `formula_error_pct` and `full_length_error_pct` |
+| `bin/omrosense rings` | T0, T1 and T2 at the three supplies, `formula_error_pct`, `full_length_error_pct` from the committed 35-stage runs of tests/cases/full_ring_runs.csv with the nwide ring at (−200, +200 mV) run afresh at its stored step, and `full_sample_error_pct`, that run's gap against its committed run |
+| `bin/omrosense silicon` | runs the nine 35-stage rings of the full_ring row (each ring at nominal and at the two skewed corners, 1200 mV) and writes them to build/silicon/full_ring_runs.csv, committed as tests/cases/full_ring_runs.csv |
 | `bin/omrosense sizing` | the sizing screen of 30 candidates, the three kept, the provisional choice, its mismatch spread and the silicon stage count |
 | `bin/omrosense choose` | the screen's three kept candidates, and two it did not keep for comparison, each through the whole method (simulated n, 243-point grid, both fits, direct runs at the 40 selection points of tests/cases/selection_points.csv, decode with all three supplies and each single supply); prints each candidate's score and worst errors and the choice, and adds its table to the sizing report |
 | `bin/omrosense steps` | the main ring deck at the fastest and slowest grid corners at 1080 and 1320 mV against a reference at T/400 with tightened tolerances: `step_period_worst_pct` and `step_direct_worst_pct` |
 | `bin/omrosense study` | runs the 243-point fit grid, writes its stage delays to build/model/sg13g2_rings.grid and the model from that table to build/model/sg13g2_rings.model; prints the worst residual of each fit at the fitted points |
 | `bin/omrosense fit` | both fits of the committed table model/sg13g2_rings.grid into build/model/sg13g2_rings.model, with no ngspice run |
-| `bin/omrosense grid` | one point of every pilot block of the grid, 27 points, run again and held to the committed table: `sample_error_pct` |
-| `bin/omrosense unseen` | runs the rings at the 40 unseen points of tests/cases/unseen_points.csv and writes their runs to build/unseen_runs/unseen_runs.csv, committed as tests/cases/unseen_runs.csv |
+| `bin/omrosense grid` | nine fixed grid points, the nominal point and both skewed corners at each Tox level, run again at the steps stored in the committed table and held to it: `sample_error_pct` |
+| `bin/omrosense unseen [unseen\|split\|review]` | runs the rings at the points of tests/cases/SET_points.csv (the 40 unseen points by default, the 8 split points or the 2 review points) and writes each run's frequency, direct stage delay and step to build/SET_runs/SET_runs.csv, committed as tests/cases/SET_runs.csv |
 | `bin/omrosense validate` | the committed model against the committed runs at the 40 unseen points, four of them run afresh: `playback_worst_pct` (split fit), `playback_whole_range_pct` (whole-range fit) and `unseen_sample_error_pct`, the worst gap of the fresh runs against the committed ones |
 | `bin/omrosense decode [FILE]` | the process point of every die (section above) |
-| `bin/omrosense extract` | the unseen points and the 8 split points of tests/cases/split_points.csv decoded by `decode` at three supplies: `vtn_worst_mv`, `vtp_worst_mv`, `tox_worst_pct`, `split_worst_mv`, and the same for the whole-range fit |
-| `bin/omrosense histograms` | decodes the unseen points and the fitted grid points of model/sg13g2_rings.grid with each of the seven supply sets and with the whole-range fit, prints the worst errors and the worst three-supply residual of each fit, writes reports/extraction.md and draws PNG histograms with gnuplot into build/histograms/ |
+| `bin/omrosense extract` | the committed runs at the unseen points and the 8 split points of tests/cases/split_points.csv, with four unseen points and one split point run afresh, decoded by `decode` at three supplies: `vtn_worst_mv`, `vtp_worst_mv`, `tox_worst_pct`, `split_worst_mv`, the same for the whole-range fit, and `split_sample_error_pct`, the worst gap of the fresh split runs against the committed ones |
+| `bin/omrosense histograms` | decodes the unseen points and 27 fixed grid dies of model/sg13g2_rings.grid with each of the seven supply sets and with the whole-range fit, and the review and mismatch dies with both fits, holds the 27 grid dies to the committed decodes of tests/cases/grid_decodes.csv, prints the worst errors and the worst three-supply residual of each fit, writes reports/extraction.md and draws PNG histograms with gnuplot into build/histograms/ |
+| `bin/omrosense fitted` | decodes all 243 fitted grid dies of model/sg13g2_rings.grid with each supply set and the whole-range fit, prints their worst errors and residuals, writes build/reports/fitted.md and the decodes of the 27 fixed dies to build/fitted/grid_decodes.csv, committed as reports/fitted.md and tests/cases/grid_decodes.csv |
 | `bin/omrosense points SEED PREFIX [split\|selection]` | 40 seeded off-grid process points as CSV, eight of them in the corner cells of the grid; with `split` 8 points whose shifts differ by ±100 mV; with `selection` 40 points drawn the same way, none equal to an unseen point (tests/cases/selection_points.csv is `points 20261224 selection`) |
 
 `study` makes 2,430 ngspice runs (2,187 ring runs and 243 pilots) and is a
 study, not part of CI. CI runs `fit`, which writes the model from the
 committed table, and sign-off compares that model word by word with the
-committed model/sg13g2_rings.model and runs `grid`, whose 27 points must
-match the table within 0.01 %. After a change to the ring decks, run
+committed model/sg13g2_rings.model and runs `grid`, whose nine points must
+match the table within 0.01 %. Each of them runs at the step that the table
+stores for it, so it is the study's own deck and needs no pilot. After a change to the ring decks, run
 `bin/omrosense study` and copy build/model/sg13g2_rings.grid and
 build/model/sg13g2_rings.model to model/.
 
 `unseen` makes 720 ngspice runs (360 ring runs and their pilots) and is a
 study as well. `validate`, `extract` and `histograms` read its committed
-runs, tests/cases/unseen_runs.csv, and run four of the points afresh, whose
-runs must match the committed ones within 0.01 %. After a change to the ring
-decks, run `bin/omrosense unseen` and copy build/unseen_runs/unseen_runs.csv
-to tests/cases/.
+runs, tests/cases/unseen_runs.csv, and run four of the points afresh at their
+stored steps, whose runs must match the committed ones within 0.01 %.
+`extract` reads tests/cases/split_runs.csv in the same way and runs split02
+afresh, and `histograms` reads tests/cases/review_runs.csv and runs review02
+afresh. After a change to the ring decks, run `bin/omrosense unseen`,
+`bin/omrosense unseen split` and `bin/omrosense unseen review` and copy each
+build/SET_runs/SET_runs.csv to tests/cases/.
 
 `sizing` is a study, not part of CI. It makes about 6,900 ngspice runs and
 takes about two hours on two processes. Every run is cached as it ends, so
@@ -146,7 +152,20 @@ are added to reports/sizing.md.
 `histograms` needs gnuplot. It runs six decode
 processes at once and takes about a minute.
 
-Runs are cached under `build/runs/`, keyed by the SHA-256 of each deck.
+`fitted` and `silicon` are studies, not part of CI. `fitted` runs no ngspice
+and takes about two minutes on six decode processes. After a change to the
+grid table, run `bin/omrosense fitted` and copy build/reports/fitted.md to
+reports/ and build/fitted/grid_decodes.csv to tests/cases/, because
+`histograms` refuses decodes made from another table. `silicon` makes 18
+ngspice runs. After a change to the ring decks, run it and copy
+build/silicon/full_ring_runs.csv to tests/cases/.
+
+Runs are cached under `build/runs/`, keyed by the SHA-256 of each deck. At
+most two ngspice processes run at once on the machine, however many
+omrosense commands run side by side: each run holds one of two lock files in
+`build/pool/`, and a command that finds both held waits, printing one line
+that names their holders. A lock file whose processes have all ended, such
+as one left by a killed command, is taken over.
 
 ## Sign-off
 
