@@ -157,10 +157,11 @@ within 0.095 % of 31 at 1200 mV (section 7.4).
 
 The silicon ring has n = 35 stages, set by device mismatch (section 7.5).
 The model and every measurement file carry the silicon n, and a frequency
-is converted with the n of the file it comes from. The rings bench runs
-each ring at n = 35 and 1200 mV at nominal process and at the two skewed
-corners (ΔVtn, ΔVtp) = (−200, +200) and (+200, −200) mV, and holds its T to
-the 9-stage T at the same point within the limit given below.
+is converted with the n of the file it comes from. The full-length check
+holds T of each ring at n = 35 and 1200 mV to the 9-stage T at the same
+point within the limit given below, at nominal process and at the two
+skewed corners (ΔVtn, ΔVtp) = (−200, +200) and (+200, −200) mV. Its
+35-stage runs are committed, as described below.
 
 The probe ran the three rings at the earlier sizes at the skewed corners,
 Tox 0.95, 1080 and 1320 mV, with 5, 7, 9 and 31 stages through the
@@ -204,18 +205,51 @@ to a fraction. The pilot therefore times the gaps between its rising
 crossings 2 to 5. When all three lie within 5 % of the first, the first is
 the period, and otherwise the longest, which a doubled crossing can only
 shorten. The fit grid shares one pilot among the nine points of a 3 × 3
-block of shifts, run at the block's fastest corner (section 8.1). After the
-main run the step times 40 must not exceed the measured direct delay (the
-T/40 rule), or the bench fails. The main deck sets
+block of shifts, run at the block's fastest corner (section 8.1). A run
+given a step that an earlier run stored is made at that step with no
+pilot. After the main run the step times 40 must not exceed the measured
+direct delay (the T/40 rule), or the bench fails. The main deck sets
 ``.options reltol=1e-4``, a tenth of ngspice's default of 1e-3, and the
 pilot keeps the default tolerances. At that step and tolerance a main run
 reads T within 0.02 % of a converged reference (section 4.1). The
-transient uses ``.options autostop`` with a stop time of 40 expected
-periods, so a run is bounded by a count of periods, never by seconds. A
-measure still missing at the stop time fails the run.
+transient uses ``.options autostop`` with a stop time of 40 periods of the
+stage delay that the step was set for, the step times 44, so a run is
+bounded by a count of periods, never by seconds. A measure still missing
+at the stop time fails the run. The stop time follows from the step alone,
+so a run made again at its stored step is the same deck as the run that
+stored it.
+
+Runs that take long are made by studies outside CI and committed with the
+command and run that wrote them. They are the fit grid's table
+(section 8.3), the runs at the unseen, split and review points (sections
+8.4, 8.5 and 9.3) and the nine 35-stage runs of the full-length check.
+Each committed run carries the step of its main run. CI runs a fixed few
+of them again at their stored steps, so each is the study's own deck. A
+sign-off row holds each fresh result to its committed value within
+0.01 %, for every sample but that of the review points (section 9.4). The
+gap is taken in whole nanopercent and printed rounded up to the next
+0.000001 %, so a gap just past 0.01 % never prints as 0.010000, and a gap
+far below the last decimal prints as 0.000001.
+
+The 35-stage runs are made by ``bin/omrosense silicon``, each with its own
+pilot, and committed as tests/cases/full_ring_runs.csv with the columns
+die, supply_mv, ring, stages, frequency_hz, direct_ps and step_ps. The
+committed file comes from run 20261221T090304Z-13ce4978
+(reports/silicon.md), 18 ngspice runs. Its reader refuses a line with a
+die, ring, supply or stage count other than those of the nine runs, with a
+frequency, delay or step that is not a positive number (the step in whole
+0.01 ps) or with a run given twice, and names the file and line. A
+missing run is refused with the file named. The rings bench runs its
+fifteen 9-stage runs afresh, each with its pilot, and one 35-stage run
+again, the nwide ring at (−200, +200) mV, where a short ring reads
+furthest off (design review F18). That run takes the place of its
+committed row, and the full-length check reads all nine 35-stage runs
+through the decoder's reader. The full_ring_sample row holds the fresh
+run's frequency and direct stage delay to the committed run (figure
+rings.full_sample_error_pct).
 
 The stage delays below come from the rings bench at nominal process
-(ΔVtn = ΔVtp = 0, Tox 1.00), run 20261221T030233Z-46d23e1f of
+(ΔVtn = ΔVtp = 0, Tox 1.00), run 20261221T094345Z-89e5bdbc of
 ``bin/omrosense rings`` (reports/rings.md).
 
 ==================================  ===========  ===========  ===========
@@ -233,8 +267,12 @@ figure                                              limit    value
 ==================================================  =======  ===========
 T from F against direct stage delay, worst (%)      0.1      0.0240
 T at n = 35 against T at n = 9, worst (%)           0.1      0.0945
-ngspice time of one 9-stage run, mean (s)           none     1.773
+35-stage run again against committed run (%)        0.01     0.000001
+ngspice time of one 9-stage run, mean (s)           none     1.009
 ==================================================  =======  ===========
+
+The run made 31 ngspice runs, the 15 pilots, the fifteen 9-stage runs and
+the 35-stage run, and took 24 s alone on the idle machine.
 
 The full-length check passes with little margin at these sizes. Nine
 stages are the least odd count within its limit, and the sizing screen
@@ -279,6 +317,14 @@ present deck's worst direct delay is the base ring at the fastest corner at
 1080 mV, and the previous deck's the nwide ring at the same corner and
 supply. A pilot's time includes its fine run where it has one, and the
 machine was shared with other runs during that run.
+
+Run 20261221T022711Z-7c519226 set each main run's stop time from its
+pilot's stage delay, where the present deck sets it from the step
+(section 4), and the step study has not been run with the present stop
+time. Autostop ends a run before either stop time. The grid of study run
+20261221T093246Z-694dc759, made with the present stop time, gave each of
+its 2,187 stage delays the same six decimals as the grid made with the
+earlier one (section 8.1).
 
 The present deck was reached in two rounds. The first round chose the
 window and a first divisor of 30 by a probe outside the project's
@@ -441,6 +487,17 @@ one line naming their holders and looks again every 50 ms, with no time
 limit, so it never runs past the limit. A slot folder that cannot be
 created, a garbled slot file, or a slot that no longer names the pool that
 holds it fails the pool with a message that names the file.
+
+The slots belong to one copy of the project. signoff runs each planted
+fault in a copy of the project and its build, four copies at once, and
+each copy's pool takes the slots of its own build/pool/, so the faults'
+runs are limited within each copy only. This stands on signoff/pending. In
+the clean-clone CI pass of this change only one copy ran ngspice, because
+the other three found every deck in the copied run cache, and the count of
+ngspice processes, sampled every 0.2 s over the whole pass, never passed
+two. The limit tests of tests/pool.test run two and then three pool
+processes of four runs each on a stand-in simulator that logs its start
+and end, and the log shows at most two runs at once.
 
 The cache key is the SHA-256 of the full deck text. The deck's comment lines
 name the ngspice version and carry the SHA-256 of the .spiceinit copy, of
@@ -927,10 +984,10 @@ at every point of the grid below, 243 points, 2,187 ring runs and 243
 pilots. Each grid point is written as one die of a measurement file, and
 the study reads its stage delays back through the decoder's reader and
 T = 1 / (2 n F), as it would read a tester's file. It refuses the grid when
-a run breaks the stage_formula limit (section 8.5), writes the delays to
-the grid table build/model/sg13g2_rings.grid (section 8.3) and fits both
-forms from that table alone. The study is not part of CI, and its table is
-committed as model/sg13g2_rings.grid.
+a run breaks the stage_formula limit (section 8.5), writes the delays and
+the step of each main run to the grid table build/model/sg13g2_rings.grid
+(section 8.3) and fits both forms from that table alone. The study is not
+part of CI, and its table is committed as model/sg13g2_rings.grid.
 
 =========  =====================================
 variable   grid values
@@ -958,31 +1015,33 @@ command                    ngspice runs     in CI  result
                            pilots                  model written from it
 ``bin/omrosense fit``      none             yes    the model written from the
                                                    committed grid table
-``bin/omrosense grid``     243 and 243      yes    grid.sample_error_pct
-                           pilots
+``bin/omrosense grid``     81, no pilots    yes    grid.sample_error_pct
 =========================  ===============  =====  ===========================
 
 ``bin/omrosense fit`` writes build/model/sg13g2_rings.model from the
 committed table, and sign-off holds that file equal to the committed model
-word for word. The grid bench runs the centre point of every pilot block,
-the shifts −150, 0 and +150 mV on each axis at each Tox, 27 points. Each
-runs with its block's pilot, so every run is the deck that the study ran,
-and the grid_sample row holds each of its 243 stage delays to the table
-within 0.01 % (figure grid.sample_error_pct). A change of the decks that
-moves a delay by more than that fails the row. A table whose header gives
-other sizes, stage counts, kit or supplies than the decks that run now is
-refused by ``fit``, by the grid bench and by the histograms (section 9.4).
-Either way the study must be run again and the table and the model
-committed afresh.
+word for word. The grid bench runs nine fixed points again, at each Tox
+level the nominal point (0, 0 mV) and the skewed corners (−200, +200) and
+(+200, −200) mV. Every ring at every supply runs at the step stored for it
+in the table, with no pilot, 81 runs, so every run is the deck that the
+study ran. The grid_sample row holds each of the 81 stage delays to the
+table as section 4 gives for committed runs (figure
+grid.sample_error_pct), so a change of the decks that moves a delay past
+that limit fails the row. A table whose header gives other sizes, stage
+counts, kit or supplies than the decks that run now is refused by
+``fit``, by the grid bench, by ``bin/omrosense fitted`` and by the
+histograms (section 9.4). Either way the study must be run again and the
+table and the model committed afresh.
 
-The committed table was written by study run 20261221T022801Z-4cd903d4
-(reports/study.md). It made 2,430 ngspice runs, the 2,187 ring runs and
-their 243 pilots, in 1,783 s on two processes while other runs shared the
-machine. ``bin/omrosense fit`` writes the committed model from that table
-(run table-48293e7e, reports/fit.md). The grid bench, run
-20261221T030453Z-0dbb71ca (reports/grid.md), gave 0.000000 % for
-grid.sample_error_pct over its 243 runs at 27 points, and its worst gap
-between T = 1/(2nF) and the direct stage delay was 0.0423 %.
+The committed table, of digest 973a25c4, was written by study run
+20261221T093246Z-694dc759 (reports/study.md) from the 2,187 ring runs and
+their 243 pilots. ``bin/omrosense fit`` writes the committed model from
+that table (run table-973a25c4, reports/fit.md). The grid bench, run
+20261221T094410Z-25c7c8a5 (reports/grid.md), gave 0.000001 % for
+grid.sample_error_pct over its 81 runs, at n0_p0_t0.95 on the nwide ring
+at 1320 mV, where the table and the fresh run both read 156.179444 ps. Its
+worst gap between T = 1/(2nF) and the direct stage delay was 0.0278 %, and
+it took 51 s alone on the idle machine.
 
 8.2 Fit
 ~~~~~~~
@@ -1036,17 +1095,21 @@ m, k                width multiplier of the wide rings and load multiplier
 supplies_mv         the three supplies (mV)
 ==================  ===================================================
 
-The column line names die, dvtn_mv, dvtp_mv and tox, and then one column
-for each supply and ring, named as ring and supply (base_1080, pwide_1080,
-nwide_1080, base_1200 and so on). A grid line gives the die name (for
-example ``n-200_p-200_t0.95``), the two shifts in mV, the Tox ratio and the
-stage delay T in ps of each ring at each supply, with six decimals. The
-reader refuses an empty file, an unknown, repeated or missing header key,
-a column line other than the one its supplies give, a grid point that is
-missing or given twice, a die name that does not match its shifts and Tox,
-a shift or Tox that is not a grid value, a delay that is not a positive
-number, a line with the wrong count of fields, and a file without
-"end grid" or with text after it, and names the line.
+The column line names die, dvtn_mv, dvtp_mv and tox, then one delay
+column for each supply and ring, named as ring and supply (base_1080,
+pwide_1080, nwide_1080, base_1200 and so on), and then one step column for
+each, named in the same order from step_base_1080 to step_nwide_1320. A
+grid line gives the die name (for example ``n-200_p-200_t0.95``), the two
+shifts in mV, the Tox ratio, the stage delay T in ps of each ring at each
+supply with six decimals, and the time step in ps of each of those main
+runs as the study ran it, with two decimals. The reader refuses an empty
+file, an unknown, repeated or missing header key, a column line other than
+the one its supplies give, a grid point that is missing or given twice, a
+die name that does not match its shifts and Tox, a shift or Tox that is
+not a grid value, a delay that is not a positive number, a step that is
+not a positive number of whole 0.01 ps, a line with the wrong count of
+fields, and a file without "end grid" or with text after it, and names the
+line.
 
 The model is the plain-text file model/sg13g2_rings.model, written from the
 grid table alone into build/model/ by ``bin/omrosense fit``, and in the same
@@ -1056,7 +1119,7 @@ range counts as the region "all"), 90 tables in all, each with the 18
 coefficients at seven significant digits and their units. The file ends
 with the line "end model". The kit, stage counts, sizes and supplies are
 copied from the grid table. The committed model's input_digest is
-48293e7e, the digest of the committed table.
+973a25c4, the digest of the committed table.
 
 ==================  ===================================================
 key                 meaning
@@ -1100,8 +1163,12 @@ each point, 360 ring runs with a pilot each, and writes them to
 tests/cases/unseen_runs.csv, committed as generated, with the columns
 below. It is a study and not part of CI, and it refuses its runs on the
 stage_formula limit as the fit grid does. The committed file comes from
-run 20261221T022718Z-4bf829ce (reports/unseen.md), whose worst gap between
-T = 1/(2nF) and the direct stage delay was 0.0416 %.
+run 20261221T085655Z-e3e69831 (reports/unseen.md), 720 ngspice runs, whose
+worst gap between T = 1/(2nF) and the direct stage delay was 0.0416 %.
+``bin/omrosense unseen split`` and ``bin/omrosense unseen review`` write
+the runs at the split points of section 9.3 and the review points of
+section 8.5 in the same form, as tests/cases/split_runs.csv and
+tests/cases/review_runs.csv.
 
 ============  ===================================================
 column        meaning
@@ -1112,21 +1179,23 @@ ring          base, pwide or nwide
 stages        simulated stage count
 frequency_hz  ring frequency (Hz)
 direct_ps     direct stage delay (ps)
+step_ps       time step of the main run (ps)
 ============  ===================================================
 
 The reader refuses a die that is not an unseen point, a supply other than
 the three, an unknown ring, a stage count other than the simulated one, a
-frequency or delay that is not a positive number, a run given twice and a
-ring missing at any point and supply.
+frequency or delay that is not a positive number, a step that is not a
+positive number of whole 0.01 ps, a run given twice and a ring missing at
+any point and supply.
 
 ``bin/omrosense validate`` reads the committed runs and plays the committed
 model back against the direct stage delay of every run. On every pass the
 four points unseen01, unseen11, unseen21 and unseen31, every tenth of the
-file, are run afresh, each ring with its own pilot, 36 ring runs, and their
-runs stand in place of their committed rows. The unseen_sample row holds
-their frequency and direct delay to the committed runs within 0.01 %
-(figure model.unseen_sample_error_pct). The extraction bench and the
-histograms take the unseen points' runs in the same way (section 9).
+file, are run again at their stored steps with no pilot, 36 ring runs, and
+their runs stand in place of their committed rows. The unseen_sample row
+holds their frequency and direct delay to the committed runs (figure
+model.unseen_sample_error_pct). The extraction bench and the histograms
+take the unseen points' runs in the same way (section 9).
 
 The error bound at a run is 5 % of the direct delay or 2 ps, whichever is
 larger. The score of a run is its error in percent where 5 % applies, and
@@ -1144,18 +1213,22 @@ the other 36 keep their committed runs. On a patched copy with the
 committed model (run 20261221T033942Z-e2b359be) the bench gave 16.4406 %
 for the split fit and 16.2952 % for the whole-range fit, against the limit
 of 5, and an unseen_sample figure of 19.665127 % against 0.01 %. Its
-reference figure was 0.0416 %, within its limit. The sign-off of the
-clean-clone CI pass of this change caught the fault at the same 16.4406 %.
+reference figure was 0.0416 %, within its limit. In that run each sample
+point still ran with its own pilot. With the sample points at their stored
+steps, the clean-clone CI pass of this change caught the fault on
+spec:playback at 16.4382 %.
 
 8.5 Residuals
 ~~~~~~~~~~~~~
 
 The committed model and the figures below come from study run
-20261221T022801Z-4cd903d4 (reports/study.md), whose table the model is
-fitted on, and from run 20261221T025756Z-4f39225b of
+20261221T093246Z-694dc759 (reports/study.md), whose table the model is
+fitted on, and from run 20261221T094500Z-2774c66d of
 ``bin/omrosense validate`` (reports/validate.md), which plays the model
-back against the unseen runs of section 8.4. The table below gives the
-worst relative error of each fit for each ring and supply, at the 243
+back against the unseen runs of section 8.4. The validate run took 21 s
+alone on the idle machine, its 36 sample runs included. The table below
+gives the worst relative error of each fit for each ring and supply, at
+the 243
 fitted points against T from the ring frequency, and at the 40 unseen
 points against the direct stage delay. The 2 ps bound applied at none of
 the 360 unseen runs, because the shortest delay of the grid is well above
@@ -1210,7 +1283,11 @@ code on those two points (tests/cases/review_points.csv) gave 5.81 % at
 (+196, +167 mV, Tox 1.043), 868.503 ps against 922.108 ps, and 5.59 % at
 (+192, +194 mV, Tox 1.043), 883.433 ps against 935.778 ps, where the split
 fit stays within 0.31 % and 0.15 %. The test study-review-4 plays these
-points back and expects the miss. The misses stand on signoff/pending as
+points back and expects the miss. The runs at the two points are committed
+as tests/cases/review_runs.csv, written by ``bin/omrosense unseen review``
+in run 20261221T090712Z-fe7101c4 from 18 ring runs, with the same direct
+delays of 922.108 ps and 935.778 ps. The histograms decode them on every
+pass (section 9.4). The misses stand on signoff/pending as
 listed weaknesses of the report's form. At 1080 mV a +200 mV shift leaves
 the slow device with little gate overdrive, and one quadratic over ±200 mV
 cannot follow the delay's rise there.
@@ -1337,7 +1414,8 @@ Every option and the whole file are checked before the first die is
 decoded, and each die's line is printed as soon as it is decoded, with the
 columns below. Without a file the command decodes the example die
 tests/cases/example_die.csv, the frequencies of split point split03
-(+105, +5 mV, Tox 0.991) from the extraction bench, which decodes to
+(+105, +5 mV, Tox 0.991) from extraction bench run
+20261220T120154Z-bda5674c, which decodes to
 (+103, +4 mV, Tox 1.00).
 
 =============  =====================================================
@@ -1380,10 +1458,13 @@ seeded process points, with its own seed at all three supplies (generator
 run 20261220T195654Z-97ecde20). They are the benches' 9-stage rings, whose spread is
 about twice that of the 35-stage silicon ring (section 7.5), so they are
 a harsher case than a silicon die. The table below gives the worst
-residuals of histograms run 20261221T025917Z-4f39225b
-(reports/extraction.md) and the limits. Twice the worst is 15.09 % for
-the split fit and 20.04 % for the whole-range fit, both set by the
-mismatch dies.
+residuals and the limits. The fitted points' figures come from run
+20261221T093341Z-74f8b363 of ``bin/omrosense fitted`` (reports/fitted.md),
+and the others from histograms run 20261221T094015Z-090e95ff
+(reports/extraction.md). Twice the worst is 15.09 % for the split fit and
+20.04 % for the whole-range fit, both set by the mismatch dies. The two
+review points of section 8.5 take no part in the limits, and both of
+their worst residuals are at review02.
 
 =========================  ============  ============
 dies                       split (%)     whole (%)
@@ -1391,6 +1472,7 @@ dies                       split (%)     whole (%)
 fitted points, 243         1.0348        9.2360
 unseen points, 40          0.8925        4.6815
 mismatch dies, 20          7.5444        10.0189
+review points, 2           0.5800        7.1004
 limit                      16            21
 =========================  ============  ============
 
@@ -1421,17 +1503,33 @@ status  meaning
 9.3 Extraction at the unseen and split points
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``bin/omrosense extract`` takes the runs at the 40 unseen points of
-section 8.4, the committed runs with the four sample points run afresh,
-runs the rings at eight split points, writes each set as a measurement
-file and decodes it with ``bin/omrosense decode`` at all three supplies,
-with the split fit and with the whole-range fit. The split points,
+``bin/omrosense extract`` takes the committed runs at the 40 unseen
+points of section 8.4 and at eight split points, each set with a fixed
+sample run again, writes each set as a measurement file and decodes it
+with ``bin/omrosense decode`` at all three supplies, with the split fit
+and with the whole-range fit. The split points,
 tests/cases/split_points.csv from ``bin/omrosense points 20261222 split
 split``, are drawn off the grid with ΔVtn − ΔVtp = +100 mV for four of them
 and −100 mV for the other four, so that a pwide and nwide ring exchanged
-shows. The table below gives the worst errors of run
-20261221T025758Z-5b8a4fe2 (reports/extract.md), which flagged no die as a
-poor fit.
+shows. Their runs are committed as tests/cases/split_runs.csv, written by
+``bin/omrosense unseen split`` in run 20261221T090928Z-333ed1fb from 72
+ring runs.
+
+On every pass the bench runs split02 (−57, −157 mV, Tox 0.977) again at
+its stored steps with no pilot, 9 ring runs, and its runs stand in place
+of its committed rows. The split_sample row holds them to the committed
+runs (figure inversion.split_sample_error_pct). The histograms run the
+review point review02 (+192, +194 mV, Tox 1.043) again at its stored steps
+in the same way and hold it to the same limit themselves (section 9.4).
+Both points are
+chosen because their smaller shift is the largest of their set (57 and
+192 mV) and their Tox is off 1.00, so a change of either threshold knob or
+of the oxide knob moves their runs.
+
+The table below gives the worst errors of run 20261221T094522Z-852cc0dd
+(reports/extract.md), which flagged no die as a poor fit. The same run gave
+0.000000 % for split_sample over its 9 runs, and it took 15 s alone on the
+idle machine with the unseen sample already in the run cache.
 
 ===========================  =======  ==========================  ========
 figure                       limit    split fit                   whole
@@ -1458,13 +1556,13 @@ Tox 0.978), and every die decoded out of range.
 9.4 Supply sets
 ~~~~~~~~~~~~~~~
 
-``bin/omrosense histograms`` decodes the 40 unseen points and the 243 grid
-points with each of the seven supply sets, each supply alone, each pair
-and all three, and writes the error histograms as tables in
+``bin/omrosense histograms`` runs in CI. It decodes the 40 unseen points
+with each of the seven supply sets on the split fit, each supply alone,
+each pair and all three, and with the whole-range fit at all three
+supplies, eight decodes a die. It writes the error histograms as tables in
 reports/extraction.md and as gnuplot pictures into build/histograms/. The
-grid points are labelled fitted points, because the model was fitted on
-them. The table below gives the worst errors at the unseen points, split
-fit, from run 20261221T025917Z-4f39225b (reports/extraction.md).
+table below gives the worst errors at the unseen points, split fit, from
+run 20261221T094015Z-090e95ff (reports/extraction.md).
 
 ================  =========  =========  =======
 supplies (mV)     ΔVtn (mV)  ΔVtp (mV)  Tox (%)
@@ -1481,20 +1579,44 @@ all three         5          6          2.10
 One supply gives three equations for three unknowns, so the model's
 residual moves the point freely and one supply alone misses the limits.
 Any two supplies meet them at the unseen points, and the third adds little.
-At the fitted points the three supplies give 8 mV, 15 mV and 2.11 %.
+
+The 243 grid points are labelled fitted points, because the model was
+fitted on them, and their figures are for comparison only.
+``bin/omrosense fitted`` is a study that makes no ngspice run. It turns
+each stage delay of the committed grid table back into a frequency,
+decodes every grid die in the same eight ways, 1,944 decodes, and writes
+reports/fitted.md. Its run 20261221T093341Z-74f8b363 gave 8 mV, 15 mV and
+2.105 % at the fitted points with all three supplies. The same run wrote
+the decodes of 27 fixed grid dies, the shifts −150, 0 and +150 mV of both
+transistors at each Tox level, to tests/cases/grid_decodes.csv, 216
+decodes, whose head lines name the run and the grid table's digest.
+
+The histograms decode those 27 dies again in the same eight ways on every
+pass. Each decoded point and its flags must equal the committed decode
+exactly and each residual must lie within the sample limit of section 4,
+or the command fails, and committed decodes made from a grid table of
+another digest are refused. Run 20261221T094015Z-090e95ff compared all 216
+decodes with a worst residual gap of 0.000000 % (figure
+fitted_sample_gap_pct). The histograms also decode the review points and
+the mismatch dies with both fits at all three supplies for the residual
+table of section 9.2. The review runs are the committed ones with review02
+run again. The histograms stop with an error, naming the run, when
+review02 or one of the four unseen sample points lies more than 0.01 % off
+its committed run, and they print the review gap as
+review_sample_error_pct, 0.000000 % in run 20261221T095024Z-090e95ff.
 
 9.5 Decode time
 ~~~~~~~~~~~~~~~
 
 Decode time was measured on this machine as whole processes, five runs
-after a warm-up, and the medians are quoted. The figures of this section
-were measured with the previous model and ring deck. The 40 unseen dies
-in one file decode in 5.46 s, 0.136 s a three-supply die, within the
-0.2 s target. The die unseen01 alone took 0.210 s with the bounded search and
-11.1 s with the exhaustive scan, a ratio of 0.0182 taken run by run. Both
-single-die figures include starting tclsh and reading the model. A
-one-supply decode of the same die took 0.246 s. The histograms' 1,981
-decodes take about a minute on six processes.
+after a warm-up, and the medians are quoted. The figures of this section,
+except those of its last paragraph, were measured with the previous model
+and ring deck. The 40 unseen dies in one file decode in 5.46 s, 0.136 s a
+three-supply die, within the 0.2 s target. The die unseen01 alone took
+0.210 s with the bounded search and 11.1 s with the exhaustive scan, a
+ratio of 0.0182 taken run by run. Both single-die figures include starting
+tclsh and reading the model. A one-supply decode of the same die took
+0.246 s.
 
 The decode command prints each die as it is decoded, and its time grows
 with the count of dies. A file of 1,000 dies, the 40 unseen dies written
@@ -1504,4 +1626,10 @@ The machine ran slower on that day than for the figures above. The
 command before the decoder's input checks took 1.03 times as long on the
 same 40 dies in three interleaved pairs of runs, so the checks and the
 line-by-line output cost no measurable time.
+
+The 1,944 decodes of ``bin/omrosense fitted`` run on six processes and
+took 100.6 s in run 20261221T093341Z-74f8b363, on a machine loaded by
+other runs. In a clean-clone CI pass with an empty HOME on the idle
+machine with 8 cores, the histograms step took 38 s, the sample runs of
+the unseen and review points included.
 

@@ -19,7 +19,8 @@ had re-priced the budget, moved the Monte Carlo runs to one deck a sample,
 added a CI row that samples the supply tables and let runs leave the
 machine as job lists. Every fix of F1 to F17, of F19 to F24 and of F26 to
 F32 is in the architecture. F33 was found by the project's own runs of the
-sizing choice.
+sizing choice. F41 and F44 came from a review of the plan after the sizing
+choice, together with a clean-clone CI pass.
 
 Every covering test or run belongs to this project. A status of "Built"
 means that it belongs to a part that has landed: the kit readers, the deck
@@ -351,9 +352,9 @@ The findings are listed below.
        (tests/cases/unseen_runs.csv, ``bin/omrosense unseen``), with four
        points run afresh on every pass. The ring deck was made cheaper
        (datasheet section 4).
-     - grid_sample row, which re-simulates one point of every pilot block
-       (27 points, 243 ring runs) and holds them to the table within
-       0.01 %. unseen_sample row, which holds the four points' 36 runs to
+     - grid_sample row, which re-simulates nine fixed grid points (81
+       ring runs at the steps stored in the table) and holds them to the
+       table within 0.01 %. unseen_sample row, which holds the four points' 36 runs to
        the committed runs within 0.01 %. The [[rebuilt]] check, word for
        word against the committed model. Clean-clone CI time in each
        closing note.
@@ -452,6 +453,49 @@ The findings are listed below.
      - validate run 20261221T061317Z-02c0e99d at k 8 (datasheet
        section 7.8).
      - Open. Stands on signoff/pending as ``unbuilt:sizing_adoption``.
+   * - F41
+     - With everything still to come, the CI pass comes to about 34
+       minutes idle and 71 minutes at the loaded slowdown of 2.08 that
+       was measured, because 11-stage ring runs cost about 45 % more than
+       9-stage ones. The cuts the plan named saved about 6 minutes.
+     - serious
+     - Each CI step has an allowance, and the allowances sum to 20
+       minutes. Four cuts are made the way the grid left CI. The
+       fitted-point decodes move to ``bin/omrosense fitted``, and CI
+       holds 27 grid dies to its committed decodes. The 35-stage
+       full_ring runs are committed, and one is run again. The split and
+       review points' runs are committed, and one point of each is run
+       again. The grid sample is nine points at their stored steps, with
+       no pilots.
+     - full_ring_sample and split_sample rows. grid_sample row at nine
+       points. The histograms' hold on the 27 grid dies. Step times of
+       the clean-clone CI pass in each closing note.
+     - Built. A clean-clone CI pass of this change took 244 s on an idle
+       machine with 8 cores (tests 95 s, fit 3 s, histograms 38 s,
+       sign-off 146 s), against 532 s at main 1f3c14d on the same
+       machine.
+   * - F44
+     - signoff starts its benches at once, and each bench's pool held its
+       own limit of two. In the clean-clone CI of 1f3c14d the rings, grid
+       and inversion benches ran ngspice together for two minutes, up to
+       six processes. Three Tcl processes that shared one runs folder on
+       the fake simulator reached six runs at once.
+     - serious
+     - Two slots, lock files slot1 and slot2 in build/pool/, each taken
+       by an atomic exclusive create that records the holder's process
+       id and start time, with the ngspice process added once it runs. A
+       slot whose holders have all ended is taken over. A pool that finds
+       both slots held waits and never runs past the limit.
+     - pool tests: two and then three pool processes on the fake
+       simulator never show three runs at once, slots left by a pool
+       killed with kill -9 are taken over once its runs end, and a slot
+       folder that cannot be created fails the pool with its name. The
+       count of ngspice processes sampled in each CI pass.
+     - Built. The limit tests peaked at two runs at once, and the CI pass
+       of this change sampled at most two ngspice processes. signoff
+       plants each fault in a copy of the project, whose pool holds the
+       slots of that copy, so the faults' runs are limited within each
+       copy only (signoff/pending).
 
 -----------------------------------------------------------------------------
 2 Cases from the second review of the plan

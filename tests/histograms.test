@@ -677,7 +677,7 @@ test histograms-run-1 {a decoding run is named by its start and its inputs} -bod
 } -result {1 1}
 
 # ----------------------------------------------------------------------------
-# Fitted-point figure against a decode by hand
+# Fitted-point figure against a separate decode of its die
 # ----------------------------------------------------------------------------
 
 set ::fitted_report [file join $::project reports fitted.md]
@@ -748,7 +748,7 @@ test histograms-second-1 {the committed report and decodes come from one study r
     expr {[list $run $digest] eq [dict values [dict get $stored header]]}
 } -result 1
 
-test histograms-second-2 {the study's worst three-supply dVtn error, decoded again by hand at its die} -body {
+test histograms-second-2 {the study's worst three-supply dVtn error, decoded again at its die from rows the test builds from the table} -body {
     lassign [report_worst $::fitted_report] figure worst die digest
     set table [::omrosense::grid::read $::omrosense::grid::path]
     if {$digest ne [dict get $table digest]} {
@@ -756,16 +756,16 @@ test histograms-second-2 {the study's worst three-supply dVtn error, decoded aga
     }
 
     lassign [grid_rows $::omrosense::grid::path $die] true rows
-    set path [file join [scratch_dir hand] $die.csv]
+    set path [file join [scratch_dir second] $die.csv]
     write_file $path "die,supply_mv,ring,stages,frequency_hz\n[join [lmap row $rows {join $row ,}] \n]\n"
     set output [exec [info nameofexecutable] [file join $::project bin omrosense] decode $path \
         2> [file join [file dirname $path] decode.err]]
     set line [lsearch -inline [split $output \n] $die,*]
-    set hand [expr {abs([lindex [split $line ,] 1] - $true)}]
-    if {$hand != $figure || $hand != $worst} {
-        error "$die decoded by hand is $hand mV off, where reports/fitted.md gives $figure mV and $worst mV in its table"
+    set again [expr {abs([lindex [split $line ,] 1] - $true)}]
+    if {$again != $figure || $again != $worst} {
+        error "$die decoded again is $again mV off, where reports/fitted.md gives $figure mV and $worst mV in its table"
     }
-    expr {$hand == $figure}
+    expr {$again == $figure}
 } -result 1
 
 # ----------------------------------------------------------------------------
@@ -876,5 +876,23 @@ test histograms-plot-13 {a gnuplot that exits with an error fails} -body {
     file attributes [file join $tools gnuplot] -permissions 0755
     plot_in_child $tools [scratch_dir plot]
 } -result {1 {gnuplot failed on FOLDER/extraction_unseen_dvtn.gp: child process exited abnormally}}
+
+# ----------------------------------------------------------------------------
+# Samples of the committed point-set runs
+# ----------------------------------------------------------------------------
+
+test histograms-hold-1 {a review pass whose sample is exactly 0.01 % off is decoded} -body {
+    set pass [dict create folder x set review worst {0.01 review02 1080 pwide frequency_hz}]
+    expr {[::omrosense::histograms::hold_pass $pass review] eq $pass}
+} -result 1
+
+test histograms-hold-2 {a review pass whose sample is just past 0.01 % off is refused, naming the run} -body {
+    ::omrosense::histograms::hold_pass [dict create folder x set review \
+        worst {0.0100001 review02 1080 pwide direct_ps}] review
+} -returnCodes error -result {review pass: review02, pwide ring at 1080 mV, direct_ps is 0.010001 % off its committed run, above 0.01 %}
+
+test histograms-hold-3 {a pass without a sample gap is refused} -body {
+    ::omrosense::histograms::hold_pass [dict create folder x set unseen worst {}] unseen
+} -returnCodes error -result {unseen pass: no sample gap against its committed runs}
 
 cleanupTests

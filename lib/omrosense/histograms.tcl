@@ -81,9 +81,9 @@ proc ::omrosense::histograms::run {root build} {
     check_digest $stored $table
     set sample_file [::omrosense::grid::write_frequencies [sample_table $table] [file join $folder sample]]
 
-    set pass [::omrosense::unseen::pass $root [file join $folder unseen]]
+    set pass [hold_pass [::omrosense::unseen::pass $root [file join $folder unseen]] unseen]
     set points [::omrosense::study::read_points [file join [dict get $pass folder] points.csv]]
-    set review [::omrosense::unseen::pass $root [file join $folder review] review]
+    set review [hold_pass [::omrosense::unseen::pass $root [file join $folder review] review] review]
     set supplies [::omrosense::kit::supplies $root]
 
     set jobs [concat \
@@ -119,12 +119,32 @@ proc ::omrosense::histograms::run {root build} {
         pictures [plot $records $folder $run] run $run supplies $supplies passes [list $pass $review]]
 }
 
+# The committed runs of a point set are decoded only while the points run
+# afresh in this pass stay within the sample limit of them.
+proc ::omrosense::histograms::hold_pass {pass name} {
+    if {![dict exists $pass worst] || [llength [dict get $pass worst]] != 5} {
+        error "$name pass: no sample gap against its committed runs"
+    }
+    lassign [dict get $pass worst] gap die supply ring quantity
+    if {![::omrosense::measure::within_sample_limit $gap]} {
+        error [format "%s pass: %s, %s ring at %s mV, %s is %s %% off its committed run, above %s %%" \
+            $name $die $ring $supply $quantity [::omrosense::measure::gap_text $gap] \
+            $::omrosense::measure::sample_limit_pct]
+    }
+    return $pass
+}
+
 proc ::omrosense::histograms::figures {result} {
     set pairs [worst_figures [dict get $result records] unseen [dict get $result supplies]]
     lappend pairs {*}[residual_figures $result [residual_order $result]]
     lappend pairs \
         fitted_sample_decodes [dict get $result sample count] \
         fitted_sample_gap_pct [::omrosense::measure::gap_text [lindex [dict get $result sample worst] 0]]
+    foreach pass [dict get $result passes] {
+        if {[dict exists $pass set] && [dict get $pass set] eq "review"} {
+            lappend pairs review_sample_error_pct [::omrosense::measure::gap_text [lindex [dict get $pass worst] 0]]
+        }
+    }
     return $pairs
 }
 

@@ -112,7 +112,7 @@ the usage.
 | `bin/omrosense validate` | the committed model against the committed runs at the 40 unseen points, four of them run afresh: `playback_worst_pct` (split fit), `playback_whole_range_pct` (whole-range fit) and `unseen_sample_error_pct`, the worst gap of the fresh runs against the committed ones |
 | `bin/omrosense decode [FILE]` | the process point of every die (section above) |
 | `bin/omrosense extract` | the committed runs at the unseen points and the 8 split points of tests/cases/split_points.csv, with four unseen points and one split point run afresh, decoded by `decode` at three supplies: `vtn_worst_mv`, `vtp_worst_mv`, `tox_worst_pct`, `split_worst_mv`, the same for the whole-range fit, and `split_sample_error_pct`, the worst gap of the fresh split runs against the committed ones |
-| `bin/omrosense histograms` | decodes the unseen points and 27 fixed grid dies of model/sg13g2_rings.grid with each of the seven supply sets and with the whole-range fit, and the review and mismatch dies with both fits, holds the 27 grid dies to the committed decodes of tests/cases/grid_decodes.csv, prints the worst errors and the worst three-supply residual of each fit, writes reports/extraction.md and draws PNG histograms with gnuplot into build/histograms/ |
+| `bin/omrosense histograms` | decodes the unseen points and 27 fixed grid dies of model/sg13g2_rings.grid with each of the seven supply sets and with the whole-range fit, and the review and mismatch dies with both fits, holds the 27 grid dies to the committed decodes of tests/cases/grid_decodes.csv and the fresh unseen and review sample runs within 0.01 % of their committed runs, prints the worst errors and the worst three-supply residual of each fit, writes reports/extraction.md and draws PNG histograms with gnuplot into build/histograms/ |
 | `bin/omrosense fitted` | decodes all 243 fitted grid dies of model/sg13g2_rings.grid with each supply set and the whole-range fit, prints their worst errors and residuals, writes build/reports/fitted.md and the decodes of the 27 fixed dies to build/fitted/grid_decodes.csv, committed as reports/fitted.md and tests/cases/grid_decodes.csv |
 | `bin/omrosense points SEED PREFIX [split\|selection]` | 40 seeded off-grid process points as CSV, eight of them in the corner cells of the grid; with `split` 8 points whose shifts differ by ±100 mV; with `selection` 40 points drawn the same way, none equal to an unseen point (tests/cases/selection_points.csv is `points 20261224 selection`) |
 
