@@ -485,8 +485,8 @@ apart by its start time) is taken over, under a guard file, so that two
 pools never remove the same slot. A pool that finds both slots held prints
 one line naming their holders and looks again every 50 ms, with no time
 limit, so it never runs past the limit. A slot folder that cannot be
-created, a garbled slot file, or a slot that no longer names the pool that
-holds it fails the pool with a message that names the file.
+created, a garbled slot or guard file, or a slot that no longer names the
+pool that holds it fails the pool with a message that names the file.
 
 The slots belong to one copy of the project. signoff runs each planted
 fault in a copy of the project and its build, four copies at once, and

@@ -332,7 +332,7 @@ test pool-machine-7 {a garbled slot file fails the pool, naming it} -setup {
     write_file [file join $folder pool slot1] "held by someone\n"
     write_file [file join $folder pool slot2] "held by someone\n"
     list [catch {::omrosense::pool::run [list [job [fake_deck garbled]]]} message] \
-        [string match "*slot file [file join $folder pool slot1] holds 'held by someone'*" $message] [calls $folder]
+        [string match "*lock file [file join $folder pool slot1] holds 'held by someone'*" $message] [calls $folder]
 } -cleanup restore_pool -result {1 1 0}
 
 test pool-machine-8 {a slot taken from a running pool fails its run} -setup {
@@ -351,5 +351,16 @@ test pool-machine-9 {a slot file is created once, whole, and a second create fin
     list [::omrosense::pool::create $path "12 34"] [::omrosense::pool::create $path "56 78"] \
         [read_file $path] [glob -nocomplain -directory $folder -tails .new*]
 } -result [list 1 0 "12 34\n" {}]
+
+test pool-machine-10 {a garbled takeover guard fails the pool, naming it, when a slot must be taken over} -setup {
+    set folder [fake_pool]
+} -body {
+    set start [::omrosense::pool::started_at [pid]]
+    write_file [file join $folder pool slot1] "[pid] [expr {$start + 1}]\n"
+    write_file [file join $folder pool slot2] "[pid] [expr {$start + 1}]\n"
+    write_file [file join $folder pool takeover] "not a holder\n"
+    list [catch {::omrosense::pool::run [list [job [fake_deck guarded]]]} message] \
+        [string match "*lock file [file join $folder pool takeover] holds 'not a holder'*" $message] [calls $folder]
+} -cleanup restore_pool -result {1 1 0}
 
 cleanupTests

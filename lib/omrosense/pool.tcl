@@ -223,12 +223,12 @@ proc ::omrosense::pool::holders {path} {
     set out {}
     foreach line [split [string trim $text] \n] {
         if {![regexp {^\s*([0-9]+)\s+([0-9]+)\s*$} $line -> pid start]} {
-            error "pool: slot file $path holds '$line', not a process id and start time"
+            error "pool: lock file $path holds '$line', not a process id and start time"
         }
         lappend out [list $pid $start]
     }
     if {[llength $out] == 0} {
-        error "pool: slot file $path is empty"
+        error "pool: lock file $path is empty"
     }
     return $out
 }
@@ -299,7 +299,13 @@ proc ::omrosense::pool::take_over {path} {
     }
     set guard [file join [file dirname $path] takeover]
     if {![create $guard $token]} {
-        if {[catch {holders $guard} others] || [alive $others]} {
+        if {[catch {holders $guard} others]} {
+            if {[file exists $guard]} {
+                error $others
+            }
+            return ""
+        }
+        if {[alive $others]} {
             return ""
         }
         # The guard's own holder was killed inside it, which can only
