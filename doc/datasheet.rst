@@ -1460,7 +1460,7 @@ about twice that of the 35-stage silicon ring (section 7.5), so they are
 a harsher case than a silicon die. The table below gives the worst
 residuals and the limits. The fitted points' figures come from run
 20261221T093341Z-74f8b363 of ``bin/omrosense fitted`` (reports/fitted.md),
-and the others from histograms run 20261221T094015Z-090e95ff
+and the others from histograms run 20261221T095024Z-090e95ff
 (reports/extraction.md). Twice the worst is 15.09 % for the split fit and
 20.04 % for the whole-range fit, both set by the mismatch dies. The two
 review points of section 8.5 take no part in the limits, and both of
@@ -1562,7 +1562,7 @@ each pair and all three, and with the whole-range fit at all three
 supplies, eight decodes a die. It writes the error histograms as tables in
 reports/extraction.md and as gnuplot pictures into build/histograms/. The
 table below gives the worst errors at the unseen points, split fit, from
-run 20261221T094015Z-090e95ff (reports/extraction.md).
+run 20261221T095024Z-090e95ff (reports/extraction.md).
 
 ================  =========  =========  =======
 supplies (mV)     ΔVtn (mV)  ΔVtp (mV)  Tox (%)
@@ -1595,7 +1595,7 @@ The histograms decode those 27 dies again in the same eight ways on every
 pass. Each decoded point and its flags must equal the committed decode
 exactly and each residual must lie within the sample limit of section 4,
 or the command fails, and committed decodes made from a grid table of
-another digest are refused. Run 20261221T094015Z-090e95ff compared all 216
+another digest are refused. Run 20261221T095024Z-090e95ff compared all 216
 decodes with a worst residual gap of 0.000000 % (figure
 fitted_sample_gap_pct). The histograms also decode the review points and
 the mismatch dies with both fits at all three supplies for the residual
@@ -1630,6 +1630,6 @@ line-by-line output cost no measurable time.
 The 1,944 decodes of ``bin/omrosense fitted`` run on six processes and
 took 100.6 s in run 20261221T093341Z-74f8b363, on a machine loaded by
 other runs. In a clean-clone CI pass with an empty HOME on the idle
-machine with 8 cores, the histograms step took 38 s, the sample runs of
-the unseen and review points included.
+machine with 8 cores, at commit 025faa5, the histograms step took 30 s,
+the sample runs of the unseen and review points included.
 

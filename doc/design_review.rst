@@ -470,10 +470,10 @@ The findings are listed below.
      - full_ring_sample and split_sample rows. grid_sample row at nine
        points. The histograms' hold on the 27 grid dies. Step times of
        the clean-clone CI pass in each closing note.
-     - Built. A clean-clone CI pass of this change took 244 s on an idle
-       machine with 8 cores (tests 95 s, fit 3 s, histograms 38 s,
-       sign-off 146 s), against 532 s at main 1f3c14d on the same
-       machine.
+     - Built. A clean-clone CI pass of this change (commit 025faa5) took
+       194 s on an idle machine with 8 cores (tests 82 s, fit 3 s,
+       histograms 30 s, sign-off 79 s), against 532 s at main 1f3c14d on
+       the same machine.
    * - F44
      - signoff starts its benches at once, and each bench's pool held its
        own limit of two. In the clean-clone CI of 1f3c14d the rings, grid
