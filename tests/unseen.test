@@ -444,7 +444,7 @@ test unseen-pass-1 {the stand-in runs the sample points once, in order} -body {
         [expr {[dict get $pass folder] eq [file join $folder all]}] \
         [dict get $pass runs] [dict get $pass points] [dict get $pass supplies] \
         [dict get $pass set] [dict get $pass sample]
-} -result {1 1 {} 36 {-190 -90 10 110} {ring base supply_mv 1080 dvtn_mv -90 dvtp_mv 80 tox 0.9775 stages 9 step_ps 2.11} 1 1 36 4 {1080 1200 1320} unseen {unseen01 unseen11 unseen21 unseen31}}
+} -result {1 1 {{}} 36 {-190 -90 10 110} {ring base supply_mv 1080 dvtn_mv -90 dvtp_mv 80 tox 0.9775 stages 9 step_ps 2.11} 1 1 36 4 {1080 1200 1320} unseen {unseen01 unseen11 unseen21 unseen31}}
 
 test unseen-pass-2 {every sample run carries its stored step, so no pilot runs} -body {
     set ::stand_in_gaps {}
@@ -476,7 +476,7 @@ test unseen-pass-3 {a sample run at another step than its stored one fails} -bod
         rename ::stand_in_drift {}
     }
     list $code $message
-} -result {1 {sample run of unseen01, pwide at 1200 mV ran at 9.99 ps, not its stored 2.41 ps}}
+} -result {1 {run of unseen01, pwide at 1200 mV ran at 9.99 ps, not its stored 2.41 ps}}
 
 test unseen-pass-4 {the stand-in and the set's files are restored} -body {
     pass_with {}

@@ -182,6 +182,9 @@ proc ::omrosense::study::measure {root folder points {sizes ""} {stages ""}} {
         }
     }
     set measured [::omrosense::rings::measure $root $runs $sizes]
+    if {[llength $measured] != [llength $runs]} {
+        error "[llength $measured] results of [llength $runs] runs"
+    }
 
     set frequencies {}
     set direct {}
@@ -189,8 +192,12 @@ proc ::omrosense::study::measure {root folder points {sizes ""} {stages ""}} {
     foreach point $points {
         foreach supply $supplies {
             foreach ring $names {
+                set run [lindex $runs $index]
                 set result [lindex $measured $index]
                 incr index
+                if {[dict exists $run step_ps] && [dict get $result step_ps] != [dict get $run step_ps]} {
+                    error "run of [dict get $point die], $ring at $supply mV ran at [dict get $result step_ps] ps, not its stored [dict get $run step_ps] ps"
+                }
                 lappend frequencies [dict create die [dict get $point die] supply_mv $supply \
                     ring $ring stages $stages frequency_hz [dict get $result frequency_hz]]
                 lappend direct [dict create die [dict get $point die] supply_mv $supply \

@@ -152,47 +152,18 @@ proc ::omrosense::unseen::generate {root folder name} {
 # every deck is the generator's, and writes a measured folder of
 # bin/omrosense study's form.
 proc ::omrosense::unseen::measure {root folder points table supplies} {
-    set stages $::omrosense::rings::simulated
-    set runs {}
-    set keys {}
+    set stepped {}
     foreach point $points {
         set die [dict get $point die]
+        set steps [dict create]
         foreach supply $supplies {
             foreach ring $::omrosense::rings::names {
-                lappend runs [dict create ring $ring supply_mv $supply \
-                    dvtn_mv [dict get $point dvtn_mv] dvtp_mv [dict get $point dvtp_mv] \
-                    tox [dict get $point tox] stages $stages \
-                    step_ps [dict get $table $die $supply $ring step_ps]]
-                lappend keys [list $die $supply $ring]
+                dict set steps $ring $supply [dict get $table $die $supply $ring step_ps]
             }
         }
+        lappend stepped [dict merge $point [dict create steps $steps]]
     }
-    set results [::omrosense::rings::measure $root $runs]
-    if {[llength $results] != [llength $runs]} {
-        error "[llength $results] results of [llength $runs] sample runs"
-    }
-
-    set frequencies {}
-    set direct {}
-    foreach key $keys run $runs result $results {
-        lassign $key die supply ring
-        if {[dict get $result step_ps] != [dict get $run step_ps]} {
-            error "sample run of $die, $ring at $supply mV ran at [dict get $result step_ps] ps, not its stored [dict get $run step_ps] ps"
-        }
-        lappend frequencies [dict create die $die supply_mv $supply ring $ring \
-            stages $stages frequency_hz [dict get $result frequency_hz]]
-        lappend direct [dict create die $die supply_mv $supply ring $ring \
-            direct_ps [format %.4f [dict get $result direct_ps]] \
-            step_ps [dict get $run step_ps] \
-            seconds [format %.3f [dict get $result seconds]]]
-    }
-
-    file mkdir $folder
-    ::omrosense::study::write_csv [file join $folder points.csv] {die dvtn_mv dvtp_mv tox} $points
-    ::omrosense::measure::write [file join $folder frequencies.csv] $frequencies
-    ::omrosense::study::write_csv [file join $folder direct.csv] \
-        {die supply_mv ring direct_ps step_ps seconds} $direct
-    return [dict create folder $folder runs [llength $results] supplies $supplies]
+    return [::omrosense::study::measure $root $folder $stepped]
 }
 
 # Writes a set's committed runs into a folder of bin/omrosense study's
