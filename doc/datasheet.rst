@@ -1633,3 +1633,166 @@ other runs. In a clean-clone CI pass with an empty HOME on the idle
 machine with 8 cores, at commit 025faa5, the histograms step took 30 s,
 the sample runs of the unseen and review points included.
 
+
+-----------------------------------------------------------------------------
+10 Adder path
+-----------------------------------------------------------------------------
+
+The least supply is chosen for a logic path, the critical path of an 8-bit
+ripple-carry adder of full adders (rtl/rca8.v, carry into bit 0 tied low,
+s[8] the carry out). Yosys maps it onto sg13g2_stdcell with the kit's
+typical 1.20 V Liberty (rtl/synth.tcl), and OpenSTA times the mapped
+netlist on the same Liberty (rtl/sta.tcl). The path is then simulated at
+transistor level with the kit's cell netlist, sg13g2_stdcell.spice, and
+each stage delay is compared with OpenSTA's. ``bin/omrosense adder`` runs
+all of this and prints the figures of section 10.3.
+
+The mapping gives the 37 cells below. A copy of the mapped netlist is
+committed as model/rca8_mapped.v, and sign-off holds the netlist that each
+CI pass maps equal to it, word by word.
+
+==================  =====
+cell                count
+==================  =====
+sg13g2_xnor2_1      7
+sg13g2_nand2_1      5
+sg13g2_xor2_1       5
+sg13g2_nor2_1       4
+sg13g2_o21ai_1      4
+sg13g2_a21oi_1      3
+sg13g2_and2_1       3
+sg13g2_nand2b_1     3
+sg13g2_or2_1        3
+==================  =====
+
+10.1 Timed path
+~~~~~~~~~~~~~~~
+
+OpenSTA times the netlist with the conditions below and reports the worst
+path, then that path from the same start point to the same end point for
+the rising and for the falling launch, with every stage's delay and slew.
+
+========================  ==========================================
+condition                 value
+========================  ==========================================
+Liberty                   sg13g2_stdcell_typ_1p20V_25C
+input transition          50 ps on every input (20 % to 80 %)
+output load               5 fF on every output
+delay thresholds          50 % of the supply
+path                      unconstrained, maximum delay
+parasitics                none
+========================  ==========================================
+
+The worst path runs from b[0] to s[8] through eight cells: the nand2 of
+bit 0 and the seven and-or cells of the carry chain, o21ai and a21oi in
+turn. It arrives at 1055.47 ps for the rising launch and at 885.51 ps for
+the falling launch.
+
+10.2 Path deck
+~~~~~~~~~~~~~~
+
+The path deck, decks/path.sp, holds the kit's transistor netlist of every
+cell that the deck needs, so that loads and drivers are real gates. It
+takes the same process block as the ring decks, so a process point reaches
+it unchanged, and it runs on one thread with autostop. The cells are
+listed below.
+
+=======================================  =====  ==========================
+cells                                    count  inputs from
+=======================================  =====  ==========================
+path cells of both launches              8      path nets and side nets
+cells that a path net drives             8      path nets and sources
+drivers of the path cells' side inputs   14     sources
+=======================================  =====  ==========================
+
+Every input that no cell of the deck drives is held by a source at its
+value under the launching vector, a = 0xFF and b = 0x00 with b[0]
+switching. The launch input b[0] is a ramp of 83.3 ps, the 50 ps slew
+taken over 20 % to 80 %, from an ideal source. It rises at 50 ps and falls
+one window later, and each launch has its own window, twice the slower
+OpenSTA arrival plus the ramp, rounded up to 100 ps (2200 ps). Every
+output that the deck drives carries 5 fF, as in the timing run.
+
+Before any run, the launching vector is checked on the logic functions of
+the Liberty. Every path net must switch in the direction that OpenSTA
+reports, and every source must hold a value that does not change with the
+launch, or the deck is refused. The deck measures, in each window, the 50 %
+crossing of every path net and its level at the window's end. A run is
+refused when a crossing is missing, when a net crosses before the net that
+drives it, or when a net ends its window more than 5 % of the supply away
+from its new rail. The stage delay is the time between the crossings of
+its input and output nets.
+
+The maximum time step is 5 ps. ``bin/omrosense adder steps`` runs the path
+deck at each step below against a reference at 0.5 ps with tolerances 1000
+times tighter than ngspice's own, at nominal and at the slow corner of the
+fit grid (+200, +200 mV, Tox 1.05, 1080 mV, three windows a launch). The
+table gives the worst stage gap of both launches and the worse launch's
+path gap, from run 20261221T102332Z-145f4a12. The 5 ps step is the
+coarsest that keeps every stage within 0.1 ps of the reference at both
+points.
+
+====  ================  ================  ================  ================
+step  nominal stage ps  nominal path %    slow stage ps     slow path %
+====  ================  ================  ================  ================
+2.5   0.010             0.0030            0.020             0.0005
+5     0.050             0.0118            0.090             0.0014
+10    0.240             0.0492            0.380             0.0037
+20    0.910             0.2166            1.210             0.0064
+====  ================  ================  ================  ================
+
+10.3 Stage delays at nominal
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The table below gives each stage's delay from OpenSTA and from the path
+deck at nominal process and 1.20 V, in ps, from run
+20261221T102330Z-f73559c8. A stage is named by its cell instance, its pins
+and the edge at its input.
+
+=====================  ======  =======  =======  =======
+stage                  launch  OpenSTA  ngspice  error %
+=====================  ======  =======  =======  =======
+_29_/B->Y rise         rise    84.94    74.74    −12.01
+_32_/A1->Y fall        rise    150.63   143.12   −4.99
+_40_/A1->Y rise        rise    125.69   122.06   −2.89
+_43_/A1->Y fall        rise    159.19   150.44   −5.50
+_46_/A1->Y rise        rise    126.07   122.19   −3.07
+_49_/A1->Y fall        rise    159.27   150.45   −5.54
+_58_/A1->Y rise        rise    126.07   122.19   −3.08
+_61_/A1->Y fall        rise    123.60   130.90   +5.91
+_29_/B->Y fall         fall    67.23    59.46    −11.56
+_32_/A1->Y rise        fall    100.80   92.75    −7.99
+_40_/A1->Y fall        fall    126.06   114.13   −9.47
+_43_/A1->Y rise        fall    119.68   112.35   −6.13
+_46_/A1->Y fall        fall    127.94   115.38   −9.82
+_49_/A1->Y rise        fall    119.68   112.40   −6.09
+_58_/A1->Y fall        fall    127.94   115.36   −9.83
+_61_/A1->Y rise        fall    96.17    100.07   +4.06
+=====================  ======  =======  =======  =======
+
+The median absolute stage error over both launches is 6.00 %, against the
+25 % of the adder_sta row. The whole path is 1016.09 ps for the rising
+launch (−3.73 % against OpenSTA) and 821.90 ps for the falling launch
+(−7.18 %).
+
+The path delay is computed a second time from the whole mapped adder at
+transistor level, all 37 cells with sources on its inputs only, in the
+same run. It gave 1016.50 ps and 822.32 ps, and the path deck lies within
+0.0511 % of it, against the 1 % of the adder_whole row. A path deck with
+sources on every side input, as first built, lay 1.39 % fast on the
+falling launch (810.92 ps, run 20261221T102304Z-4d45192d), about 1.6 ps on
+every and-or stage, because a stiff side input takes none of the kick
+from the switching input. The drivers of the side inputs are therefore in
+the deck.
+
+10.4 Cost of a run
+~~~~~~~~~~~~~~~~~~
+
+A path deck run took 2.56 s of ngspice time in the run of section 10.3
+and the whole adder 3.15 s. Measured as whole processes, five runs each
+after a warm-up, taken in turn, one run of the path deck through the
+omrosense pool took 1.041 times a plain ``ngspice -b`` of the same deck
+(medians of the pairwise ratios of wall time, 2.615 s against 2.500 s).
+An empty transient of the same deck, one 5 ps step with no measures,
+took 0.162 of a full run (0.401 s), so set-up is about a sixth of a run,
+and the two launch windows, each stepped at 5 ps, take the rest.

@@ -20,12 +20,15 @@ added a CI row that samples the supply tables and let runs leave the
 machine as job lists. Every fix of F1 to F17, of F19 to F24 and of F26 to
 F32 is in the architecture. F33 was found by the project's own runs of the
 sizing choice. F41 and F44 came from a review of the plan after the sizing
-choice, together with a clean-clone CI pass.
+choice, together with a clean-clone CI pass. P1 was found by the project's
+own runs of the adder path, and its fix changes the path deck of the
+architecture, section 8.
 
 Every covering test or run belongs to this project. A status of "Built"
 means that it belongs to a part that has landed: the kit readers, the deck
 templates, the job pool, the rings bench, the calibration, the sizing
-screen, the fit grid, the model and its playback, and the inversion. A
+screen, the fit grid, the model and its playback, the inversion and the
+adder path. A
 status of "Later part" means that its test belongs to a part not built yet,
 and the row stands on the project's pending list, signoff/pending, as an
 unbuilt part until that part lands. Rows F27 to F32 and the cases of
@@ -496,6 +499,23 @@ The findings are listed below.
        plants each fault in a copy of the project, whose pool holds the
        slots of that copy, so the faults' runs are limited within each
        copy only (signoff/pending).
+   * - P1
+     - Found by the project's own runs. A path deck whose side inputs are
+       all driven by sources, as the plan has it, lay 1.39 % fast against
+       the whole mapped adder at transistor level on the falling launch
+       (810.92 ps against 822.32 ps, run 20261221T102304Z-4d45192d),
+       past the 1 % that the second computation must meet. Every and-or
+       stage of the carry chain was about 1.6 ps fast, because an ideal
+       source holds a side input stiff against the kick from the
+       switching input, which a real gate does not.
+     - serious
+     - The path deck also holds the driver of every side input of a
+       path cell, 14 cells, whose own inputs come from sources. The deck
+       grows from 16 to 30 cells and from 1.61 s to 2.56 s a run.
+     - adder_whole row (at most 1 %). adder test of a side input driven
+       by a gate.
+     - Built. 0.0511 % in run 20261221T102330Z-f73559c8 (datasheet
+       section 10.3).
 
 -----------------------------------------------------------------------------
 2 Cases from the second review of the plan

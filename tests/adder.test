@@ -279,4 +279,58 @@ test adder-gap-3 {a gap of twice the delay reads 100 %} -body {
     format %.1f [::omrosense::adder::whole_gap_pct [gap_result 2000.0 800.0 1000.0 800.0]]
 } -result 100.0
 
+# ----------------------------------------------------------------------------
+# Step study gaps and bench figures
+# ----------------------------------------------------------------------------
+
+proc launch_delays {first second} {
+    return [dict create stages [dict create {u1/A->Y rise} $first {u2/A->Y fall} $second] \
+        path_ps [expr {$first + $second}]]
+}
+
+# Hand values: the stage gaps are 0.5 ps of 100 ps, 0.2 ps of 40 ps and
+# 0.3 ps of 30 ps (1 %), so the worst gap in ps and the worst in percent
+# lie in different launches.  The path gaps are 0.7 ps of 140 ps (0.5 %)
+# and 0.3 ps of 80 ps (0.375 %).
+test adder-gaps-1 {step gaps, the larger in the rising launch} -body {
+    set reference [dict create rise [launch_delays 100.0 40.0] fall [launch_delays 30.0 50.0]]
+    set measured  [dict create rise [launch_delays 100.5 40.2] fall [launch_delays 30.3 50.0]]
+    set gaps [::omrosense::adder::step_gaps $measured $reference]
+    list [format %.3f [dict get $gaps stage_ps]] [format %.3f [dict get $gaps stage_pct]] \
+        [format %.3f [dict get $gaps path_pct]]
+} -result {0.500 1.000 0.500}
+
+test adder-gaps-2 {step gaps, the larger in the falling launch} -body {
+    set reference [dict create rise [launch_delays 30.0 50.0] fall [launch_delays 100.0 40.0]]
+    set measured  [dict create rise [launch_delays 30.3 50.0] fall [launch_delays 100.5 40.2]]
+    set gaps [::omrosense::adder::step_gaps $measured $reference]
+    list [format %.3f [dict get $gaps stage_ps]] [format %.3f [dict get $gaps stage_pct]] \
+        [format %.3f [dict get $gaps path_pct]]
+} -result {0.500 1.000 0.500}
+
+test adder-gaps-3 {a run whose stages differ from the reference is refused} -body {
+    set reference [dict create rise [launch_delays 30.0 50.0] fall [launch_delays 100.0 40.0]]
+    set measured  [dict create rise [dict create stages {{u1/A->Y rise} 30.0} path_ps 30.0] \
+        fall [launch_delays 100.0 40.0]]
+    ::omrosense::adder::step_gaps $measured $reference
+} -returnCodes error -result {rise launch: the run's stages differ from the reference's}
+
+# Hand values: errors -10 %, +20 %, -5 % and +30 % of the STA delays give
+# the absolute median (10 + 20) / 2 = 15 %.
+test adder-figures-1 {the median absolute stage error of both launches} -body {
+    set launches [dict create \
+        rise [dict create arrival_ps 150.0 stages [list \
+            [stage u1 sg13g2_nand2_1 A Y rise fall 100.0] [stage u2 sg13g2_inv_1 A Y fall rise 50.0]]] \
+        fall [dict create arrival_ps 120.0 stages [list \
+            [stage u1 sg13g2_nand2_1 A Y fall rise 80.0] [stage u2 sg13g2_inv_1 A Y rise fall 40.0]]]]
+    set measured [dict create \
+        path  [dict create seconds 1.0 \
+            rise [dict create path_ps 150.0 stages [dict create {u1/A->Y rise} 90.0 {u2/A->Y fall} 60.0]] \
+            fall [dict create path_ps 128.0 stages [dict create {u1/A->Y fall} 76.0 {u2/A->Y rise} 52.0]]] \
+        whole [dict create seconds 2.0 rise {path_ps 150.0} fall {path_ps 128.0}]]
+    set result [dict create launches $launches measured $measured mapped {cells 3} \
+        designs {path {cells {a b c}}}]
+    dict get [::omrosense::adder::figures $result] sta_median_pct
+} -result 15.00
+
 cleanupTests

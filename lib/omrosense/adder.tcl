@@ -693,27 +693,38 @@ proc ::omrosense::adder::step_study {root folder} {
     dict for {name steps} $measured {
         set reference [dict get $steps reference]
         foreach step $study_steps {
-            set worst_ps 0.0
-            set worst_pct 0.0
-            set path_pct 0.0
-            foreach edge {rise fall} {
-                dict for {key value} [dict get $steps $step $edge stages] {
-                    set stored [dict get $reference $edge stages $key]
-                    set worst_ps  [expr {max($worst_ps, abs($value - $stored))}]
-                    set worst_pct [expr {max($worst_pct, abs($value - $stored) / $stored * 100.0)}]
-                }
-                set path   [dict get $steps $step $edge path_ps]
-                set stored [dict get $reference $edge path_ps]
-                set path_pct [expr {max($path_pct, abs($path - $stored) / $stored * 100.0)}]
-            }
-            lappend rows [dict create point $name step_ps $step stage_ps $worst_ps \
-                stage_pct $worst_pct path_pct $path_pct seconds [dict get $steps $step seconds]]
+            lappend rows [dict merge [dict create point $name step_ps $step \
+                seconds [dict get $steps $step seconds]] \
+                [step_gaps [dict get $steps $step] $reference]]
         }
         lappend rows [dict create point $name step_ps $reference_step_ps stage_ps 0.0 \
             stage_pct 0.0 path_pct 0.0 seconds [dict get $reference seconds] reference 1 \
             rise_ps [dict get $reference rise path_ps] fall_ps [dict get $reference fall path_ps]]
     }
     return $rows
+}
+
+# Worst stage gap of both launches in ps and percent, and the worse
+# launch's path gap in percent, of one run against the reference.
+proc ::omrosense::adder::step_gaps {measured reference} {
+    set worst_ps 0.0
+    set worst_pct 0.0
+    set path_pct 0.0
+    foreach edge {rise fall} {
+        set stages [dict get $measured $edge stages]
+        if {[lsort [dict keys $stages]] ne [lsort [dict keys [dict get $reference $edge stages]]]} {
+            error "$edge launch: the run's stages differ from the reference's"
+        }
+        dict for {key value} $stages {
+            set stored [dict get $reference $edge stages $key]
+            set worst_ps  [expr {max($worst_ps, abs($value - $stored))}]
+            set worst_pct [expr {max($worst_pct, abs($value - $stored) / $stored * 100.0)}]
+        }
+        set path   [dict get $measured $edge path_ps]
+        set stored [dict get $reference $edge path_ps]
+        set path_pct [expr {max($path_pct, abs($path - $stored) / $stored * 100.0)}]
+    }
+    return [dict create stage_ps $worst_ps stage_pct $worst_pct path_pct $path_pct]
 }
 
 proc ::omrosense::adder::step_figures {rows} {
