@@ -246,8 +246,9 @@ proc ::omrosense::pool::alive {holders} {
 # Creates path holding text, or returns 0 when it exists.  The text is
 # written to a private file first and hard-linked into place, so a slot is
 # never seen empty, even when its taker is killed while writing it.  A link
-# refused for a file that is gone when looked at was released in between,
-# so the link is tried again, three times at most.
+# refused because the path exists counts as held even when the path is gone
+# a moment later, because its holder may release it in between, and the
+# caller simply looks again.
 proc ::omrosense::pool::create {path text} {
     variable serial
     set folder [file dirname $path]
@@ -255,18 +256,9 @@ proc ::omrosense::pool::create {path text} {
     set channel [open $private {WRONLY CREAT EXCL}]
     puts $channel $text
     close $channel
-    set made 0
-    for {set attempt 0} {$attempt < 3} {incr attempt} {
-        if {![catch {file link -hard $path $private} message]} {
-            set made 1
-            break
-        }
-        if {[file exists $path]} {
-            break
-        }
-    }
+    set made [expr {![catch {file link -hard $path $private} message options]}]
     file delete -- $private
-    if {!$made && ![file exists $path]} {
+    if {!$made && [lrange [dict get $options -errorcode] 0 1] ne {POSIX EEXIST}} {
         error "pool: cannot create the slot file $path: $message"
     }
     return $made
