@@ -51,10 +51,10 @@ proc deck_body {text} {
 # Path deck
 # ----------------------------------------------------------------------------
 
-# tests/cases/adder_two_cell_deck.sp is written by hand: the kit's port
-# order of each cell, a 50 ps slew over 20 % to 80 % as an 83.33 ps ramp,
-# 1000 ps windows from 50 ps, and the stop a tenth of a window after the
-# last level check.
+# tests/cases/adder_two_cell_deck.sp is the expected deck, written apart
+# from the generator: the kit's port order of each cell, a 50 ps slew over
+# 20 % to 80 % as an 83.33 ps ramp, 1000 ps windows from 50 ps, and the
+# stop a tenth of a window after the last level check.
 test adder-deck-1 {the two-cell path deck equals the hand-built deck} -body {
     set design [load_design adder_two_cell.v [two_cell_launches] {a 0x2}]
     set deck [::omrosense::adder::deck $::shipped_root $design $::nominal $::timing]

@@ -340,25 +340,13 @@ proc ::omrosense::adder::deck {root design point timing} {
             error "path deck timing $name is missing or not positive"
         }
     }
-    if {![string is integer -strict $supply_mv] || $supply_mv <= 0} {
-        error "supply '$supply_mv' mV is not a positive whole number"
-    }
-    set vdd  [format %.3f [expr {$supply_mv / 1000.0}]]
-    set half [format %.4f [expr {$supply_mv / 2000.0}]]
-
-    # mismatch draws
-    set section mos_tt
-    set option  ""
+    lassign [::omrosense::deck::levels $supply_mv] vdd half
+    lassign [::omrosense::deck::draws $seed] section draw
+    set option ""
     if {[dict exists $timing options] && [dict get $timing options] ne ""} {
         append option " [dict get $timing options]"
     }
-    if {$seed ne ""} {
-        if {![::omrosense::measure::positive_integer $seed]} {
-            error "seed '$seed' is not a positive integer"
-        }
-        set section mos_tt_mismatch
-        append option " seed=[::omrosense::measure::whole_number $seed]"
-    }
+    append option $draw
 
     # launch edges and windows
     set ramp   [expr {[dict get $timing slew_ps] / [dict get $timing slew_span]}]

@@ -45,6 +45,26 @@ proc ::omrosense::deck::process_block {root dvtn_mv dvtp_mv tox {section mos_tt}
     return [join $lines \n]
 }
 
+# Supply and half-supply text of a deck, from whole millivolts.
+proc ::omrosense::deck::levels {supply_mv} {
+    if {![string is integer -strict $supply_mv] || $supply_mv <= 0} {
+        error "supply '$supply_mv' mV is not a positive whole number"
+    }
+    return [list [format %.3f [expr {$supply_mv / 1000.0}]] [format %.4f [expr {$supply_mv / 2000.0}]]]
+}
+
+# Model section and .options text of a point's seed: none runs mos_tt, a
+# seed loads the kit's mismatch section and draws with that seed.
+proc ::omrosense::deck::draws {seed} {
+    if {$seed eq ""} {
+        return [list mos_tt ""]
+    }
+    if {![::omrosense::measure::positive_integer $seed]} {
+        error "seed '$seed' is not a positive integer"
+    }
+    return [list mos_tt_mismatch " seed=[::omrosense::measure::whole_number $seed]"]
+}
+
 # Fingers for a device of total width width_um: each at most 10 um, the
 # upper end of the model's valid range.
 proc ::omrosense::deck::fingers {width_um} {

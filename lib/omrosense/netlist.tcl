@@ -15,29 +15,6 @@ namespace eval ::omrosense::netlist {
 }
 
 # ----------------------------------------------------------------------------
-# Files
-# ----------------------------------------------------------------------------
-
-proc ::omrosense::netlist::read_text {path} {
-    if {![file exists $path]} {
-        error "$path: file not found"
-    }
-    if {![file isfile $path]} {
-        error "$path: cannot be read (not a file)"
-    }
-    if {[catch {open $path r} channel]} {
-        error "$path: cannot be read ($channel)"
-    }
-    fconfigure $channel -encoding utf-8
-    if {[catch {read $channel} text]} {
-        close $channel
-        error "$path: cannot be read ($text)"
-    }
-    close $channel
-    return $text
-}
-
-# ----------------------------------------------------------------------------
 # Verilog tokens
 # ----------------------------------------------------------------------------
 
@@ -189,7 +166,7 @@ proc ::omrosense::netlist::declared_bits {name range} {
 proc ::omrosense::netlist::read_verilog {path} {
     variable keywords
 
-    set text [read_text $path]
+    set text [::omrosense::kit::read_text $path]
     parse::start $path [verilog_tokens $path $text]
 
     # Module head
@@ -417,7 +394,7 @@ proc ::omrosense::netlist::liberty {path} {
         return [dict get $libraries $key]
     }
 
-    set text    [read_text $path]
+    set text    [::omrosense::kit::read_text $path]
     set cells   [dict create]
     set twice   [dict create]
     set stack   {}
@@ -856,7 +833,7 @@ proc ::omrosense::netlist::bits {bus width value} {
 # ----------------------------------------------------------------------------
 
 proc ::omrosense::netlist::subckt_ports {path cells} {
-    set text [read_text $path]
+    set text [::omrosense::kit::read_text $path]
 
     # Continuation lines
     set joined {}

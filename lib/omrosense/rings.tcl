@@ -125,22 +125,8 @@ proc ::omrosense::rings::deck {root point kind step_ps stop_ps {sizes ""}} {
     if {![string is integer -strict $stages] || $stages < 3 || $stages % 2 == 0} {
         error "ring of $stages stages: need an odd count of at least 3"
     }
-    if {![string is integer -strict $supply_mv] || $supply_mv <= 0} {
-        error "supply '$supply_mv' mV is not a positive whole number"
-    }
-    set vdd  [format %.3f [expr {$supply_mv / 1000.0}]]
-    set half [format %.4f [expr {$supply_mv / 2000.0}]]
-
-    # mismatch draws
-    set section mos_tt
-    set option  ""
-    if {$seed ne ""} {
-        if {![::omrosense::measure::positive_integer $seed]} {
-            error "seed '$seed' is not a positive integer"
-        }
-        set section mos_tt_mismatch
-        set option  " seed=[::omrosense::measure::whole_number $seed]"
-    }
+    lassign [::omrosense::deck::levels $supply_mv] vdd half
+    lassign [::omrosense::deck::draws $seed] section option
 
     set instances {}
     set start {}

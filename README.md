@@ -116,7 +116,8 @@ the usage.
 | `bin/omrosense extract` | the committed runs at the unseen points and the 8 split points of tests/cases/split_points.csv, with four unseen points and one split point run afresh, decoded by `decode` at three supplies: `vtn_worst_mv`, `vtp_worst_mv`, `tox_worst_pct`, `split_worst_mv`, the same for the whole-range fit, and `split_sample_error_pct`, the worst gap of the fresh split runs against the committed ones |
 | `bin/omrosense histograms` | decodes the unseen points and 27 fixed grid dies of model/sg13g2_rings.grid with each of the seven supply sets and with the whole-range fit, and the review and mismatch dies with both fits, holds the 27 grid dies to the committed decodes of tests/cases/grid_decodes.csv and the fresh unseen and review sample runs within 0.01 % of their committed runs, prints the worst errors and the worst three-supply residual of each fit, writes reports/extraction.md and draws PNG histograms with gnuplot into build/histograms/ |
 | `bin/omrosense fitted` | decodes all 243 fitted grid dies of model/sg13g2_rings.grid with each supply set and the whole-range fit, prints their worst errors and residuals, writes build/reports/fitted.md and the decodes of the 27 fixed dies to build/fitted/grid_decodes.csv, committed as reports/fitted.md and tests/cases/grid_decodes.csv |
-| `bin/omrosense adder` | maps rtl/rca8.v onto the typical 1.20 V Liberty into build/adder/map/rca8_mapped.v (committed as model/rca8_mapped.v), times its worst path with OpenSTA for both launches, and runs that path and the whole adder at transistor level at nominal: `sta_median_pct`, the median absolute stage error against OpenSTA, each launch's path delay and its error, `whole_gap_pct`, the path deck against the whole adder, and the ngspice time of each run |
+| `bin/omrosense map` | maps rtl/rca8.v onto the typical 1.20 V Liberty into build/map/rca8_mapped.v, committed as model/rca8_mapped.v |
+| `bin/omrosense adder` | maps rtl/rca8.v in the same way into build/adder/map/, times its worst path with OpenSTA for both launches, and runs that path and the whole adder at transistor level at nominal: `sta_median_pct`, the median absolute stage error against OpenSTA, each launch's path delay and its error, `whole_gap_pct`, the path deck against the whole adder, and the ngspice time of each run |
 | `bin/omrosense adder steps` | the path deck at 2.5, 5, 10 and 20 ps against a 0.5 ps reference, at nominal and at the slow grid corner |
 | `bin/omrosense points SEED PREFIX [split\|selection]` | 40 seeded off-grid process points as CSV, eight of them in the corner cells of the grid; with `split` 8 points whose shifts differ by ±100 mV; with `selection` 40 points drawn the same way, none equal to an unseen point (tests/cases/selection_points.csv is `points 20261224 selection`) |
 
@@ -155,9 +156,10 @@ are added to reports/sizing.md.
 
 `adder` makes two ngspice runs, the path deck and the whole adder, and
 takes about 5 s. `adder steps` is a study, 10 runs and about two minutes.
-After a change to rtl/rca8.v, rtl/synth.tcl or the Liberty, run `adder`
-and copy build/adder/map/rca8_mapped.v to model/, because sign-off holds
-the two equal.
+CI runs `map` before the sign-off, which holds its netlist equal to
+model/rca8_mapped.v word by word. After a change to rtl/rca8.v,
+rtl/synth.tcl or the Liberty, run `map` and copy build/map/rca8_mapped.v to
+model/.
 
 `histograms` needs gnuplot. It runs six decode
 processes at once and takes about a minute.
@@ -186,8 +188,8 @@ The project needs the sign-off command `signoff`, installed on the machine.
 Only its last line reading `SIGNOFF PASS` is signed off. `signoff/pending` lists
 every figure not yet met and every part not yet built, each with its reason.
 `.ci/run` installs what it uses, runs the tests, writes the model from the
-committed grid table, draws the histograms, runs the sign-off and prints the
-pending list.
+committed grid table, maps the adder, draws the histograms, runs the
+sign-off and prints the pending list.
 
 The datasheet is doc/datasheet.rst and the design review is
 doc/design_review.rst.
