@@ -1728,7 +1728,7 @@ deck at each step below against a reference at 0.5 ps with tolerances 1000
 times tighter than ngspice's own, at nominal and at the slow corner of the
 fit grid (+200, +200 mV, Tox 1.05, 1080 mV, three windows a launch). The
 table gives the worst stage gap of both launches and the worse launch's
-path gap, from run 20261221T102332Z-145f4a12. The 5 ps step is the
+path gap, from run 20261221T104108Z-f045542b. The 5 ps step is the
 coarsest that keeps every stage within 0.1 ps of the reference at both
 points.
 
@@ -1746,7 +1746,7 @@ step  nominal stage ps  nominal path %    slow stage ps     slow path %
 
 The table below gives each stage's delay from OpenSTA and from the path
 deck at nominal process and 1.20 V, in ps, from run
-20261221T102330Z-f73559c8. A stage is named by its cell instance, its pins
+20261221T104102Z-ad33fb6a. A stage is named by its cell instance, its pins
 and the edge at its input.
 
 =====================  ======  =======  =======  =======
@@ -1788,11 +1788,15 @@ the deck.
 10.4 Cost of a run
 ~~~~~~~~~~~~~~~~~~
 
-A path deck run took 2.56 s of ngspice time in the run of section 10.3
-and the whole adder 3.15 s. Measured as whole processes, five runs each
-after a warm-up, taken in turn, one run of the path deck through the
-omrosense pool took 1.041 times a plain ``ngspice -b`` of the same deck
-(medians of the pairwise ratios of wall time, 2.615 s against 2.500 s).
-An empty transient of the same deck, one 5 ps step with no measures,
-took 0.162 of a full run (0.401 s), so set-up is about a sixth of a run,
-and the two launch windows, each stepped at 5 ps, take the rest.
+A path deck run took 3.12 s of ngspice time in the run of section 10.3
+and the whole adder 4.09 s, the two running side by side. Measured as
+whole processes on the idle machine, five runs each after a warm-up, taken
+in turn, one run of the path deck through the omrosense pool took 1.041
+times a plain ``ngspice -b`` of the same deck (medians of the pairwise
+ratios of wall time, 2.615 s against 2.500 s). An empty transient of the
+same deck, one 5 ps step with no measures, took 0.162 of a full run
+(0.401 s), so set-up is about a sixth of a run, and the two launch
+windows, each stepped at 5 ps, take the rest. That deck named its sources
+as first built, which changes no value, and the short report
+reports/adder_cost.md gives every figure and a second, noisier measurement
+of the present deck.

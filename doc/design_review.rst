@@ -511,10 +511,12 @@ The findings are listed below.
      - serious
      - The path deck also holds the driver of every side input of a
        path cell, 14 cells, whose own inputs come from sources. The deck
-       grows from 16 to 30 cells and from 1.61 s to 2.56 s a run.
+       grows from 16 to 30 cells and from 1.61 s to 2.56 s a run (runs
+       20261221T102304Z-4d45192d, made beside the whole adder, and
+       20261221T102305Z-8b949a94, made alone).
      - adder_whole row (at most 1 %). adder test of a side input driven
        by a gate.
-     - Built. 0.0511 % in run 20261221T102330Z-f73559c8 (datasheet
+     - Built. 0.0511 % in run 20261221T104102Z-ad33fb6a (datasheet
        section 10.3).
 
 -----------------------------------------------------------------------------

@@ -3,8 +3,6 @@
 # ----------------------------------------------------------------------------
 
 namespace eval ::omrosense::adder {
-    variable top      rca8
-
     # Every input bit but the launch bit holds its value from this vector.
     # The launch bit starts low, rises and falls again.
     variable vector   {a 0xFF b 0x00}
@@ -24,7 +22,7 @@ namespace eval ::omrosense::adder {
 
     # The step study's reference: a 0.5 ps step with tolerances 1000 times
     # tighter than ngspice's own.  The slow point runs three windows' worth
-    # of time a launch, because its stages are about twice as slow.
+    # of time a launch, because its path is about 2.7 times as slow.
     variable study_steps       {2.5 5.0 10.0 20.0}
     variable reference_step_ps 0.5
     variable reference_options "reltol=1e-6 vntol=1e-9 abstol=1e-15"
@@ -361,7 +359,9 @@ proc ::omrosense::adder::deck {root design point timing} {
 
     set nodes [dict get $design nodes]
     set launch_node [dict get $nodes [dict get $design launch]]
-    set sources [list [format "v%s %s 0 pwl(0 0 %s 0 %s %s %s %s %s 0)" $launch_node $launch_node \
+    # Sources are named vin_NODE, so that no net can give one the supply's
+    # own name.
+    set sources [list [format "vin_%s %s 0 pwl(0 0 %s 0 %s %s %s %s %s 0)" $launch_node $launch_node \
         [seconds_text $rise_at] [seconds_text [expr {$rise_at + $ramp}]] $vdd \
         [seconds_text $fall_at] $vdd [seconds_text [expr {$fall_at + $ramp}]]]]
     dict for {net value} [dict get $design sources] {
@@ -370,7 +370,7 @@ proc ::omrosense::adder::deck {root design point timing} {
         if {$value} {
             set level $vdd
         }
-        lappend sources [format "v%s %s 0 %s" $node $node $level]
+        lappend sources [format "vin_%s %s 0 %s" $node $node $level]
     }
 
     # cells in the kit's port order

@@ -17,8 +17,8 @@
 
 * supply, launch and side inputs
 vdd vdd 0 1.200
-va_0 a_0 0 pwl(0 0 5.0000e-11 0 1.3333e-10 1.200 1.0500e-09 1.200 1.1333e-09 0)
-va_1 a_1 0 1.200
+vin_a_0 a_0 0 pwl(0 0 5.0000e-11 0 1.3333e-10 1.200 1.0500e-09 1.200 1.1333e-09 0)
+vin_a_1 a_1 0 1.200
 
 * cells
 xu1 n1 a_0 a_1 vdd 0 sg13g2_nand2_1

@@ -8,7 +8,10 @@ pair by pair.
 
 The deck is the path deck of `bin/omrosense adder` at nominal and 1.20 V
 (deck hash b1b1e9dd, 30 cells, 5 ps step, two windows of 2200 ps), copied
-with its .spiceinit into a scratch folder.
+with its .spiceinit into a scratch folder. Its sources were named as first
+built (vNODE); the present deck names them vin_NODE and is otherwise the
+same text, and its bench run 20261221T104102Z-ad33fb6a printed the same
+delays as run 20261221T102330Z-f73559c8 of the first deck.
 
 | command | meaning |
 |---|---|
@@ -36,3 +39,9 @@ most of its time steps lie in the settled parts of the two windows, where
 the 5 ps maximum step sets their count.
 
 The peak memory of every command was 26.5 to 28.2 MiB.
+
+The present deck (hash 93b9a7a8) was measured the same way later on the
+same day, while the machine was loaded from outside: pool / plain 1.0357
+(0.7710 to 1.2485) and empty / plain 0.1420 (0.1028 to 0.1600), plain
+runs of 3.3 to 4.9 s. The wide ranges show the load, so the figures above
+are the ones quoted.
