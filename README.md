@@ -155,7 +155,7 @@ cores, in about an hour. Its short report is reports/choose.md, and its tables
 are added to reports/sizing.md.
 
 `adder` makes two ngspice runs, the path deck and the whole adder, and
-takes about 5 s. `adder steps` is a study, 10 runs and about two minutes.
+takes about 5 s. `adder steps` is a study, 10 runs and about three minutes.
 CI runs `map` before the sign-off, which holds its netlist equal to
 model/rca8_mapped.v word by word. After a change to rtl/rca8.v,
 rtl/synth.tcl or the Liberty, run `map` and copy build/map/rca8_mapped.v to
