@@ -450,13 +450,7 @@ proc ::omrosense::adder::cell_netlist {root} {
 }
 
 proc ::omrosense::adder::label {design point} {
-    set seed ""
-    dict with point {}
-    set text "[dict get $design module] [dict get $design kind] ${supply_mv}mV ($dvtn_mv,$dvtp_mv mV, Tox $tox)"
-    if {$seed ne ""} {
-        append text " seed $seed"
-    }
-    return $text
+    return "[dict get $design module] [dict get $design kind] [::omrosense::deck::point_text $point]"
 }
 
 # ----------------------------------------------------------------------------

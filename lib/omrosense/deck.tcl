@@ -65,6 +65,17 @@ proc ::omrosense::deck::draws {seed} {
     return [list mos_tt_mismatch " seed=[::omrosense::measure::whole_number $seed]"]
 }
 
+# Supply, process and seed of a point, for progress lines.
+proc ::omrosense::deck::point_text {point} {
+    set seed ""
+    dict with point {}
+    set text "${supply_mv}mV ($dvtn_mv,$dvtp_mv mV, Tox $tox)"
+    if {$seed ne ""} {
+        append text " seed $seed"
+    }
+    return $text
+}
+
 # Fingers for a device of total width width_um: each at most 10 um, the
 # upper end of the model's valid range.
 proc ::omrosense::deck::fingers {width_um} {

@@ -12,6 +12,9 @@ namespace eval ::omrosense::netlist {
         localparam module parameter real reg specify supply0 supply1 task
         tri wand wor
     }
+
+    # Binary operators by Liberty precedence, loosest first, in Tcl form
+    variable levels {{+ ||} {* &&} {^ ^}}
 }
 
 # ----------------------------------------------------------------------------
@@ -558,39 +561,24 @@ proc ::omrosense::netlist::expression {function inputs} {
     }
 
     set at 0
-    set text [function_sum $function $words at]
+    set text [function_level $function $words at 0]
     if {$at < [llength $words]} {
         error "function '$function' has '[lindex $words $at]' where an operator or the end was expected"
     }
     return $text
 }
 
-proc ::omrosense::netlist::function_sum {function words atName} {
+proc ::omrosense::netlist::function_level {function words atName level} {
     upvar 1 $atName at
-    set text [function_product $function $words at]
-    while {[lindex $words $at] eq "+"} {
-        incr at
-        set text "($text || [function_product $function $words at])"
+    variable levels
+    if {$level == [llength $levels]} {
+        return [function_not $function $words at]
     }
-    return $text
-}
-
-proc ::omrosense::netlist::function_product {function words atName} {
-    upvar 1 $atName at
-    set text [function_xor $function $words at]
-    while {[lindex $words $at] eq "*"} {
+    lassign [lindex $levels $level] operator form
+    set text [function_level $function $words at [expr {$level + 1}]]
+    while {[lindex $words $at] eq $operator} {
         incr at
-        set text "($text && [function_xor $function $words at])"
-    }
-    return $text
-}
-
-proc ::omrosense::netlist::function_xor {function words atName} {
-    upvar 1 $atName at
-    set text [function_not $function $words at]
-    while {[lindex $words $at] eq "^"} {
-        incr at
-        set text "($text ^ [function_not $function $words at])"
+        set text "($text $form [function_level $function $words at [expr {$level + 1}]])"
     }
     return $text
 }
@@ -604,7 +592,7 @@ proc ::omrosense::netlist::function_not {function words atName} {
             return "(![function_not $function $words at])"
         }
         ( {
-            set text [function_sum $function $words at]
+            set text [function_level $function $words at 0]
             if {[lindex $words $at] ne ")"} {
                 error "function '$function' has an unclosed '('"
             }

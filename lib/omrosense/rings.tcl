@@ -210,13 +210,7 @@ proc ::omrosense::rings::join_ic {settings} {
 }
 
 proc ::omrosense::rings::label {point} {
-    set seed ""
-    dict with point {}
-    set text "$ring n=$stages ${supply_mv}mV ($dvtn_mv,$dvtp_mv mV, Tox $tox)"
-    if {$seed ne ""} {
-        append text " seed $seed"
-    }
-    return $text
+    return "[dict get $point ring] n=[dict get $point stages] [::omrosense::deck::point_text $point]"
 }
 
 # ----------------------------------------------------------------------------
