@@ -19,7 +19,7 @@ vdd vdd 0 @VDD@
 * output loads
 @LOADS@
 
-* rising launch, then falling launch
+* @LAUNCHES@
 .tran @STEP@ @STOP@ 0 @STEP@
 @MEASURES@
 .end

@@ -1800,3 +1800,205 @@ windows, each stepped at 5 ps, take the rest. That deck named its sources
 as first built, which changes no value, and the short report
 reports/adder_cost.md gives every figure and a second, noisier measurement
 of the present deck.
+
+-----------------------------------------------------------------------------
+11 Worst delay and least supply
+-----------------------------------------------------------------------------
+
+The least supply of a die is read from tables over the process plane, one
+for each Tox step. This section gives the worst delay of the adder path
+and the search that fills one table cell. The tables themselves are not
+built yet, and signoff/pending lists them. ``bin/omrosense supply`` runs
+the target of section 11.3, and ``bin/omrosense supply --tox T --cells
+LIST`` runs the search of section 11.4 on the cells named.
+
+11.1 Monte Carlo
+~~~~~~~~~~~~~~~~
+
+The path is the deck of section 10.2, with the kit's mismatch section
+(``.lib cornerMOSlv.lib mos_tt_mismatch``) in place of mos_tt and the same
+process overrides, so every transistor draws its own threshold and
+current factor offsets. Sample i, from 0 to 99, sets ``.options
+seed=1000+i``, so every process point sees the same 100 draws, and one
+deck is run a sample through the pool, each cached as it ends.
+
+Each sample gives the path delay of both launches, from the launch
+input's 50 % crossing to the endpoint's. For each launch the worst delay
+is the median of the 100 path delays plus three times their sample
+standard deviation (divided by n − 1). The evaluation takes the launch
+with the greater worst delay, and its median and worst delay are the
+cell's. A set of other than 100 samples, a sample without both launches
+or a failed run fails the evaluation; no sample is ever replaced.
+
+11.2 Supply decks
+~~~~~~~~~~~~~~~~~
+
+Over the plane and the supply grid the path delay spans about 1,000 to 1.
+Without mismatch, the rising launch took 0.494 ns at 1500 mV, ΔVtn =
+ΔVtp = −200 mV, Tox 0.90, and 471.5 ns at 600 mV, +200, +200 mV, Tox
+1.10 (the references of the step study below). Fixed windows and a fixed
+step cannot serve both ends. Each deck of the search is therefore sized by a pilot of its
+own point: the path deck with the rising launch only, its crossings
+measured and autostop ending the run at the last of them, at a maximum
+step of 5 ns within a 20 µs bound. From the pilot's path delay P, each
+launch window is 2 P plus the 83.3 ps input ramp, rounded up to two
+significant digits, and the maximum step is the window divided by 440. At
+nominal and 1.20 V the pilot gives 1050.9 ps, so the window is 2200 ps
+and the step 5 ps, the deck of section 10.2.
+
+``bin/omrosense supply steps`` runs the supply deck at 220, 440 and 880
+steps a window against a reference at 4400 steps with tolerances 1000
+times tighter than ngspice's own, at the fastest and slowest corners of
+the plane (−200, −200 mV, Tox 0.90 and +200, +200 mV, Tox 1.10) at 600
+and 1500 mV. The table gives the worse launch's path gap against the
+reference, in percent, from run 20261221T111718Z-f99b5c5c. 440 steps is
+the coarsest count that keeps every path delay within the 0.1 % limit
+(0.0274 % at worst); the command fails when the deck's count misses it.
+
+=================  ======  ======  ======  ===========================
+point              220     440     880     reference rise / fall, ps
+=================  ======  ======  ======  ===========================
+fastest, 600 mV    0.0164  0.0037  0.0010  2040.9 / 1641.8
+slowest, 600 mV    0.1272  0.0274  0.0102  471541.3 / 306630.0
+fastest, 1500 mV   0.0876  0.0225  0.0050  493.9 / 399.7
+slowest, 1500 mV   0.0661  0.0144  0.0029  1044.4 / 846.0
+=================  ======  ======  ======  ===========================
+
+The worst stage gap at 440 steps was 0.50 % (slowest, 600 mV), which the
+path gap bounds; the tables store path delays only.
+
+At a strongly skewed point a stage delay can be negative. A gate whose
+pull-down far outweighs its pull-up switches well below half the supply:
+in the pilot at ΔVtn = −200, ΔVtp = +200 mV, Tox 1.03 and 600 mV, net _11_
+(an a21oi output) crossed 50 % at 18.57 ns, 4.21 ns before its input
+_04_, whose pull-up is weak, crossed it at 22.78 ns. The supply decks
+therefore hold every path net to cross after the launch input, not after
+the net before it, while the adder bench of section 10 keeps the stage
+order. Every net must still end its window within 5 % of its new rail.
+
+11.3 Target
+~~~~~~~~~~~
+
+The target is the worst delay at nominal process (ΔVtn = ΔVtp = 0,
+Tox 1.00) and the kit's nominal 1.20 V. Its mismatch-free deck is the
+path deck of section 10.3, the same text. The figures below, in ps, come
+from run 20261221T113404Z-f3a60e43 of ``bin/omrosense supply``, whose 100
+samples are committed as tests/cases/supply_target_samples.csv.
+
+======  =============  ========  =====  ========  =======
+launch  mismatch-free  median    sigma  worst     sigma %
+======  =============  ========  =====  ========  =======
+rise    1016.095       1017.810  9.107  1045.132  0.895
+fall    821.900        822.490   7.292  844.365   0.887
+======  =============  ========  =====  ========  =======
+
+The sigma in percent is of the median.
+
+The rising launch has the greater worst delay, so the target is
+1045.132 ps. The Monte Carlo median lies 0.1688 % from the mismatch-free
+delay (the greater of both launches), against the 0.5 % of the mc_median
+row, which sign-off runs on every pass. The test supply-second-1 computes
+the median, the sample sigma and the worst delay of both launches from the
+committed samples with a separate awk script, tests/cases/supply_worst.awk,
+and holds them to the Monte Carlo code within 0.001 ps.
+
+11.4 Search
+~~~~~~~~~~~
+
+A cell of a table is a point ΔVtn, ΔVtp on the 50 mV grid from −200 to
++200 mV at the table's Tox. Its least supply is the lowest supply on the
+50 mV grid from 600 to 1500 mV whose worst delay meets the target, that is,
+is at most the target. The search runs in rounds, each one call of the
+pool, so that a stopped search resumes from the run cache:
+
+1. the pilots of every supply of every cell, and of the target;
+2. every cell's path without mismatch at all 19 supplies, which must fall
+   strictly as the supply rises or the cell is refused, and the target's
+   mismatch-free run and 100 samples;
+3. Monte Carlo at the least supply whose mismatch-free delay meets the
+   target, in one round for all cells;
+4. and on: Monte Carlo one step higher for each cell whose worst delay
+   still misses.
+
+The supply below the first Monte Carlo supply fails without Monte Carlo:
+its mismatch-free delay exceeds the target, and the median stays within
+0.5 % of the mismatch-free delay (the mc_median row) while the worst
+delay adds three sigma to it. A cell whose mismatch-free delay misses at
+1500 mV, or whose worst delay still misses there, is written as above
+1.50 V. A cell that meets the target at 600 mV is an error, never written
+as 600 mV. Each cell keeps its least supply, the median and worst delay
+there, and the figure that failed one step below: the Monte Carlo worst
+delay where Monte Carlo ran there, or else the mismatch-free delay.
+
+11.5 Nine cells at Tox 1.03
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``bin/omrosense supply --tox 1.03 --cells`` ran the nine cells with ΔVtn
+and ΔVtp in {−200, 0, +200} mV, run 20261221T112226Z-187b2fce, against
+the target of section 11.3. The table gives each cell's least supply, the
+median and worst delay there, the figure that failed one step below, the
+count of its ngspice runs (pilots, mismatch-free sweep and Monte Carlo)
+and their ngspice seconds. Delays are in ps, and the rising launch gave
+the greater worst delay at every cell.
+
+====  ====  ======  ========  ========  ======================  ====  =======
+ΔVtn  ΔVtp  supply  median    worst     one step below          runs  ngspice
+mV    mV    mV                                                        s
+====  ====  ======  ========  ========  ======================  ====  =======
+−200  −200  950     949.505   977.811   1073.403 worst          238   943.0
+−200  0     1100    1012.395  1039.068  1111.695 mismatch-free  138   538.8
+−200  +200  1350    939.495   961.735   1048.502 worst          238   1051.3
+0     −200  1100    959.335   989.661   1049.545 mismatch-free  138   541.2
+0     0     1250    955.185   979.835   1064.538 worst          238   999.9
+0     +200  1400    998.230   1021.465  1083.705 mismatch-free  138   622.0
++200  −200  1300    926.775   956.915   1049.330 worst          238   1093.2
++200  0     1400    945.535   971.355   1053.572 worst          238   1046.5
++200  +200  1500    1006.005  1030.111  1086.595 mismatch-free  138   637.1
+====  ====  ======  ========  ========  ======================  ====  =======
+
+Five cells needed a second Monte Carlo round, because their worst delay
+missed the target at the first supply whose mismatch-free delay met it.
+The nominal cell at Tox 1.03 met the target mismatch-free at 1200 mV
+(1034.835 ps), but its worst delay there, 1064.538 ps, did not, so it
+needs 1250 mV. The (+200, +200 mV) cell meets it at 1500 mV, the top of
+the grid. No cell came near 600 mV: the fastest cell's mismatch-free delay
+there was 2396.5 ps. At each cell's least supply the Monte Carlo median
+lay 0.06 to 0.18 % above the mismatch-free delay. The short report
+reports/supply_search.md gives every cell's mismatch-free delay at all 19
+supplies.
+
+11.6 Cost
+~~~~~~~~~
+
+In the search of section 11.5, two runs at once, the pool recorded a mean
+of 1.158 s of ngspice time for a pilot (171 runs), 4.247 s for a
+mismatch-free run (171) and 4.678 s for a Monte Carlo sample (1400). A
+cell decided in one Monte Carlo round took 138 runs and 538.8 to 637.1 s,
+one decided in two took 238 runs and 943.0 to 1093.2 s, and the nine
+cells took 830.3 s each on average, 7473.0 s in all. The search ran 66
+minutes on two processes, the target's 102 runs included.
+
+One Monte Carlo sample, the target's deck with seed 1000, was also
+measured as whole processes, seven runs each after a warm-up, taken in
+turn, medians of the pairwise ratios of wall time. Through the omrosense
+pool it took 1.105 times a plain ``ngspice -b`` of the same deck (5.619 s
+against 5.244 s). The same deck with a 5 ps transient and one measure
+took 0.267 of a full run (1.344 s), so set-up is about a quarter of a
+sample. Against the mismatch-free deck of section 10.3 the sample took
+0.905 (0.862 to 1.064), the same cost within the spread. The machine ran
+slow in that hour: the mismatch-free deck, 2.500 s idle in section 10.4,
+took 5.507 s in the same measurement. reports/supply_cost.md gives every
+figure.
+
+At the search's 830.3 s a cell, one table of 81 cells takes about
+81 × 830.3 / 2 = 33,600 s, 9.3 hours, on two processes, and the 21 tables
+about 196 hours. Scaled by the slowdown above to the idle machine of
+section 10.4 (a factor of 2.500 / 5.507), that is about 4.2 hours a table
+and 89 hours for 21. The plan priced a sample at 1.2 s, 2 hours a table
+and 42 hours for 21; the measured sample costs about 2.1 s idle by the
+same scaling, because the deck holds 30 cells (design review P1) and each
+of its two windows runs 440 steps.
+
+sign-off runs ``bin/omrosense supply`` on every pass: the adder mapping
+and timing, a pilot, the mismatch-free run (the adder bench's own deck)
+and 100 samples.

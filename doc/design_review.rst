@@ -22,13 +22,16 @@ F32 is in the architecture. F33 was found by the project's own runs of the
 sizing choice. F41 and F44 came from a review of the plan after the sizing
 choice, together with a clean-clone CI pass. P1 was found by the project's
 own runs of the adder path, and its fix changes the path deck of the
-architecture, section 8.
+architecture, section 8. P2 and P3 were found by the project's own runs of
+the least-supply search, and their fixes change the path deck's timing
+and its order check for the supply decks. P4 was found by the same runs and
+is open.
 
 Every covering test or run belongs to this project. A status of "Built"
 means that it belongs to a part that has landed: the kit readers, the deck
 templates, the job pool, the rings bench, the calibration, the sizing
-screen, the fit grid, the model and its playback, the inversion and the
-adder path. A
+screen, the fit grid, the model and its playback, the inversion, the
+adder path, and the Monte Carlo worst delay with the least-supply search. A
 status of "Later part" means that its test belongs to a part not built yet,
 and the row stands on the project's pending list, signoff/pending, as an
 unbuilt part until that part lands. Rows F27 to F32 and the cases of
@@ -285,7 +288,9 @@ The findings are listed below.
        at 600 mV is an error and is never written as 600 mV.
      - Supply-table test that the fastest cell of the Tox 0.90 table fails
        at the step below its supply.
-     - Later part (supply tables). The rule stands in the reason of
+     - Built in the search: a cell that meets the target at 600 mV is an
+       error (test supply-decide-7). The test on the Tox 0.90 table is a
+       later part (supply tables), and the rule stands in the reason of
        ``unbuilt:supply_tables`` on signoff/pending.
    * - F22
      - A flat 10 mV coarse pass takes about 0.5 s on a three-supply die,
@@ -374,7 +379,7 @@ The findings are listed below.
      - supply_sample row. CI time of the Monte Carlo step, given in the
        closing note of that part.
      - Not built yet. Stands on signoff/pending as
-       ``unbuilt:supply_tables`` and ``unbuilt:monte_carlo``.
+       ``unbuilt:supply_tables``.
    * - F28
      - A job list run on a node whose $PDK_ROOT holds another kit passes
        every log check. The deck header's hashes describe the machine that
@@ -403,8 +408,11 @@ The findings are listed below.
        and one step higher where the worst delay still misses (the
        architecture, sections 8 and 13).
      - Job-list test that runs a two-round list through GNU Parallel.
-     - Not built yet. Part of the Monte Carlo and least-supply search,
-       which stands on signoff/pending as ``unbuilt:supply_tables``.
+     - Built in part. The search runs in rounds: the pilots, then the
+       mismatch-free sweep with the target's Monte Carlo, then Monte
+       Carlo one supply a cell (tests supply-rounds-1 and -2, on a
+       stand-in simulator). Job lists and ``jobs`` are not built, and no
+       entry of signoff/pending stands for them.
    * - F30
      - A die at (+60, +60 mV, Tox 1.03) decoded as (+41, +41 mV, Tox 1.00)
        is within every extraction limit. Rounding up alone reads the
@@ -429,8 +437,13 @@ The findings are listed below.
        loaded machine (the architecture, section 10).
      - The table study's cost, given in the closing note of the Monte
        Carlo part.
-     - Not built yet. The Monte Carlo part stands on signoff/pending as
-       ``unbuilt:monte_carlo``.
+     - Measured, and the price is missed. In the search of nine cells
+       (run 20261221T112226Z-187b2fce) a Monte Carlo sample took 4.678 s
+       of ngspice time and a cell 830.3 s (138 or 238 runs), so a table
+       takes about 9.3 hours and 21 tables about 196 hours on two
+       processes. The machine ran about 2.2 times slower than idle then;
+       scaled to idle, a sample is about 2.1 s, a table 4.2 hours and 21
+       tables 89 hours (datasheet section 11.6). See P4.
    * - F32
      - The hand-written supply_cell deck orders its instances otherwise,
        so seed 1000 + i draws differently there. The median plus three
@@ -518,6 +531,58 @@ The findings are listed below.
        by a gate.
      - Built. 0.0511 % in run 20261221T104102Z-ad33fb6a (datasheet
        section 10.3).
+   * - P2
+     - Found by the project's own runs. Over the plane and the supply
+       grid the path delay spans about 1,000 to 1: 0.494 ns at 1500 mV,
+       −200, −200 mV, Tox 0.90, and 471.5 ns at 600 mV, +200, +200 mV,
+       Tox 1.10 (run 20261221T111718Z-f99b5c5c). The plan gives the path
+       deck one window and one step. The 2200 ps windows of section 10
+       end long before the slow path settles, and at a 5 ps step a slow
+       run would take about 200,000 steps a window.
+     - serious
+     - Each supply deck is sized by a pilot of its own point, the rising
+       launch alone ended by autostop at its last crossing. Each window
+       is twice the pilot's path delay plus the input ramp, rounded up
+       to two significant digits, and the maximum step is the window
+       over 440. The step study at the four corners chose 440 (datasheet
+       section 11.2), so a run costs about the same at every supply.
+     - supply tests of the window and step (supply-timing-1 to -6) and
+       of the pilot deck (adder-pilot-1 to -5). ``bin/omrosense supply
+       steps``, which fails when 440 steps miss the 0.1 % limit.
+     - Built. 0.0274 % at worst in run 20261221T111718Z-f99b5c5c.
+   * - P3
+     - Found by the project's own runs. At ΔVtn = −200, ΔVtp = +200 mV,
+       Tox 1.03 and 600 mV, the a21oi output _11_ of the pilot crossed
+       50 % at 18.57 ns, before its input _04_, behind a weak pull-up,
+       crossed it at 22.78 ns: the gate switches well below half the
+       supply. The path deck's check that every net crosses after the
+       net before it refused the run, so the search stopped on a correct
+       waveform.
+     - serious
+     - The supply decks hold every path net to cross after the launch
+       input only, and a stage delay may be negative. The adder bench at
+       nominal keeps the stage order. Every net must still end its
+       window within 5 % of its new rail.
+     - adder tests adder-delays-7 to -9 and adder-pilot-2.
+     - Built. The search of datasheet section 11.5 ran every cell with
+       it.
+   * - P4
+     - Found by the project's own runs. A Monte Carlo sample of the path
+       deck costs about 2.1 s idle (4.678 s measured on a machine about
+       2.2 times slower), not the 1.2 s of the plan's price: the deck
+       holds 30 cells since P1, each of its two windows runs 440 steps,
+       and set-up is about a quarter of a sample (datasheet section
+       11.6). The CI allowance of the architecture, section 10, gives the
+       adder and the Monte Carlo rows 7 minutes for about 600 samples;
+       at 2.1 s that is about 10.5 minutes on two processes.
+     - serious
+     - Not changed here. The target's 100 samples are the only Monte
+       Carlo in CI so far, about 1.8 minutes idle. Before supply_cell
+       and supply_sample add about 500 more, the sample's cost must come
+       down or their runs must be cut.
+     - Clean-clone CI step times in each closing note.
+     - Open. No entry of signoff/pending stands for a budget; the
+       closing note of the Monte Carlo part names it.
 
 -----------------------------------------------------------------------------
 2 Cases from the second review of the plan

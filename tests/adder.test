@@ -210,6 +210,62 @@ test adder-delays-6 {a garbled measure is refused} -body {
     ::omrosense::adder::delays $design [dict replace [two_cell_values] rise_t1 1.3e-1x] 1200
 } -returnCodes error -result {rise launch: measure rise_t1 of net n1 reads '1.3e-1x'}
 
+# A skewed gate's output crossing before its input: s[0] at 120 ps, after
+# the launch at 100 ps but before n1 at 130 ps.  Stage u2 is then -10 ps
+# and the path 20 ps.
+test adder-delays-7 {order launch takes a net that crosses before its driver but after the launch} -body {
+    set design [load_design adder_two_cell.v [two_cell_launches] {a 0x2}]
+    set delays [::omrosense::adder::delays $design [dict replace [two_cell_values] rise_t2 1.2e-10] 1200 launch]
+    list [format %.2f [dict get $delays rise stages {u2/A->Y fall}]] [format %.2f [dict get $delays rise path_ps]]
+} -result {-10.00 20.00}
+
+test adder-delays-8 {order launch refuses a net that crosses before the launch} -body {
+    set design [load_design adder_two_cell.v [two_cell_launches] {a 0x2}]
+    ::omrosense::adder::delays $design [dict replace [two_cell_values] fall_t2 1.0999e-9] 1200 launch
+} -returnCodes error -result {fall launch: net s[0] crosses at 1099.90 ps, not after net a[0] at 1100.00 ps}
+
+test adder-delays-9 {an unknown order is refused} -body {
+    set design [load_design adder_two_cell.v [two_cell_launches] {a 0x2}]
+    ::omrosense::adder::delays $design [two_cell_values] 1200 path
+} -returnCodes error -result {order 'path' is not stages or launch}
+
+proc pilot_values {} {
+    return [dict create rise_t0 1.0e-10 rise_t1 1.3e-10 rise_t2 1.5e-10]
+}
+
+test adder-pilot-1 {a pilot's path delay runs from the launch's crossing to the endpoint's} -body {
+    set design [load_design adder_two_cell.v [two_cell_launches] {a 0x2}]
+    format %.2f [::omrosense::adder::pilot_delay $design [pilot_values]]
+} -result 50.00
+
+test adder-pilot-2 {a pilot whose net crosses before its driver is refused in stage order, taken in launch order} -body {
+    set design [load_design adder_two_cell.v [two_cell_launches] {a 0x2}]
+    set values [dict replace [pilot_values] rise_t2 1.2e-10]
+    list [catch {::omrosense::adder::pilot_delay $design $values} message] $message \
+        [format %.2f [::omrosense::adder::pilot_delay $design $values launch]]
+} -result {1 {pilot: net s[0] crosses at 120.00 ps, not after net n1 at 130.00 ps} 20.00}
+
+test adder-pilot-3 {a pilot missing a crossing is refused} -body {
+    set design [load_design adder_two_cell.v [two_cell_launches] {a 0x2}]
+    ::omrosense::adder::pilot_delay $design [dict remove [pilot_values] rise_t1]
+} -returnCodes error -result {pilot: measure rise_t1 of net n1 is missing}
+
+test adder-pilot-4 {a pilot deck holds the rising launch only and no level checks} -body {
+    set design [load_design adder_two_cell.v [two_cell_launches] {a 0x2}]
+    set deck [::omrosense::adder::deck $::shipped_root $design $::nominal \
+        {pilot_stop_ps 2e7 step_ps 5000.0 slew_ps 50.0 slew_span 0.6}]
+    list [regexp -line {^vin_a_0 a_0 0 pwl\(0 0 5.0000e-11 0 1.3333e-10 1.200\)$} $deck] \
+        [llength [regexp -all -inline -line {^\.meas tran rise_t[0-9] when} $deck]] \
+        [regexp {fall_|find} $deck] [regexp -line {^\.tran 5.0000e-09 2.0000e-05 0 5.0000e-09$} $deck] \
+        [regexp -line {^\* rising launch only} $deck]
+} -result {1 3 0 1 1}
+
+test adder-pilot-5 {a pilot that stops before the input ramp ends is refused} -body {
+    set design [load_design adder_two_cell.v [two_cell_launches] {a 0x2}]
+    ::omrosense::adder::deck $::shipped_root $design $::nominal \
+        {pilot_stop_ps 100.0 step_ps 5.0 slew_ps 50.0 slew_span 0.6}
+} -returnCodes error -result {pilot stop 100.0 ps is not after the 133.33333333333334 ps end of the input ramp}
+
 # ----------------------------------------------------------------------------
 # Window, thresholds and the whole-adder gap
 # ----------------------------------------------------------------------------

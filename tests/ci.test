@@ -45,6 +45,10 @@ test ci-pending-9 {a pending sample of the split points' runs fails} -body {
     pending_status "omrosense:spec:split_sample/tt   0.02 %\n"
 } -result 1
 
+test ci-pending-10 {a pending Monte Carlo median row fails} -body {
+    pending_status "omrosense:spec:mc_median   0.6 %\n"
+} -result 1
+
 test ci-pending-5 {a missing pending file fails} -body {
     catch {exec bash $::check [file join [scratch_dir ci] nothing] 2>@1}
 } -result 1

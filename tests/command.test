@@ -116,8 +116,24 @@ test command-usage-2 {an unknown command} -body {
 } -result {2 {omrosense: unknown command 'nosuch'} 1 1}
 
 test command-usage-3 {an unknown option, to decode and to a kit command} -body {
-    list [refusal decode --tox 1.00] [refusal rings --tox 1.00]
-} -result {{2 {omrosense decode: unknown option '--tox'} 1 1} {2 {omrosense rings: unknown option '--tox'} 1 1}}
+    list [refusal decode --corner 1.00] [refusal rings --corner 1.00]
+} -result {{2 {omrosense decode: unknown option '--corner'} 1 1} {2 {omrosense rings: unknown option '--corner'} 1 1}}
+
+test command-usage-3a {the supply options belong to supply alone} -body {
+    list [refusal decode --tox 1.03] [refusal rings --cells 0:0]
+} -result {{2 {omrosense decode: --tox is not an option of decode} 1 1} {2 {omrosense rings: --cells is not an option of rings} 1 1}}
+
+test command-supply-1 {--tox without --cells, and --cells without --tox, are refused} -body {
+    list [refusal supply --tox 1.03] [refusal supply --cells 0:0]
+} -result {{2 {omrosense supply: --tox and --cells are given together or not at all} 1 1} {2 {omrosense supply: --tox and --cells are given together or not at all} 1 1}}
+
+test command-supply-2 {a Tox off the tables' grid and a cell off the shifts' grid are refused} -body {
+    list [refusal supply --tox 1.035 --cells 0:0] [refusal supply --tox 1.03 --cells 0:25]
+} -result {{2 {omrosense supply: --tox: Tox 1.035 is not on the 0.01 grid of the tables} 1 1} {2 {omrosense supply: --cells: cell '0:25': shifts must be one of -200, -150, -100, -50, 0, 50, 100, 150, 200 mV} 1 1}}
+
+test command-supply-3 {the step study takes no cells, and a stray word is refused} -body {
+    list [refusal supply steps --tox 1.03 --cells 0:0] [refusal supply table]
+} -result {{2 {omrosense supply: steps takes neither --tox nor --cells} 1 1} {2 {omrosense supply: unexpected word 'table'} 1 1}}
 
 test command-usage-4 {an option without its value, last or before another option} -body {
     list [refusal decode --fit] [refusal decode --fit --method bounded] [refusal kit --kit]

@@ -426,10 +426,10 @@ test decode-refuse-3 {a missing file fails} -body {
 } -result {1 {} {omrosense decode: FILE: file not found}}
 
 test decode-refuse-4 {an unknown option exits 2, naming it} -body {
-    lassign [decode_run $::supply_die --tox 1.00] code out err
+    lassign [decode_run $::supply_die --corner 1.00] code out err
     set lines [split $err \n]
     list $code $out [lindex $lines 0] [string match usage:* [lindex $lines 1]]
-} -result {2 {} {omrosense decode: unknown option '--tox'} 1}
+} -result {2 {} {omrosense decode: unknown option '--corner'} 1}
 
 # ----------------------------------------------------------------------------
 # Fit quality

@@ -327,12 +327,17 @@ proc ::omrosense::adder::window_ps {launches slew_span} {
 }
 
 # A point is a dict: supply_mv, dvtn_mv, dvtp_mv, tox and an optional seed,
-# which loads the kit's mismatch section, as a ring point does.
+# which loads the kit's mismatch section, as a ring point does.  Timing
+# with a pilot_stop_ps makes a pilot deck: the rising launch only, its
+# crossings measured, and autostop ending the run at the last of them, or
+# the run failing at pilot_stop_ps.
 proc ::omrosense::adder::deck {root design point timing} {
     variable start_ps
     set seed ""
     dict with point {}
-    foreach name {step_ps window_ps slew_ps slew_span} {
+    set pilot [dict exists $timing pilot_stop_ps]
+    set needed [expr {$pilot ? {step_ps pilot_stop_ps slew_ps slew_span} : {step_ps window_ps slew_ps slew_span}}]
+    foreach name $needed {
         if {![dict exists $timing $name] || ![string is double -strict [dict get $timing $name]] \
                 || [dict get $timing $name] <= 0} {
             error "path deck timing $name is missing or not positive"
@@ -347,23 +352,41 @@ proc ::omrosense::adder::deck {root design point timing} {
     append option $draw
 
     # launch edges and windows
-    set ramp   [expr {[dict get $timing slew_ps] / [dict get $timing slew_span]}]
-    set window [dict get $timing window_ps]
-    if {$window <= $ramp} {
-        error "launch window $window ps is not longer than the $ramp ps input ramp"
-    }
+    set ramp [expr {[dict get $timing slew_ps] / [dict get $timing slew_span]}]
     set rise_at $start_ps
-    set fall_at [expr {$start_ps + $window}]
-    set end_at  [expr {$fall_at + $window}]
-    set stop    [expr {$end_at + $window / 10.0}]
+    if {$pilot} {
+        set stop [dict get $timing pilot_stop_ps]
+        if {$stop <= $start_ps + $ramp} {
+            error "pilot stop $stop ps is not after the [expr {$start_ps + $ramp}] ps end of the input ramp"
+        }
+        set launches {rise}
+        set fall_at $stop
+        set end_at  $stop
+        set note "rising launch only, a pilot that sizes the launch windows"
+    } else {
+        set window [dict get $timing window_ps]
+        if {$window <= $ramp} {
+            error "launch window $window ps is not longer than the $ramp ps input ramp"
+        }
+        set fall_at [expr {$start_ps + $window}]
+        set end_at  [expr {$fall_at + $window}]
+        set stop    [expr {$end_at + $window / 10.0}]
+        set launches {rise fall}
+        set note "rising launch, then falling launch"
+    }
 
     set nodes [dict get $design nodes]
     set launch_node [dict get $nodes [dict get $design launch]]
     # Sources are named vin_NODE, so that no net can give one the supply's
     # own name.
-    set sources [list [format "vin_%s %s 0 pwl(0 0 %s 0 %s %s %s %s %s 0)" $launch_node $launch_node \
-        [seconds_text $rise_at] [seconds_text [expr {$rise_at + $ramp}]] $vdd \
-        [seconds_text $fall_at] $vdd [seconds_text [expr {$fall_at + $ramp}]]]]
+    if {$pilot} {
+        set sources [list [format "vin_%s %s 0 pwl(0 0 %s 0 %s %s)" $launch_node $launch_node \
+            [seconds_text $rise_at] [seconds_text [expr {$rise_at + $ramp}]] $vdd]]
+    } else {
+        set sources [list [format "vin_%s %s 0 pwl(0 0 %s 0 %s %s %s %s %s 0)" $launch_node $launch_node \
+            [seconds_text $rise_at] [seconds_text [expr {$rise_at + $ramp}]] $vdd \
+            [seconds_text $fall_at] $vdd [seconds_text [expr {$fall_at + $ramp}]]]]
+    }
     dict for {net value} [dict get $design sources] {
         set node [dict get $nodes $net]
         set level 0
@@ -412,14 +435,17 @@ proc ::omrosense::adder::deck {root design point timing} {
     # crossing of every path net in its own window, and its level at the
     # window's end
     set measures {}
-    foreach edge {rise fall} from [list $rise_at $fall_at] to [list $fall_at $end_at] {
+    set windows [lrange [list $rise_at $fall_at $end_at] 0 [llength $launches]]
+    foreach edge $launches from [lrange $windows 0 end-1] to [lrange $windows 1 end] {
         set index 0
         foreach net [dict get $design paths $edge nets] way [dict get $design paths $edge edges] {
             set node [dict get $nodes $net]
             lappend measures [format ".meas tran %s_t%d when v(%s)=%s %s=1 td=%s" \
                 $edge $index $node $half $way [seconds_text $from]]
-            lappend measures [format ".meas tran %s_v%d find v(%s) at=%s" \
-                $edge $index $node [seconds_text $to]]
+            if {!$pilot} {
+                lappend measures [format ".meas tran %s_v%d find v(%s) at=%s" \
+                    $edge $index $node [seconds_text $to]]
+            }
             incr index
         }
     }
@@ -441,6 +467,7 @@ proc ::omrosense::adder::deck {root design point timing} {
         LOADS     [join $loads \n] \
         STEP      [seconds_text [dict get $timing step_ps]] \
         STOP      [seconds_text $stop] \
+        LAUNCHES  $note \
         MEASURES  [join $measures \n]]
     return [::omrosense::deck::finish $root [::omrosense::deck::fill [::omrosense::deck::template path] $values]]
 }
@@ -458,9 +485,31 @@ proc ::omrosense::adder::label {design point} {
 # ----------------------------------------------------------------------------
 
 # Stage delays in ps of both launches from a run's measures.  Every path
-# net must cross after the net before it and end its window within 5 % of
-# its new rail, or the run is refused.
-proc ::omrosense::adder::delays {design values supply_mv} {
+# net must cross in the order given (after the net before it, by default)
+# and end its window within 5 % of its new rail, or the run is refused.
+# A net's crossing against those before it.  Order stages holds every
+# path net after the net that drives it.  Order launch holds every net
+# after the launch input only: a gate whose pull-down far outweighs its
+# pull-up switches well below half the supply, so at a strongly skewed
+# point its output can cross before its input does (datasheet section
+# 11.2), and a stage delay is then negative while the path delay stands.
+proc ::omrosense::adder::check_order {what nets times time order} {
+    set index [llength $times]
+    if {$index == 0} {
+        return
+    }
+    switch -- $order {
+        stages { set before [expr {$index - 1}] }
+        launch { set before 0 }
+        default { error "order '$order' is not stages or launch" }
+    }
+    set then [lindex $times $before]
+    if {$time <= $then} {
+        error "$what: net [lindex $nets $index] crosses at [format %.2f [expr {$time * 1e12}]] ps, not after net [lindex $nets $before] at [format %.2f [expr {$then * 1e12}]] ps"
+    }
+}
+
+proc ::omrosense::adder::delays {design values supply_mv {order stages}} {
     variable settle_fraction
     set vdd [expr {$supply_mv / 1000.0}]
     set result [dict create]
@@ -480,9 +529,7 @@ proc ::omrosense::adder::delays {design values supply_mv} {
             }
             set time  [dict get $values ${edge}_t$index]
             set level [dict get $values ${edge}_v$index]
-            if {$index > 0 && $time <= [lindex $times end]} {
-                error "$edge launch: net $net crosses at [format %.2f [expr {$time * 1e12}]] ps, not after net [lindex $nets $index-1] at [format %.2f [expr {[lindex $times end] * 1e12}]] ps"
-            }
+            check_order "$edge launch" $nets $times $time $order
             set rail [expr {[dict get $final $net] ? $vdd : 0.0}]
             if {abs($level - $rail) > $settle_fraction * $vdd} {
                 error "$edge launch: net $net ends its window at [format %.4f $level] V, not within [expr {$settle_fraction * 100}] % of its $rail V rail"
@@ -498,6 +545,28 @@ proc ::omrosense::adder::delays {design values supply_mv} {
             path_ps [expr {([lindex $times end] - [lindex $times 0]) * 1e12}]]
     }
     return $result
+}
+
+# Path delay in ps of a pilot run, from the launch input's crossing to the
+# endpoint's.  Every path net must cross in the order given, as in delays.
+proc ::omrosense::adder::pilot_delay {design values {order stages}} {
+    set nets [dict get $design paths rise nets]
+    set times {}
+    set index 0
+    foreach net $nets {
+        set name rise_t$index
+        if {![dict exists $values $name]} {
+            error "pilot: measure $name of net $net is missing"
+        }
+        set time [dict get $values $name]
+        if {![string is double -strict $time]} {
+            error "pilot: measure $name of net $net reads '$time'"
+        }
+        check_order pilot $nets $times $time $order
+        lappend times $time
+        incr index
+    }
+    return [expr {([lindex $times end] - [lindex $times 0]) * 1e12}]
 }
 
 # ----------------------------------------------------------------------------
@@ -700,7 +769,7 @@ proc ::omrosense::adder::step_gaps {measured reference} {
         dict for {key value} $stages {
             set stored [dict get $reference $edge stages $key]
             set worst_ps  [expr {max($worst_ps, abs($value - $stored))}]
-            set worst_pct [expr {max($worst_pct, abs($value - $stored) / $stored * 100.0)}]
+            set worst_pct [expr {max($worst_pct, abs($value - $stored) / abs($stored) * 100.0)}]
         }
         set path   [dict get $measured $edge path_ps]
         set stored [dict get $reference $edge path_ps]

@@ -9,7 +9,7 @@ namespace eval ::omrosense {
     variable root   [file dirname [file dirname $libdir]]
 }
 
-foreach part {kit deck pool measure calibrate rings mismatch sizing points study grid unseen fit model search extract choice histograms netlist sta adder report} {
+foreach part {kit deck pool measure calibrate rings mismatch sizing points study grid unseen fit model search extract choice histograms netlist sta adder supply report} {
     source [file join $::omrosense::libdir $part.tcl]
 }
 unset part

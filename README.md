@@ -10,8 +10,9 @@ This release holds the kit readers, the ring and calibration benches, the job
 pool, the measurement reader, the ring sizing screen, the fit grid, the
 ring-delay model model/sg13g2_rings.model with its playback at 40 unseen
 process points, the decoder with its extraction benches and supply-set
-histograms, and the adder path at transistor level against OpenSTA. The
-Monte Carlo runs and the supply tables are not built yet, and
+histograms, the adder path at transistor level against OpenSTA, and the
+Monte Carlo worst delay of that path with the least-supply search. The
+supply tables and the supply in each decode are not built yet, and
 signoff/pending lists each of them.
 
 ## Set-up
@@ -119,6 +120,9 @@ the usage.
 | `bin/omrosense map` | maps rtl/rca8.v onto the typical 1.20 V Liberty into build/map/rca8_mapped.v, committed as model/rca8_mapped.v |
 | `bin/omrosense adder` | maps rtl/rca8.v in the same way into build/adder/map/, times its worst path with OpenSTA for both launches, and runs that path and the whole adder at transistor level at nominal: `sta_median_pct`, the median absolute stage error against OpenSTA, each launch's path delay and its error, `whole_gap_pct`, the path deck against the whole adder, and the ngspice time of each run |
 | `bin/omrosense adder steps` | the path deck at 2.5, 5, 10 and 20 ps against a 0.5 ps reference, at nominal and at the slow grid corner |
+| `bin/omrosense supply` | the target of the supply tables: the adder path at nominal process and 1.20 V without mismatch and with 100 Monte Carlo samples (seeds 1000 to 1099, the kit's mos_tt_mismatch): each launch's median, sigma and worst delay (median plus three sigma), `target_worst_ps`, the greater launch's, and `median_offset_pct`, the Monte Carlo median against the mismatch-free delay; every sample's delays go to build/supply/target_samples.csv |
+| `bin/omrosense supply --tox T --cells LIST` | the least-supply search at Tox T (0.90 to 1.10 in 0.01 steps) for each cell of LIST, `DVTN:DVTP` in mV on the 50 mV grid from −200 to +200, comma-separated (`-200:-200,0:0`): each cell's least supply from 600 to 1500 mV, or above 1.50 V, with the median and worst delay there and the figure that failed one step below; every sample's delays go to build/supply/samples_tox_T.csv |
+| `bin/omrosense supply steps` | the supply decks at 220, 440 and 880 maximum steps a launch window against 4400 steps with tolerances 1000 times tighter, at the fastest and slowest corners of the plane at 600 and 1500 mV |
 | `bin/omrosense points SEED PREFIX [split\|selection]` | 40 seeded off-grid process points as CSV, eight of them in the corner cells of the grid; with `split` 8 points whose shifts differ by ±100 mV; with `selection` 40 points drawn the same way, none equal to an unseen point (tests/cases/selection_points.csv is `points 20261224 selection`) |
 
 `study` makes 2,430 ngspice runs (2,187 ring runs and 243 pilots) and is a
@@ -160,6 +164,17 @@ CI runs `map` before the sign-off, which holds its netlist equal to
 model/rca8_mapped.v word by word. After a change to rtl/rca8.v,
 rtl/synth.tcl or the Liberty, run `map` and copy build/map/rca8_mapped.v to
 model/.
+
+`supply` makes 102 ngspice runs, a pilot, the mismatch-free run and 100
+samples, and takes about five minutes on two processes; sign-off runs it for
+the mc_median row. `supply --tox T --cells LIST` is a study: each cell
+takes 19 pilots, 19 mismatch-free runs and 100 Monte Carlo samples at each
+supply that the search tries, and the runs of round 1 (pilots), round 2
+(the mismatch-free sweep and the target) and each later round (Monte Carlo
+one supply a cell) are cached as they end, so a search that is stopped
+resumes where it left off. It prints a line at the start of each round and
+as each cell is decided, and the pool a line a run. `supply steps` is a
+study of 16 runs and about three minutes.
 
 `histograms` needs gnuplot. It runs six decode
 processes at once and takes about a minute.
