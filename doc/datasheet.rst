@@ -2001,4 +2001,8 @@ of its two windows runs 440 steps.
 
 sign-off runs ``bin/omrosense supply`` on every pass: the adder mapping
 and timing, a pilot, the mismatch-free run (the adder bench's own deck)
-and 100 samples.
+and 100 samples. In the clean-clone CI pass of commit 1005f3f the bench
+took 349 s of wall time beside the other benches on the same two slots,
+its 102 runs 496.7 s of ngspice time, 4.9 s a run, so the machine again
+ran about twice slower than idle. It printed the figures of section 11.3
+from decks of the same digest (run 20261221T124026Z-f3a60e43).
