@@ -362,11 +362,7 @@ proc ::omrosense::supply::point {cell tox supply {seed ""}} {
 proc ::omrosense::supply::seeds {} {
     variable samples
     variable first_seed
-    set out {}
-    for {set i 0} {$i < $samples} {incr i} {
-        lappend out [expr {$first_seed + $i}]
-    }
-    return $out
+    return [range $first_seed [expr {$first_seed + $samples - 1}] 1]
 }
 
 # A state shared by the rounds: the path design, the base timing, and
@@ -398,12 +394,14 @@ proc ::omrosense::supply::run_round {stateName requests} {
     set root [dict get $state root]
     set jobs {}
     set keys {}
+    set points {}
     foreach request $requests {
         lassign $request kind point
         set key [list $kind {*}[point_key $point]]
         if {[dict exists $state runs $key] || $key in $keys} {
             continue
         }
+        lappend points $point
         if {$kind eq "pilot"} {
             set timing [pilot_timing [dict get $state base]]
         } else {
@@ -418,16 +416,11 @@ proc ::omrosense::supply::run_round {stateName requests} {
         return
     }
     set runs [::omrosense::pool::run $jobs]
-    foreach key $keys run $runs {
-        set point [dict create supply_mv [lindex $key 1] dvtn_mv [lindex $key 2] \
-            dvtp_mv [lindex $key 3] tox [lindex $key 4]]
-        if {[lindex $key 5] ne ""} {
-            dict set point seed [lindex $key 5]
-        }
+    foreach key $keys point $points run $runs {
         if {[lindex $key 0] eq "pilot"} {
             set failed [catch {::omrosense::adder::pilot_delay $design $run launch} value]
         } else {
-            set failed [catch {::omrosense::adder::delays $design $run [lindex $key 1] launch} value]
+            set failed [catch {::omrosense::adder::delays $design $run [dict get $point supply_mv] launch} value]
         }
         if {$failed} {
             error "[lindex $key 0] at [::omrosense::deck::point_text $point]: $value"
@@ -449,7 +442,7 @@ proc ::omrosense::supply::deck_result {state point} {
     return [dict get $state runs [list deck {*}[point_key $point]]]
 }
 
-# The pilot, the mismatch-free run and the Monte Carlo at a point.
+# The Monte Carlo samples at a point, one deck request a seed.
 proc ::omrosense::supply::monte_carlo_requests {point} {
     set requests {}
     foreach seed [seeds] {
