@@ -282,7 +282,12 @@ test pool-machine-3 {slots left by a holder killed with kill -9 are taken over o
     wait_until {[slot_lines $folder] eq {2 2}}
     exec kill -9 {*}[pid $holder]
     catch {close $holder}
-    set results [::omrosense::pool::run [list [job [fake_deck after1]] [job [fake_deck after2]]]]
+    # Each new run lasts 0.5 s, so the first still holds its slot when the
+    # killed holder's other run ends, and the second run must take that
+    # slot over too.  Runs that end at once let the second reuse the
+    # first's slot, and the test then saw one takeover in a clean-clone CI
+    # pass.
+    set results [::omrosense::pool::run [list [job [fake_deck after1 {sleep 0.5}]] [job [fake_deck after2 {sleep 0.5}]]]]
     list [llength $results] [calls $folder] [most_at_once $folder] \
         [llength [regexp -all -inline {took over slot} [read_file [file join $folder progress.txt]]]]
 } -cleanup {
