@@ -9,7 +9,11 @@ omrosense datasheet
 omrosense is a process monitor for IHP SG13G2. Three ring oscillators of
 low-voltage MOS devices are measured at three core supplies, and their
 frequencies are decoded into the process point of the die and the least
-supply that keeps a logic path at its nominal speed. The method follows the
+supply that keeps a logic path at its nominal speed. The process point is
+the threshold and oxide shift that reproduces the rings' delays. It is the
+die's own shift only where the die differs from the typical model by those
+knobs alone, and a die of the kit's mos_ff corner, whose oxide is thinner
+than typical, decodes to a Tox above 1.00. The method follows the
 research results report on on-chip detection of threshold voltage and
 gate-oxide thickness from ring-oscillator frequencies, sections 4 (1) and
 4 (3). Every measured figure in this datasheet comes from ngspice runs of the
@@ -31,8 +35,10 @@ The monitor is characterised at 25 °C, the nom_temperature of the typical
 Liberty corner, and every deck sets that temperature. Ring frequency depends
 on temperature as well as on the process, so a die must be measured at a
 known temperature. A die measured at another temperature would be decoded
-as a process shift. The silicon ring needs an enable gate to start and stop
-it, and that gate is not modelled here.
+as a process shift, and one read several degrees above 25 °C misses the
+extraction limits, so the reading temperature must be held close to 25 °C.
+The silicon ring needs an enable gate to start and stop it, and that gate is
+not modelled here, and neither is the ring's wiring (section 8.7).
 
 -----------------------------------------------------------------------------
 2 Process variables
@@ -153,7 +159,9 @@ short ring reads fast against a long one. At the earlier sizes (Wn =
 0.50 % for nwide at nominal and by 2.6 % at ΔVtn = −200 mV, ΔVtp = +200 mV.
 Seven stages still read 0.14 % fast there, and nine stayed within 0.01 % at
 every point of the probe given below. At the present sizes nine stages stay
-within 0.095 % of 31 at 1200 mV (section 7.4).
+within 0.095 % of 31 at 1200 mV, at nominal process and the two skewed
+corners (section 7.4), and they read faster than 35 stages by more at the
+fast corner of the grid.
 
 The silicon ring has n = 35 stages, set by device mismatch (section 7.5).
 The model and every measurement file carry the silicon n, and a frequency
@@ -1315,7 +1323,13 @@ Tox levels, and no run checks it between them except the unseen points,
 whose Tox lies anywhere from 0.951 to 1.046. Outside the grid the model is
 an extrapolation, and nothing here measures it there. The silicon length
 of 35 stages enters only through the frequency conversion, and the
-full-length check of section 4 stands for it.
+full-length check of section 4 covers it at nominal process and the two
+skewed corners at 1200 mV.
+
+The model is fitted on schematic rings, with no wiring on the stage outputs.
+Wiring slows every stage and is decoded as a process shift, so a silicon
+ring must be decoded with a model refitted on the netlist extracted from its
+layout.
 
 -----------------------------------------------------------------------------
 9 Decoder

@@ -12,7 +12,9 @@ namespace eval ::omrosense::rings {
 
     # Nine stages, not five: a short pwide or nwide ring runs fast at the
     # skewed corners, because its slow edges have not settled before the
-    # next one arrives.  At these sizes nine stay within 0.095 % of 31.
+    # next one arrives.  At these sizes nine stay within 0.095 % of 31 at
+    # 1200 mV at nominal and the two skewed corners, and read faster than
+    # 35 stages by more at the fast corner of the grid.
     variable simulated 9
 
     # Pilot runs set the time step: a coarse 5-stage run first, then the main

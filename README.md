@@ -56,7 +56,8 @@ and one line on stderr names them. Lines starting with # are comments, but a
 commented line that holds a complete measurement row is refused, so that a
 die named #7 cannot vanish. The whole file and every option are checked
 before the first die is decoded, and every bad line is reported (the first
-20 in full) with the file and line. The rings must be read at 25 °C.
+20 in full) with the file and line. The rings must be read at 25 °C. A die
+read several degrees warmer misses the extraction limits.
 
 The command prints one CSV line a die as soon as the die is decoded, with
 the columns die, dvtn_mv, dvtp_mv, tox, residual_pct, supplies_mv and flags.
